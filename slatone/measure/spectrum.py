@@ -54,11 +54,15 @@ def uniform_window(time, wave, window_ns=WINDOW_NS, step_ps=STEP_PS):
     return grid, samples - samples.mean()
 
 
+def line_phasor(grid, samples, freq):
+    """Complex peak amplitude of the line at freq, from the windowed transform."""
+    window = blackmanharris(len(samples), sym=False)
+    return 2 * np.sum(window * samples * np.exp(-2j * np.pi * freq * grid)) / np.sum(window)
+
+
 def line_amplitude(grid, samples, freq):
     """Peak amplitude of the line at freq, from the windowed transform."""
-    window = blackmanharris(len(samples), sym=False)
-    phasor = np.sum(window * samples * np.exp(-2j * np.pi * freq * grid))
-    return 2 * abs(phasor) / np.sum(window)
+    return abs(line_phasor(grid, samples, freq))
 
 
 def dbm(amplitude, resistance=RESISTANCE):

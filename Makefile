@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# Makefile  leaf-cell netlists of the Slatone VCO
+# ----------------------------------------------------------------------------
+
+CELLS    := core_lo core_hi bias buf
+BUILD    := build/cells
+KIT      := ihp-sg13g2
+XSCHEMRC  = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+
+# Port order of every cell, as spice/slatone.sp instantiates it
+PORTS_core_lo := d_p d_n g_p g_n vtune vvar cb0 cb1 ntail vdd vss
+PORTS_core_hi := d_p d_n g_p g_n vtune vvar cb0 cb1 ntail vdd vss
+PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vdd vss
+PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
+
+.PHONY: all netlists clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(CELLS:%=$(BUILD)/%.spice)
+
+# ============================================================================
+# Netlists
+# ============================================================================
+# xschem exits 0 even when a symbol is missing, so every netlist is checked
+# by the awk program below before the target counts as made. Some xschem runs
+# exit 1 when $HOME/.xschem does not exist, and runs started within the same
+# second collide on the undo files unless undo is kept in memory.
+
+$(BUILD)/%.spice: cells/%.sch
+	@test -f "$(XSCHEMRC)" || { echo "$@: no xschemrc at $(XSCHEMRC)" >&2; exit 1; }
+	@test -n "$(PORTS_$*)" || { echo "$@: no port order for cell $*" >&2; exit 1; }
+	@mkdir -p $(BUILD) "$(HOME)/.xschem"
+	@rm -f $@
+	PDK=$(KIT) xschem --rcfile $(XSCHEMRC) -n -s -q --no_x \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/$(BUILD) $< > $(BUILD)/$*.log 2>&1 \
+	    || { cat $(BUILD)/$*.log >&2; exit 1; }
+	@test -s $@ || { echo "$@: xschem wrote no netlist" >&2; exit 1; }
+	@awk -v cell=$* -v ports="$(PORTS_$*)" "$$CHECK_NETLIST" $@
+
+clean:
+	rm -rf build
+
+# ============================================================================
+# Netlist check
+# ============================================================================
+# Fails on a missing symbol, a .subckt that is absent, empty or out of port
+# order, a line it cannot parse, a device outside the kit's list, and a MOS
+# whose as, ad, ps or pd differ from what the kit's sg13_lv wrapper computes
+# for its w and ng (so a retuned width cannot leave stale diffusions).
+
+define CHECK_NETLIST
+function fail(message) {
+    printf "%s: %s\n", FILENAME, message > "/dev/stderr"
+    failed = 1
+}
+
+function value(text,    unit, scale) {
+    unit = substr(text, length(text))
+    scale = (unit == "f") ? 1e-15 : (unit == "p") ? 1e-12 : (unit == "n") ? 1e-9 : \
+            (unit == "u") ? 1e-6 : (unit == "m") ? 1e-3 : (unit == "k") ? 1e3 : 1
+    if (scale != 1) text = substr(text, 1, length(text) - 1)
+    if (text !~ /^[0-9.]+([eE][-+]?[0-9]+)?$$/) return -1
+    return text * scale
+}
+
+function param(fields, count, key,    i) {
+    for (i = 1; i <= count; i++)
+        if (index(fields[i], key "=") == 1) return value(substr(fields[i], length(key) + 2))
+    return -1
+}
+
+function close_to(actual, expected) {
+    return expected > 0 && actual > 0 && actual / expected > 0.999 && actual / expected < 1.001
+}
+
+function check_mos(name, fields, count,    w, ng, finger, half, z1, z2, a_s, a_d, p_s, p_d) {
+    z1 = 0.34e-6; z2 = 0.38e-6
+    w = param(fields, count, "w"); ng = param(fields, count, "ng")
+    if (w <= 0 || ng < 1 || ng != int(ng)) { fail(name ": bad w or ng"); return }
+    finger = (w / ng > 0.15e-6) ? w / ng : 0.15e-6
+    if (ng % 2) {
+        half = (ng - 1) / 2
+        a_s = a_d = finger * (z1 + half * z2)
+        p_s = p_d = 2 * (finger * (half + 1) + z1 + half * z2)
+    } else {
+        half = (ng - 2) / 2
+        a_s = finger * (2 * z1 + half * z2)
+        a_d = finger * z2 / 2 * ng
+        p_s = 2 * (finger * (2 + half) + 2 * z1 + half * z2)
+        p_d = (finger + z2) * ng
+    }
+    if (!close_to(param(fields, count, "as"), a_s)) fail(name ": as is not the kit's value")
+    if (!close_to(param(fields, count, "ad"), a_d)) fail(name ": ad is not the kit's value")
+    if (!close_to(param(fields, count, "ps"), p_s)) fail(name ": ps is not the kit's value")
+    if (!close_to(param(fields, count, "pd"), p_d)) fail(name ": pd is not the kit's value")
+}
+
+BEGIN {
+    nodes["sg13_lv_nmos"] = 4; nodes["sg13_lv_pmos"] = 4
+    nodes["cap_cmim"] = 2
+    nodes["rppd"] = 3; nodes["rhigh"] = 3; nodes["rsil"] = 3
+}
+
+/^\+/ { text[lines] = text[lines] " " substr($$0, 2); next }
+{ text[++lines] = $$0 }
+
+END {
+    for (n = 1; n <= lines; n++) {
+        line = text[n]
+        count = split(line, fields, " ")
+        if (line ~ /IS MISSING/) fail("missing symbol: " line)
+        else if (count == 0 || fields[1] ~ /^\*/) continue
+        else if (tolower(fields[1]) == ".subckt") {
+            subckts++
+            if (fields[2] != cell) fail("subckt is named " fields[2] ", not " cell)
+            found = ""
+            for (i = 3; i <= count; i++) found = found (i > 3 ? " " : "") fields[i]
+            if (found != ports) fail("ports are \"" found "\", expected \"" ports "\"")
+            inside = 1
+        } else if (tolower(fields[1]) == ".ends") {
+            if (!inside) fail(".ends without .subckt")
+            inside = 0; ended++
+        } else if (fields[1] ~ /^[xX]/) {
+            if (!inside) fail("device outside the subckt: " fields[1])
+            model = ""
+            for (i = 2; i <= count; i++) if (fields[i] in nodes) { model = fields[i]; break }
+            if (model == "") { fail(fields[1] ": no kit device"); continue }
+            if (i - 2 != nodes[model]) fail(fields[1] ": " (i - 2) " nodes for " model)
+            if (model ~ /^sg13_lv_/) check_mos(fields[1], fields, count)
+            devices++
+        } else fail("unparsed line: " line)
+    }
+    if (subckts != 1) fail(subckts + 0 " .subckt lines, expected one")
+    if (ended != 1 || inside) fail("no matching .ends")
+    if (devices == 0) fail("empty subckt")
+    if (failed) exit 1
+    printf "%s: %d ports, %d devices\n", cell, split(ports, unused, " "), devices
+}
+endef
+export CHECK_NETLIST

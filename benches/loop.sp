@@ -1,0 +1,110 @@
+* ----------------------------------------------------------------------------
+* loop.sp  open-loop gain at the pairs' gates, two tones
+* ----------------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/xfmr.sp
+
+.param vdd=1.2 vtune_max=1.2
+
+* ============================================================================
+* Circuit with both loops opened at the pair gates
+* ============================================================================
+* The gate windings end on replica cores, whose drains sit on vdd, so each
+* winding sees a pair's gate load. The real pairs' gates are driven instead.
+vsup  vreg 0 {vdd}
+rsup  vreg vdd 0.2
+iref  0 ibias 100u
+rref  ibias 0 1meg
+ven_lo en_lo 0 {vdd}
+ven_hi en_hi 0 {vdd}
+vtlo  vtune_lo 0 {vtune_max/2}
+vthi  vtune_hi 0 {vtune_max/2}
+vclo0 cb_lo0 0 0
+vclo1 cb_lo1 0 {vdd}
+vchi0 cb_hi0 0 0
+vchi1 cb_hi1 0 {vdd}
+
+xbias ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vdd 0 bias
+xlo   dlo_p dlo_n drvlo_p drvlo_n vtune_lo vvar cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
+xhi   dhi_p dhi_n drvhi_p drvhi_n vtune_hi vvar cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
+xxfmr dlo_p dlo_n vdd glo_p glo_n vg_lo dhi_p dhi_n vdd ghi_p ghi_n vg_hi xfmr
+xrlo  vdd vdd glo_p glo_n vtune_lo vvar cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
+xrhi  vdd vdd ghi_p ghi_n vtune_hi vvar cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
+xbuflo dlo_p dlo_n out_lo_p out_lo_n nbuf_lo vdd 0 buf
+xbufhi dhi_p dhi_n out_hi_p out_hi_n nbuf_hi vdd 0 buf
+cplp out_lo_p 0 250f
+cpln out_lo_n 0 250f
+cphp out_hi_p 0 250f
+cphn out_hi_n 0 250f
+rllp out_lo_p 0 50
+rlln out_lo_n 0 50
+rlhp out_hi_p 0 50
+rlhn out_hi_n 0 50
+
+* ============================================================================
+* Two-tone gate drive
+* ============================================================================
+* mode 0: the low tone at a_small, the high tone swept as b_big; mode 1 the
+* other way round. Each tone reaches the other core's gates in the ratio of
+* its mode shape from the resonance script (gate over gate, differential).
+.param mode=0 a_small=0.05 b_big=0.2 f_lo=5.1e9 f_hi=7.0e9 ac_lo=0 ac_hi=0
+.param r_hl=-0.365 r_lh=0.274
+.param a_lo={mode==0 ? a_small : b_big}
+.param a_hi={mode==0 ? b_big : a_small}
+
+vlop1 slo_p  vg_lo   dc 0 ac {ac_lo/2}  sin(0 {a_lo/2} {f_lo})
+vlop2 drvlo_p slo_p  dc 0 sin(0 {r_hl*a_hi/2} {f_hi})
+vlon1 slo_n  vg_lo   dc 0 ac {-ac_lo/2} sin(0 {-a_lo/2} {f_lo})
+vlon2 drvlo_n slo_n  dc 0 sin(0 {-r_hl*a_hi/2} {f_hi})
+vhip1 shi_p  vg_hi   dc 0 ac {ac_hi/2}  sin(0 {a_hi/2} {f_hi})
+vhip2 drvhi_p shi_p  dc 0 sin(0 {r_lh*a_lo/2} {f_lo})
+vhin1 shi_n  vg_hi   dc 0 ac {-ac_hi/2} sin(0 {-a_hi/2} {f_hi})
+vhin2 drvhi_n shi_n  dc 0 sin(0 {-r_lh*a_lo/2} {f_lo})
+
+* ============================================================================
+* Runs
+* ============================================================================
+.control
+option method=gear reltol=1e-4
+
+* tone frequencies where each small-signal loop has zero phase
+alterparam ac_lo=1
+reset
+ac lin 801 4e9 6.5e9
+let loop_lo = (v(glo_p)-v(glo_n))/(v(drvlo_p)-v(drvlo_n))
+let phase_lo = cph(loop_lo)
+let gain_lo = mag(loop_lo)
+meas ac f_lo_zero when phase_lo=0
+meas ac gain_lo_small find gain_lo when phase_lo=0
+set f_lo_found = $&f_lo_zero
+alterparam ac_lo=0
+alterparam ac_hi=1
+reset
+ac lin 801 6e9 8.5e9
+let loop_hi = (v(ghi_p)-v(ghi_n))/(v(drvhi_p)-v(drvhi_n))
+let phase_hi = cph(loop_hi)
+let gain_hi = mag(loop_hi)
+meas ac f_hi_zero when phase_hi=0
+meas ac gain_hi_small find gain_hi when phase_hi=0
+set f_hi_found = $&f_hi_zero
+alterparam ac_hi=0
+alterparam f_lo=$f_lo_found
+alterparam f_hi=$f_hi_found
+echo "f_lo_loop_hz = $f_lo_found"
+echo "f_hi_loop_hz = $f_hi_found"
+
+* swept tone from small to past its running swing
+let run = 0
+foreach mode 0 1
+  foreach big 0.05 0.15 0.3 0.45 0.6 0.8 1.0 1.2
+    alterparam mode=$mode
+    alterparam b_big=$big
+    reset
+    tran 2p 8n 0 2p
+    write loop_{$mode}_{$big}.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n)
+  end
+end
+.endc
+.end

@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# loop.py  open-loop gain of each tone against the other
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from slatone.measure import MeasureError
+from slatone.measure.rawfile import read_transient
+from slatone.measure.spectrum import line_phasor, uniform_window
+
+WINDOW_NS = 4.0
+VECTORS = ["v(glo_p)", "v(glo_n)", "v(drvlo_p)", "v(drvlo_n)",
+           "v(ghi_p)", "v(ghi_n)", "v(drvhi_p)", "v(drvhi_n)"]
+
+
+# ============================================================================
+# One run
+# ============================================================================
+
+def gain(time, vectors, core, freq):
+    """Winding over drive at freq, at one core's gates."""
+    def phasor(name):
+        wave = vectors[f"v({name}_p)"] - vectors[f"v({name}_n)"]
+        return line_phasor(*uniform_window(time, wave, WINDOW_NS), freq)
+
+    return abs(phasor(f"g{core}") / phasor(f"drv{core}"))
+
+
+def crossing(swings, gains):
+    """Swing where a falling gain passes one, by log-linear interpolation."""
+    above = np.flatnonzero(gains >= 1)
+    below = np.flatnonzero(gains < 1)
+    if len(above) == 0 or len(below) == 0 or below[0] < above[-1]:
+        raise MeasureError(f"gain {np.round(gains, 3).tolist()} does not fall through one once")
+    first, second = above[-1], below[0]
+    share = np.log(gains[first]) / (np.log(gains[first]) - np.log(gains[second]))
+    return swings[first] + share * (swings[second] - swings[first])
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def figures(run_dir, log_text):
+    freqs = {}
+    for band in ("lo", "hi"):
+        found = re.search(rf"^f_{band}_loop_hz = (\S+)", log_text, re.M)
+        if not found:
+            raise MeasureError(f"the deck printed no f_{band}_loop_hz")
+        freqs[band] = float(found[1])
+
+    values = {}
+    for mode, (small, big) in enumerate((("lo", "hi"), ("hi", "lo"))):
+        runs = sorted(Path(run_dir).glob(f"loop_{mode}_*.raw"),
+                      key=lambda path: float(path.stem.split("_")[2]))
+        if len(runs) < 3:
+            raise MeasureError(f"mode {mode} has {len(runs)} runs, not a sweep")
+        swings, own, other = [], [], []
+        for path in runs:
+            time, vectors = read_transient(path, VECTORS)
+            swings.append(float(path.stem.split("_")[2]))
+            own.append(gain(time, vectors, big, freqs[big]))
+            other.append(gain(time, vectors, small, freqs[small]))
+            tag = path.stem.split("_")[2].replace(".", "p")
+            values[f"gain_{big}_at_{tag}"] = own[-1]
+            values[f"gain_{small}_against_{big}_{tag}"] = other[-1]
+        swings, own, other = map(np.array, (swings, own, other))
+        running = crossing(swings, own)
+        values[f"swing_{big}_v"] = running
+        values[f"gain_{small}_running_{big}"] = np.interp(running, swings, other)
+
+    values["gain_min"] = min(values["gain_lo_running_hi"], values["gain_hi_running_lo"])
+    return values
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None
+    try:
+        if run_dir is None:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        log = run_dir / "run.log"
+        text = log.read_text() if log.exists() else sys.stdin.read()
+        values = figures(run_dir, text)
+    except (MeasureError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
