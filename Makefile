@@ -13,7 +13,7 @@ PORTS_core_hi := d_p d_n g_p g_n vtune vvar cb0 cb1 ntail vdd vss
 PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vdd vss
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
 
-.PHONY: all netlists clean
+.PHONY: all netlists clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -23,12 +23,13 @@ netlists: $(CELLS:%=$(BUILD)/%.spice)
 # ============================================================================
 # Netlists
 # ============================================================================
-# xschem exits 0 even when a symbol is missing, so every netlist is checked
-# by the awk program below before the target counts as made. Some xschem runs
-# exit 1 when $HOME/.xschem does not exist, and runs started within the same
-# second collide on the undo files unless undo is kept in memory.
+# Every run rebuilds and rechecks the netlists, because xschem exits 0 even
+# when a symbol is missing and a netlist left in build/ proves nothing. Some
+# xschem runs exit 1 when $HOME/.xschem does not exist, and runs started
+# within the same second collide on the undo files unless undo is kept in
+# memory.
 
-$(BUILD)/%.spice: cells/%.sch
+$(BUILD)/%.spice: cells/%.sch FORCE
 	@test -f "$(XSCHEMRC)" || { echo "$@: no xschemrc at $(XSCHEMRC)" >&2; exit 1; }
 	@test -n "$(PORTS_$*)" || { echo "$@: no port order for cell $*" >&2; exit 1; }
 	@mkdir -p $(BUILD) "$(HOME)/.xschem"
@@ -42,6 +43,8 @@ $(BUILD)/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+FORCE:
 
 # ============================================================================
 # Netlist check

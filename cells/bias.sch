@@ -65,7 +65,8 @@ N 340 -740 320 -740 {lab=en_lo}
 C {lab_pin.sym} 320 -740 0 0 {name=l31 sig_type=std_logic lab=en_lo}
 N 380 -740 460 -740 {lab=vdd}
 C {lab_pin.sym} 460 -740 0 1 {name=l33 sig_type=std_logic lab=vdd}
-T {inverter, static load} 320 -670 0 0 0.25 0.25 {}
+T {inverter, small, drives
+switch gates only} 320 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -540 0 0 {name=M3
 l=0.13u
 w=0.5u
@@ -87,7 +88,8 @@ N 340 -540 320 -540 {lab=en_lo}
 C {lab_pin.sym} 320 -540 0 0 {name=l41 sig_type=std_logic lab=en_lo}
 N 380 -540 460 -540 {lab=vss}
 C {lab_pin.sym} 460 -540 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {inverter, static load} 320 -470 0 0 0.25 0.25 {}
+T {inverter, small, drives
+switch gates only} 320 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -740 0 0 {name=M4
 l=0.13u
 w=1u
@@ -109,7 +111,8 @@ N 600 -740 580 -740 {lab=en_hi}
 C {lab_pin.sym} 580 -740 0 0 {name=l51 sig_type=std_logic lab=en_hi}
 N 640 -740 720 -740 {lab=vdd}
 C {lab_pin.sym} 720 -740 0 1 {name=l53 sig_type=std_logic lab=vdd}
-T {inverter, static load} 580 -670 0 0 0.25 0.25 {}
+T {inverter, small, drives
+switch gates only} 580 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -540 0 0 {name=M5
 l=0.13u
 w=0.5u
@@ -131,7 +134,8 @@ N 600 -540 580 -540 {lab=en_hi}
 C {lab_pin.sym} 580 -540 0 0 {name=l61 sig_type=std_logic lab=en_hi}
 N 640 -540 720 -540 {lab=vss}
 C {lab_pin.sym} 720 -540 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {inverter, static load} 580 -470 0 0 0.25 0.25 {}
+T {inverter, small, drives
+switch gates only} 580 -470 0 0 0.25 0.25 {}
 T {Gated mirror lines} 900 -880 0 0 0.4 0.4 {layer=4}
 L 4 900 -850 1300 -850 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -720 0 0 {name=M6
@@ -155,8 +159,8 @@ N 940 -720 920 -720 {lab=en_lo}
 C {lab_pin.sym} 920 -720 0 0 {name=l73 sig_type=std_logic lab=en_lo}
 N 980 -720 1060 -720 {lab=vss}
 C {lab_pin.sym} 1060 -720 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {pass, Ron well below
-the reference 1/gm} 920 -650 0 0 0.25 0.25 {}
+T {pass, small, the line
+slews on 100 uA anyway} 920 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -720 0 0 {name=M7
 l=0.13u
 w=4u
@@ -234,8 +238,8 @@ N 1580 -720 1560 -720 {lab=en_lo}
 C {lab_pin.sym} 1560 -720 0 0 {name=l109 sig_type=std_logic lab=en_lo}
 N 1620 -720 1700 -720 {lab=vss}
 C {lab_pin.sym} 1700 -720 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {pass, Ron well below
-the reference 1/gm} 1560 -650 0 0 0.25 0.25 {}
+T {pass, small, the line
+slews on 100 uA anyway} 1560 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -720 0 0 {name=M10
 l=0.13u
 w=4u
@@ -313,8 +317,8 @@ N 2220 -720 2200 -720 {lab=en_hi}
 C {lab_pin.sym} 2200 -720 0 0 {name=l145 sig_type=std_logic lab=en_hi}
 N 2260 -720 2340 -720 {lab=vss}
 C {lab_pin.sym} 2340 -720 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {pass, Ron well below
-the reference 1/gm} 2200 -650 0 0 0.25 0.25 {}
+T {pass, small, the line
+slews on 100 uA anyway} 2200 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -720 0 0 {name=M13
 l=0.13u
 w=4u
@@ -392,8 +396,8 @@ N 2860 -720 2840 -720 {lab=en_hi}
 C {lab_pin.sym} 2840 -720 0 0 {name=l181 sig_type=std_logic lab=en_hi}
 N 2900 -720 2980 -720 {lab=vss}
 C {lab_pin.sym} 2980 -720 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {pass, Ron well below
-the reference 1/gm} 2840 -650 0 0 0.25 0.25 {}
+T {pass, small, the line
+slews on 100 uA anyway} 2840 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -720 0 0 {name=M16
 l=0.13u
 w=4u
@@ -473,7 +477,8 @@ N 40 -40 20 -40 {lab=ibias}
 C {lab_pin.sym} 20 -40 0 0 {name=l219 sig_type=std_logic lab=ibias}
 N 80 -40 160 -40 {lab=vss}
 C {lab_pin.sym} 160 -40 0 1 {name=l221 sig_type=std_logic lab=vss}
-T {one 4u finger, 50 uA} 20 30 0 0 0.25 0.25 {}
+T {half unit, one 4u
+finger, 50 uA} 20 30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -120 0 0 {name=M19
 l=0.5u
 w=32u
@@ -495,8 +500,8 @@ N 340 -120 320 -120 {lab=pgate}
 C {lab_pin.sym} 320 -120 0 0 {name=l229 sig_type=std_logic lab=pgate}
 N 380 -120 460 -120 {lab=vdd}
 C {lab_pin.sym} 460 -120 0 1 {name=l231 sig_type=std_logic lab=vdd}
-T {PMOS diode, wide for
-low Vdsat at 1.08 V} 320 -50 0 0 0.25 0.25 {}
+T {PMOS diode, wide
+for low Vdsat} 320 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -120 0 0 {name=M20
 l=0.5u
 w=32u
@@ -662,7 +667,8 @@ N 1740 160 1720 160 {lab=ibias}
 C {lab_pin.sym} 1720 160 0 0 {name=l305 sig_type=std_logic lab=ibias}
 N 1780 160 1860 160 {lab=vss}
 C {lab_pin.sym} 1860 160 0 1 {name=l307 sig_type=std_logic lab=vss}
-T {one 4u finger, 50 uA} 1720 230 0 0 0.25 0.25 {}
+T {half unit, one 4u
+finger, 50 uA} 1720 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -120 0 0 {name=M25
 l=0.5u
 w=4u
@@ -745,7 +751,7 @@ N 2380 90 2380 70 {lab=vvar}
 C {lab_pin.sym} 2380 70 0 1 {name=l341 sig_type=std_logic lab=vvar}
 N 2380 150 2380 170 {lab=vss}
 C {lab_pin.sym} 2380 170 0 1 {name=l343 sig_type=std_logic lab=vss}
-T {0.9 V at 50 uA} 2340 190 0 0 0.25 0.25 {}
+T {18.4k, 0.9 V at 49 uA} 2340 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2620 120 0 0 {name=C7
 model=cap_cmim
 w=36.46e-6

@@ -18,13 +18,13 @@ T {Followers} 0 -880 0 0 0.4 0.4 {layer=4}
 L 4 0 -850 400 -850 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -720 0 0 {name=M1
 l=0.13u
-w=200u
-ng=40
+w=80u
+ng=16
 m=1
-as=39.5p
-ad=38p
-ps=225.8u
-pd=215.2u
+as=16.7p
+ad=15.2p
+ps=96.68u
+pd=86.08u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -41,13 +41,13 @@ T {follower, gm about 40 mS
 at 4 mA with least Cgs} 20 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -720 0 0 {name=M2
 l=0.13u
-w=200u
-ng=40
+w=80u
+ng=16
 m=1
-as=39.5p
-ad=38p
-ps=225.8u
-pd=215.2u
+as=16.7p
+ad=15.2p
+ps=96.68u
+pd=86.08u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

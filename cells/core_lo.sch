@@ -22,13 +22,13 @@ T {Pair and tail} 0 -880 0 0 0.4 0.4 {layer=4}
 L 4 0 -850 400 -850 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -720 0 0 {name=M1
 l=0.13u
-w=24u
-ng=8
+w=120u
+ng=30
 m=1
-as=5.46p
-ad=4.56p
-ps=33.64u
-pd=27.04u
+as=24p
+ad=22.8p
+ps=140u
+pd=131.4u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -45,13 +45,13 @@ T {pair, 1.25 mA each,
 sized for start-up gain} 20 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -720 0 0 {name=M2
 l=0.13u
-w=24u
-ng=8
+w=120u
+ng=30
 m=1
-as=5.46p
-ad=4.56p
-ps=33.64u
-pd=27.04u
+as=24p
+ad=22.8p
+ps=140u
+pd=131.4u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -67,13 +67,13 @@ C {lab_pin.sym} 460 -720 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {pair, same as M1} 320 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 210 -440 0 0 {name=M3
 l=0.5u
-w=200u
-ng=50
+w=120u
+ng=30
 m=1
-as=39.2p
-ad=38p
-ps=227.6u
-pd=219u
+as=24p
+ad=22.8p
+ps=140u
+pd=131.4u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -92,20 +92,20 @@ T {Varactors} 700 -880 0 0 0.4 0.4 {layer=4}
 L 4 700 -850 1100 -850 {}
 C {sg13g2_pr/cap_cmim.sym} 760 -720 0 0 {name=C1
 model=cap_cmim
-w=28.23e-6
-l=28.23e-6
+w=63.25e-6
+l=63.25e-6
 m=1
 spiceprefix=X}
 N 760 -750 760 -770 {lab=d_p}
 C {lab_pin.sym} 760 -770 0 1 {name=l48 sig_type=std_logic lab=d_p}
 N 760 -690 760 -670 {lab=vgate_p}
 C {lab_pin.sym} 760 -670 0 1 {name=l50 sig_type=std_logic lab=vgate_p}
-T {coupling, 1.2 pF, several
-times the varactor} 720 -650 0 0 0.25 0.25 {}
+T {coupling, 1.2 pF, large
+against the varactor} 720 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -720 0 0 {name=C2
 model=cap_cmim
-w=28.23e-6
-l=28.23e-6
+w=63.25e-6
+l=63.25e-6
 m=1
 spiceprefix=X}
 N 1000 -750 1000 -770 {lab=d_n}
@@ -115,21 +115,21 @@ C {lab_pin.sym} 1000 -670 0 1 {name=l56 sig_type=std_logic lab=vgate_n}
 T {coupling, same as C1} 960 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -440 0 0 {name=M4
 l=0.5u
-w=20u
-ng=10
+w=400u
+ng=80
 m=1
-as=4.4p
-ad=3.8p
-ps=28.4u
-pd=23.8u
+as=77.5p
+ad=76p
+ps=441u
+pd=430.4u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 780 -470 780 -490 {lab=vtune}
-C {lab_pin.sym} 780 -490 0 1 {name=l60 sig_type=std_logic lab=vtune}
-N 780 -410 780 -390 {lab=vtune}
-C {lab_pin.sym} 780 -390 0 1 {name=l62 sig_type=std_logic lab=vtune}
+N 780 -470 780 -490 {lab=vss}
+C {lab_pin.sym} 780 -490 0 1 {name=l60 sig_type=std_logic lab=vss}
+N 780 -410 780 -390 {lab=vss}
+C {lab_pin.sym} 780 -390 0 1 {name=l62 sig_type=std_logic lab=vss}
 N 740 -440 720 -440 {lab=vgate_p}
 C {lab_pin.sym} 720 -440 0 0 {name=l64 sig_type=std_logic lab=vgate_p}
 N 780 -440 860 -440 {lab=vtune}
@@ -138,21 +138,21 @@ T {varactor, own n-well,
 sets the fine range} 720 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -440 0 0 {name=M5
 l=0.5u
-w=20u
-ng=10
+w=400u
+ng=80
 m=1
-as=4.4p
-ad=3.8p
-ps=28.4u
-pd=23.8u
+as=77.5p
+ad=76p
+ps=441u
+pd=430.4u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1080 -470 1080 -490 {lab=vtune}
-C {lab_pin.sym} 1080 -490 0 1 {name=l70 sig_type=std_logic lab=vtune}
-N 1080 -410 1080 -390 {lab=vtune}
-C {lab_pin.sym} 1080 -390 0 1 {name=l72 sig_type=std_logic lab=vtune}
+N 1080 -470 1080 -490 {lab=vss}
+C {lab_pin.sym} 1080 -490 0 1 {name=l70 sig_type=std_logic lab=vss}
+N 1080 -410 1080 -390 {lab=vss}
+C {lab_pin.sym} 1080 -390 0 1 {name=l72 sig_type=std_logic lab=vss}
 N 1040 -440 1020 -440 {lab=vgate_n}
 C {lab_pin.sym} 1020 -440 0 0 {name=l74 sig_type=std_logic lab=vgate_n}
 N 1080 -440 1160 -440 {lab=vtune}
@@ -191,8 +191,8 @@ T {Coarse bank} 0 -260 0 0 0.4 0.4 {layer=4}
 L 4 0 -230 400 -230 {}
 C {sg13g2_pr/cap_cmim.sym} 60 -100 0 0 {name=C3
 model=cap_cmim
-w=8.11e-6
-l=8.11e-6
+w=12.91e-6
+l=12.91e-6
 m=1
 spiceprefix=X}
 N 60 -130 60 -150 {lab=d_p}
@@ -202,13 +202,13 @@ C {lab_pin.sym} 60 -50 0 1 {name=l96 sig_type=std_logic lab=b0_p}
 T {bit 0, 0.10 pF step} 20 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6
 l=0.13u
-w=10u
+w=20u
 ng=4
 m=1
-as=2.65p
-ad=1.9p
-ps=17.12u
-pd=11.52u
+as=5.3p
+ad=3.8p
+ps=32.12u
+pd=21.52u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -221,12 +221,12 @@ N 280 -100 260 -100 {lab=cb0}
 C {lab_pin.sym} 260 -100 0 0 {name=l104 sig_type=std_logic lab=cb0}
 N 320 -100 400 -100 {lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {bit 0 switch, 10u,
-Ron well below 1/wC} 260 -30 0 0 0.25 0.25 {}
+T {bit 0 switch, 10u, Ron
+65 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C4
 model=cap_cmim
-w=8.11e-6
-l=8.11e-6
+w=12.91e-6
+l=12.91e-6
 m=1
 spiceprefix=X}
 N 560 -130 560 -150 {lab=b0_n}
@@ -265,8 +265,8 @@ C {lab_pin.sym} 1040 -50 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {same as R3} 1000 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 60 200 0 0 {name=C5
 model=cap_cmim
-w=11.49e-6
-l=11.49e-6
+w=18.26e-6
+l=18.26e-6
 m=1
 spiceprefix=X}
 N 60 170 60 150 {lab=d_p}
@@ -276,13 +276,13 @@ C {lab_pin.sym} 60 250 0 1 {name=l130 sig_type=std_logic lab=b1_p}
 T {bit 1, 0.20 pF, 2 x bit 0} 20 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M7
 l=0.13u
-w=20u
+w=40u
 ng=8
 m=1
-as=4.55p
-ad=3.8p
-ps=28.64u
-pd=23.04u
+as=9.1p
+ad=7.6p
+ps=53.64u
+pd=43.04u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -298,8 +298,8 @@ C {lab_pin.sym} 400 200 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {bit 1 switch, 2 x bit 0} 260 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 200 0 0 {name=C6
 model=cap_cmim
-w=11.49e-6
-l=11.49e-6
+w=18.26e-6
+l=18.26e-6
 m=1
 spiceprefix=X}
 N 560 170 560 150 {lab=b1_n}

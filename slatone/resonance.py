@@ -92,6 +92,21 @@ def mode_ratios(transformer, capacitance=CAPACITANCE):
     return freqs, table
 
 
+def competition(transformer, capacitance=CAPACITANCE, gm=(1.0, 1.0)):
+    """Cross over self saturation of the two operating modes.
+
+    Each pair is taken as a cubic transconductor, so a tone's gain falls with
+    its own swing squared and twice the other tone's swing squared at that
+    pair's gates. The two modes coexist stably below one.
+    """
+    _, shapes = modes(transformer, capacitance)
+    drains, gates = shapes[[0, 2], :2], shapes[[1, 3], :2]
+    gain = np.array(gm)[:, None] * gates * drains
+    saturation = np.array([[sum(gain[core, mode] * gates[core, other] ** 2 for core in range(2))
+                            * (1 if mode == other else 2) for other in range(2)] for mode in range(2)])
+    return saturation[0, 1] * saturation[1, 0] / (saturation[0, 0] * saturation[1, 1])
+
+
 # ============================================================================
 # Report
 # ============================================================================
@@ -102,6 +117,7 @@ def report(transformer=None, capacitance=CAPACITANCE, out=sys.stdout):
     print(f"beta         = {transformer.feedback_ratio():.4f}", file=out)
     print(f"lg_over_ld   = {transformer.ratio:.4f}", file=out)
     print(f"min_k_eig    = {np.linalg.eigvalsh(transformer.couplings()).min():.4f}", file=out)
+    print(f"competition  = {competition(transformer, capacitance):.4f}", file=out)
     for index, freq in enumerate(freqs):
         print(f"mode{index}_ghz    = {freq / 1e9:.4f}", file=out)
     print(f"{'mode':6}{'GHz':>8}" + "".join(f"{name:>8}" for name in WINDINGS), file=out)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slatone.resonance import CAPACITANCE, Transformer, modes
+from slatone.resonance import CAPACITANCE, Transformer, competition, modes
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -89,3 +89,10 @@ print mag(v(glo_p)-v(glo_n)) ph(v(glo_p)-v(glo_n))
     assert beta == pytest.approx(1.5, rel=BETA_TOLERANCE)
     # the gate winding is wound against its drain
     assert abs(phase) > 170
+
+
+def test_competition_separates_plan_from_design():
+    plan = Transformer(ld_lo=1.0e-9, ld_hi=0.6e-9)
+    plan_caps = {"dlo": 0.80e-12, "glo": 25e-15, "dhi": 0.99e-12, "ghi": 30e-15}
+    assert competition(plan, plan_caps) == pytest.approx(1.876, rel=0.01)
+    assert competition(Transformer()) == pytest.approx(0.124, rel=0.02)

@@ -87,3 +87,44 @@ def startup_time(grid, envelope, edge, level=LEVEL, final_ns=FINAL_NS):
     rise = (level * final - envelope[last]) / (envelope[last + 1] - envelope[last])
     crossing = grid[last] + rise * (grid[last + 1] - grid[last])
     return crossing - edge
+
+
+def settle_time(grid, envelope, edge, level=LEVEL, final_ns=FINAL_NS):
+    """Time from edge until the envelope last lies below level of its final value,
+    zero for a tone that never drops below it."""
+    final_start = grid[-1] - final_ns * 1e-9
+    if not grid[0] <= edge < final_start:
+        raise MeasureError(f"edge at {edge * 1e9:.4g} ns leaves no settled "
+                           f"record up to {grid[-1] * 1e9:.4g} ns")
+
+    final = envelope[grid >= final_start].mean()
+    if not final > 0:
+        raise MeasureError("tone has no final amplitude")
+    if np.any((grid > edge) & (envelope < level * final)):
+        return startup_time(grid, envelope, edge, level, final_ns)
+
+    # still held to the same settled tail
+    tail = envelope[grid >= final_start]
+    if tail.max() - tail.min() > SETTLED * final:
+        raise MeasureError(f"envelope still moves by {(tail.max() - tail.min()) / final:.1%} "
+                           f"in the last {final_ns} ns")
+    return 0.0
+
+
+# ============================================================================
+# Record before the transient
+# ============================================================================
+
+def from_rest(time, wave, span_ns, step_ps=STEP_PS):
+    """Record extended back by span_ns with its first value, for a circuit at rest."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) < 2 or len(wave) != len(time):
+        raise MeasureError("record is empty or its vectors differ in length")
+    if not span_ns > 0:
+        raise MeasureError(f"span of {span_ns} ns extends nothing")
+
+    step = step_ps * 1e-12
+    before = time[0] - step * np.arange(int(round(span_ns * 1e-9 / step)), 0, -1)
+    return (np.concatenate([before, time]),
+            np.concatenate([np.full(len(before), wave[0]), wave]))

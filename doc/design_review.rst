@@ -1,0 +1,122 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=====================
+Slatone design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by readers who had no part in it.
+The table below keeps each finding with the case that showed it, the fix now
+in the design and the test or run that covers it. Severity is S (serious) or
+M (minor).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - D1
+     - Gate-drain peak taken as (vdd - vg) + 2.5 A, without the real gate
+       ratio or the other tone. Low core concurrent at ff_cold reached 2.3 V.
+     - S
+     - Peak budgeted as a sum over both tones from the mode ratios, within
+       1.55 V at ff_cold.
+     - Rows vgd_peak (tune bench) and vgd_peak_startup; mode-ratio table of
+       ``slatone.resonance``.
+   * - D2
+     - A disabled core's gate bias pulled to vss puts 2.0 to 2.2 V across its
+       oxide while the other band runs.
+     - S
+     - A low enable grounds only the tail gate and the follower sink; vg_lo
+       and vg_hi hold their value.
+     - vgd_peak in the tune bench's single-band segments, off core included.
+   * - D3
+     - A tone added to a running band cannot start, because the running tone
+       switches its pair.
+     - S
+     - Impedance levels and gate loads chosen with the competition figure of
+       ``slatone.resonance`` (section 2).
+     - Rows loop_gain and startup_con (both added cases and both from off).
+   * - D4
+     - Varactor gate oxide overstressed at vtune 0 and ff_cold, and its
+       window follows vdd.
+     - S
+     - Varactor gate AC-coupled through cap_cmim and biased from vvar.
+     - vgd_peak includes the varactors; tune bench at every corner.
+   * - D5
+     - Tune margins measured with the other tune at 0.6 V hide pulling of up
+       to 108 MHz.
+     - S
+     - Each band's codes swept with the other code nominal; margin is the
+       worst over the other band's tune ends and single-band mode.
+     - Rows lo_band and hi_band.
+   * - D6
+     - Followers not class A with -6 dBm, and no pad load.
+     - S
+     - 4 mA sinks, -10 dBm target, 250 fF pad and ESD load in every bench.
+     - Rows imd, tone_power and power; the bench harness.
+   * - D7
+     - Intermodulation budget used the windings' Q, not the loaded tank.
+     - S
+     - Budget at the loaded Q; at least 26 dB targeted at typical.
+     - Row imd at every corner.
+   * - D8
+     - CI budget left out the fault reruns.
+     - S
+     - Faults aimed at short benches; transients counted.
+     - CI run time recorded in the README.
+   * - D9
+     - Kind models has no DRC, LVS or extraction.
+     - S
+     - Each drawn core gets its own configuration of kind analog.
+     - Not built yet; listed in signoff/pending.
+   * - D10
+     - Leeson's tank power overstated; one follower bias line for both bands;
+       fast process never meets 1.08 V in the corner set.
+     - M
+     - Tank power (2/pi) I A; one follower line a band; crossing runs outside
+       CI.
+     - Model bench (not built yet); bias schematic; crossing runs (not run
+       yet, listed).
+   * - R1
+     - With k_dd = 0.3 the modes cannot sit at 5.3 and 6.6 GHz together
+       (ratio 1.245), so nominal codes that cover both bands at once do not
+       exist.
+     - S
+     - Each band is judged at its best code with the other code nominal, and
+       the tune bench prints the frequency pairs that it reached.
+     - Rows lo_band and hi_band; tune bench frequency table.
+   * - R2
+     - Power, balance and intermodulation are judged at mid-tune only; a tone
+       that fails at a tune corner passes the main bench.
+     - S
+     - The tune bench prints the worst concurrent tone power and balance over
+       its concurrent segments.
+     - Figures tune.tune_weaker_tone_dbm and tune.tune_tone_diff_db.
+   * - R3
+     - The varactor range budget of 12.7% leaves out pulling, so a corner can
+       miss the high band at every code.
+     - S
+     - Range budget raised to 15.2%.
+     - Rows hi_band and lo_band at every corner.
+
+2. Impedance levels after the first run
+=======================================
+
+The first whole-circuit run with the plan's values (Ld of 1.0 and 0.6 nH,
+gate loads near 25 and 30 fF differential) failed D3 in every start order.
+The competition figure of ``slatone.resonance`` is 1.88 there, so the two
+modes cannot coexist. The design moved to Ld of 1.0 and 1.2 nH with gate loads
+near 80 and 40 fF, where the figure is 0.12 and both modes start in every
+order. The low gate-loop mode then lies at 10.7 GHz, below the plan's 18 GHz
+rule, which had been set to limit the other tone's boost on the gates. The
+competition figure and the loop bench judge that boost directly, so the rule
+is dropped. The note on mode competition in the failure notes gives the runs.
