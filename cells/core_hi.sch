@@ -41,7 +41,7 @@ N 40 -720 20 -720 {lab=g_p}
 C {lab_pin.sym} 20 -720 0 0 {name=l20 sig_type=std_logic lab=g_p}
 N 80 -720 160 -720 {lab=vss}
 C {lab_pin.sym} 160 -720 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {pair, 1.50 mA each,
+T {pair, 12 x 4u at 0.6 mA each,
 sized for start-up gain} 20 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -720 0 0 {name=M2
 l=0.13u
@@ -86,8 +86,8 @@ N 190 -440 170 -440 {lab=ntail}
 C {lab_pin.sym} 170 -440 0 0 {name=l40 sig_type=std_logic lab=ntail}
 N 230 -440 310 -440 {lab=vss}
 C {lab_pin.sym} 310 -440 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {tail, 60 fingers of the 4u
-reference unit, 30 x 100 uA} 170 -370 0 0 0.25 0.25 {}
+T {tail, 24 fingers of the 4u
+reference unit, 12 x 100 uA} 170 -370 0 0 0.25 0.25 {}
 T {Varactors} 700 -880 0 0 0.4 0.4 {layer=4}
 L 4 700 -850 1100 -850 {}
 C {sg13g2_pr/cap_cmim.sym} 760 -720 0 0 {name=C1
@@ -100,7 +100,7 @@ N 760 -750 760 -770 {lab=d_p}
 C {lab_pin.sym} 760 -770 0 1 {name=l48 sig_type=std_logic lab=d_p}
 N 760 -690 760 -670 {lab=vgate_p}
 C {lab_pin.sym} 760 -670 0 1 {name=l50 sig_type=std_logic lab=vgate_p}
-T {coupling, 0.8 pF, large
+T {coupling, 3 pF, large
 against the varactor} 720 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -720 0 0 {name=C2
 model=cap_cmim
@@ -199,7 +199,7 @@ N 60 -130 60 -150 {lab=d_p}
 C {lab_pin.sym} 60 -150 0 1 {name=l94 sig_type=std_logic lab=d_p}
 N 60 -70 60 -50 {lab=b0_p}
 C {lab_pin.sym} 60 -50 0 1 {name=l96 sig_type=std_logic lab=b0_p}
-T {bit 0, 0.07 pF step} 20 -30 0 0 0.25 0.25 {}
+T {bit 0, 0.12 pF step} 20 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6
 l=0.13u
 w=10u
@@ -221,8 +221,8 @@ N 280 -100 260 -100 {lab=cb0}
 C {lab_pin.sym} 260 -100 0 0 {name=l104 sig_type=std_logic lab=cb0}
 N 320 -100 400 -100 {lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {bit 0 switch, 8u, Ron
-83 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
+T {bit 0 switch, 10u, Ron
+near 65 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C4
 model=cap_cmim
 w=8.94e-6
@@ -273,7 +273,7 @@ N 60 170 60 150 {lab=d_p}
 C {lab_pin.sym} 60 150 0 1 {name=l128 sig_type=std_logic lab=d_p}
 N 60 230 60 250 {lab=b1_p}
 C {lab_pin.sym} 60 250 0 1 {name=l130 sig_type=std_logic lab=b1_p}
-T {bit 1, 0.14 pF, 2 x bit 0} 20 270 0 0 0.25 0.25 {}
+T {bit 1, 0.24 pF, 2 x bit 0} 20 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M7
 l=0.13u
 w=20u

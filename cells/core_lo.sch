@@ -22,13 +22,13 @@ T {Pair and tail} 0 -880 0 0 0.4 0.4 {layer=4}
 L 4 0 -850 400 -850 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -720 0 0 {name=M1
 l=0.13u
-w=120u
-ng=30
+w=64u
+ng=16
 m=1
-as=24p
-ad=22.8p
-ps=140u
-pd=131.4u
+as=13.36p
+ad=12.16p
+ps=78.68u
+pd=70.08u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -41,17 +41,18 @@ N 40 -720 20 -720 {lab=g_p}
 C {lab_pin.sym} 20 -720 0 0 {name=l20 sig_type=std_logic lab=g_p}
 N 80 -720 160 -720 {lab=vss}
 C {lab_pin.sym} 160 -720 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {pair, 1.25 mA each,
-sized for start-up gain} 20 -650 0 0 0.25 0.25 {}
+T {pair, 16 x 4u at 1 mA each.
+Kept short of full switching
+by the 7 GHz tone on its gates} 20 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -720 0 0 {name=M2
 l=0.13u
-w=120u
-ng=30
+w=64u
+ng=16
 m=1
-as=24p
-ad=22.8p
-ps=140u
-pd=131.4u
+as=13.36p
+ad=12.16p
+ps=78.68u
+pd=70.08u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -67,13 +68,13 @@ C {lab_pin.sym} 460 -720 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {pair, same as M1} 320 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 210 -440 0 0 {name=M3
 l=0.5u
-w=120u
-ng=30
+w=160u
+ng=40
 m=1
-as=24p
-ad=22.8p
-ps=140u
-pd=131.4u
+as=31.6p
+ad=30.4p
+ps=183.8u
+pd=175.2u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -86,8 +87,8 @@ N 190 -440 170 -440 {lab=ntail}
 C {lab_pin.sym} 170 -440 0 0 {name=l40 sig_type=std_logic lab=ntail}
 N 230 -440 310 -440 {lab=vss}
 C {lab_pin.sym} 310 -440 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {tail, 50 fingers of the 4u
-reference unit, 25 x 100 uA} 170 -370 0 0 0.25 0.25 {}
+T {tail, 40 fingers of the 4u
+reference unit, 20 x 100 uA} 170 -370 0 0 0.25 0.25 {}
 T {Varactors} 700 -880 0 0 0.4 0.4 {layer=4}
 L 4 700 -850 1100 -850 {}
 C {sg13g2_pr/cap_cmim.sym} 760 -720 0 0 {name=C1
@@ -100,7 +101,7 @@ N 760 -750 760 -770 {lab=d_p}
 C {lab_pin.sym} 760 -770 0 1 {name=l48 sig_type=std_logic lab=d_p}
 N 760 -690 760 -670 {lab=vgate_p}
 C {lab_pin.sym} 760 -670 0 1 {name=l50 sig_type=std_logic lab=vgate_p}
-T {coupling, 1.2 pF, large
+T {coupling, 6 pF, large
 against the varactor} 720 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -720 0 0 {name=C2
 model=cap_cmim
@@ -199,7 +200,7 @@ N 60 -130 60 -150 {lab=d_p}
 C {lab_pin.sym} 60 -150 0 1 {name=l94 sig_type=std_logic lab=d_p}
 N 60 -70 60 -50 {lab=b0_p}
 C {lab_pin.sym} 60 -50 0 1 {name=l96 sig_type=std_logic lab=b0_p}
-T {bit 0, 0.10 pF step} 20 -30 0 0 0.25 0.25 {}
+T {bit 0, 0.25 pF step} 20 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6
 l=0.13u
 w=20u
@@ -221,8 +222,8 @@ N 280 -100 260 -100 {lab=cb0}
 C {lab_pin.sym} 260 -100 0 0 {name=l104 sig_type=std_logic lab=cb0}
 N 320 -100 400 -100 {lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {bit 0 switch, 10u, Ron
-65 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
+T {bit 0 switch, 20u, Ron
+near 33 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C4
 model=cap_cmim
 w=12.91e-6
@@ -273,7 +274,7 @@ N 60 170 60 150 {lab=d_p}
 C {lab_pin.sym} 60 150 0 1 {name=l128 sig_type=std_logic lab=d_p}
 N 60 230 60 250 {lab=b1_p}
 C {lab_pin.sym} 60 250 0 1 {name=l130 sig_type=std_logic lab=b1_p}
-T {bit 1, 0.20 pF, 2 x bit 0} 20 270 0 0 0.25 0.25 {}
+T {bit 1, 0.50 pF, 2 x bit 0} 20 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M7
 l=0.13u
 w=40u
@@ -349,3 +350,27 @@ C {lab_pin.sym} 1360 -150 0 1 {name=l164 sig_type=std_logic lab=vdd}
 N 1360 -70 1360 -50 {lab=vss}
 C {lab_pin.sym} 1360 -50 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {local supply, 1 pF} 1320 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1760 -720 0 0 {name=C8
+model=cap_cmim
+w=7.07e-6
+l=7.07e-6
+m=1
+spiceprefix=X}
+N 1760 -750 1760 -770 {lab=g_p}
+C {lab_pin.sym} 1760 -770 0 1 {name=lC8p sig_type=std_logic lab=g_p}
+N 1760 -690 1760 -670 {lab=vss}
+C {lab_pin.sym} 1760 -670 0 1 {name=lC8n sig_type=std_logic lab=vss}
+T {gate load, 75 fF, restores
+the gate-winding load of
+the mode plan} 1720 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 -720 0 0 {name=C9
+model=cap_cmim
+w=7.07e-6
+l=7.07e-6
+m=1
+spiceprefix=X}
+N 1960 -750 1960 -770 {lab=g_n}
+C {lab_pin.sym} 1960 -770 0 1 {name=lC9p sig_type=std_logic lab=g_n}
+N 1960 -690 1960 -670 {lab=vss}
+C {lab_pin.sym} 1960 -670 0 1 {name=lC9n sig_type=std_logic lab=vss}
+T {gate load, same as C8} 1920 -650 0 0 0.25 0.25 {}
