@@ -40,8 +40,12 @@ class WindowTone:
 
 def resample(time, wave, start, stop, step_ps=STEP_PS):
     """Uniform samples of a waveform from start to stop."""
-    time, first = np.unique(np.asarray(time, dtype=float), return_index=True)
-    wave = np.asarray(wave, dtype=float)[first]
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(wave) != len(time):
+        raise MeasureError(f"wave of {len(wave)} points on a time axis of {len(time)}")
+    time, first = np.unique(time, return_index=True)
+    wave = wave[first]
     if len(time) < 4:
         raise MeasureError(f"record of {len(time)} points is too short")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
@@ -102,18 +106,27 @@ def strongest_bin(time, wave, band, start, stop, step_ps=STEP_PS):
 def demodulate(grid, samples, freq, notch=None):
     """Baseband of the tone at freq, on the centres of the filter's full spans."""
     step = grid[1] - grid[0]
+    if not freq > 0:
+        raise MeasureError(f"tone at {freq:.4g} Hz cannot be demodulated")
 
     # A moving average one period long nulls the image at twice the tone and
     # the offset. One as long as the beat with the other tone nulls that tone
     # and both of its third-order products.
-    kernel = boxcar(1 / freq, step)
+    lengths = [1 / freq]
     if notch is not None:
         if not abs(notch - freq) > 0:
             raise MeasureError(f"notch at {notch:.4g} Hz sits on the tone")
-        kernel = np.convolve(kernel, boxcar(1 / abs(notch - freq), step))
-    if len(kernel) > 2 * len(grid) // 3:
+        lengths.append(1 / abs(notch - freq))
+
+    # Size the filter before building it, because a phase slope fitted to
+    # noise can put the tone near 0 Hz and ask for a kernel of many GB.
+    taps = sum(int(np.floor(length / step)) + 1 for length in lengths) - len(lengths) + 1
+    if taps > 2 * len(grid) // 3:
         raise MeasureError(f"window of {(grid[-1] - grid[0]) * 1e9:.3g} ns is too short "
-                           f"for a {len(kernel) * step * 1e9:.3g} ns filter")
+                           f"for a {taps * step * 1e9:.3g} ns filter")
+    kernel = boxcar(lengths[0], step)
+    for length in lengths[1:]:
+        kernel = np.convolve(kernel, boxcar(length, step))
 
     baseband = np.convolve(samples * np.exp(-2j * np.pi * freq * grid), kernel, mode="valid")
     centres = grid[:len(baseband)] + (len(kernel) - 1) * step / 2

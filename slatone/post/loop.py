@@ -28,11 +28,18 @@ def gain(time, vectors, core, freq):
         wave = vectors[f"v({name}_p)"] - vectors[f"v({name}_n)"]
         return line_phasor(*uniform_window(time, wave, WINDOW_NS), freq)
 
-    return abs(phasor(f"g{core}") / phasor(f"drv{core}"))
+    drive = phasor(f"drv{core}")
+    if not abs(drive) > 0:
+        raise MeasureError(f"{core} core has no drive at {freq:.6g} Hz")
+    return abs(phasor(f"g{core}") / drive)
 
 
 def crossing(swings, gains):
     """Swing where a falling gain passes one, by log-linear interpolation."""
+    gains = np.asarray(gains, dtype=float)
+    if len(gains) != len(swings) or not np.all(np.isfinite(gains) & (gains > 0)):
+        raise MeasureError(f"gain {np.round(gains, 3).tolist()} over {len(swings)} swings "
+                           f"is not a positive finite sweep")
     above = np.flatnonzero(gains >= 1)
     below = np.flatnonzero(gains < 1)
     if len(above) == 0 or len(below) == 0 or below[0] < above[-1]:
@@ -52,7 +59,12 @@ def figures(run_dir, log_text):
         found = re.search(rf"^f_{band}_loop_hz = (\S+)", log_text, re.M)
         if not found:
             raise MeasureError(f"the deck printed no f_{band}_loop_hz")
-        freqs[band] = float(found[1])
+        try:
+            freqs[band] = float(found[1])
+        except ValueError:
+            freqs[band] = np.nan
+        if not (np.isfinite(freqs[band]) and freqs[band] > 0):
+            raise MeasureError(f"the deck printed f_{band}_loop_hz = {found[1]}")
 
     values = {}
     for mode, (small, big) in enumerate((("lo", "hi"), ("hi", "lo"))):

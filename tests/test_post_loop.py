@@ -1,0 +1,271 @@
+# ----------------------------------------------------------------------------
+# test_post_loop.py  open-loop gain figures on synthetic two-tone runs
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+from spicelib.raw.raw_write import RawWrite, Trace
+
+from slatone.measure import MeasureError
+from slatone.measure.rawfile import RawFileError
+from slatone.post import loop
+from slatone.post.loop import crossing, figures, gain
+
+F_LO    = 5.0712e9
+F_HI    = 6.9345e9
+SMALL_V = 0.05
+SWINGS  = ("0.05", "0.15", "0.3", "0.45", "0.6", "0.8", "1.0", "1.2")
+LOG     = f"f_lo_loop_hz = {F_LO:.6e}\nf_hi_loop_hz = {F_HI:.6e}\n"
+
+# share of each tone at the other core's drive
+R_HL = -0.365
+R_LH = 0.274
+
+TIME = 2e-12 * np.arange(4001)
+
+
+def tone(freq, amplitude, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * freq * TIME + phase)
+
+
+def differential(name, difference, common):
+    return {f"v({name}_p)": common + difference / 2, f"v({name}_n)": common - difference / 2}
+
+
+def core_record(core, drive, winding):
+    """Both ends of one core's drive and winding from their differences.
+
+    Each carries a common-mode tone of its own, so a sum of the ends in
+    place of their difference reads a wrong gain.
+    """
+    return {**differential(f"drv{core}", drive, 0.6 + tone(F_LO, 0.04) + tone(F_HI, 0.03)),
+            **differential(f"g{core}", winding, 0.7 + tone(F_LO, 0.01) + tone(F_HI, 0.05))}
+
+
+# ============================================================================
+# Gain
+# ============================================================================
+# The low core's winding carries 0.8 of its drive, the high core's 1.6, each
+# with some of the other tone beside it.
+
+@pytest.fixture
+def two_cores():
+    low = core_record("lo", tone(F_LO, 0.2) + tone(F_HI, 0.3 * R_HL),
+                      tone(F_LO, 0.16, 0.9) + tone(F_HI, 0.02))
+    high = core_record("hi", tone(F_HI, 0.1) + tone(F_LO, 0.2 * R_LH),
+                       tone(F_HI, 0.16, -2.1) + tone(F_LO, 0.03))
+    return {**low, **high}
+
+
+def test_gain_of_each_core(two_cores):
+    assert gain(TIME, two_cores, "lo", F_LO) == pytest.approx(0.8, rel=1e-3)
+    assert gain(TIME, two_cores, "hi", F_HI) == pytest.approx(1.6, rel=1e-3)
+
+
+def test_gain_at_other_tone(two_cores):
+    assert gain(TIME, two_cores, "lo", F_HI) == pytest.approx(0.02 / (0.3 * -R_HL), rel=1e-3)
+
+
+def test_gain_reads_last_window(two_cores):
+    early = TIME < 3.5e-9
+    two_cores["v(glo_p)"] = np.where(early, 0.0, two_cores["v(glo_p)"])
+    assert gain(TIME, two_cores, "lo", F_LO) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_gain_without_drive(two_cores):
+    two_cores["v(drvlo_n)"] = two_cores["v(drvlo_p)"]
+    with pytest.raises(MeasureError):
+        gain(TIME, two_cores, "lo", F_LO)
+
+
+# ============================================================================
+# Crossing
+# ============================================================================
+# A gain that falls exponentially with the swing is a straight line in log,
+# so the interpolated crossing is exact.
+
+def falling(swings, slope, crossing_v):
+    return np.exp(-slope * (np.asarray(swings) - crossing_v))
+
+
+@pytest.mark.parametrize("crossing_v", [0.52, 0.31, 1.1])
+def test_crossing(crossing_v):
+    swings = np.array(SWINGS, dtype=float)
+    assert crossing(swings, falling(swings, 1.5, crossing_v)) == pytest.approx(crossing_v)
+
+
+def test_crossing_on_a_run():
+    swings = np.array([0.1, 0.2, 0.3])
+    assert crossing(swings, np.array([1.5, 1.0, 0.7])) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("gains", [
+    [2.0, 1.6, 1.3, 1.1],
+    [0.9, 0.8, 0.6, 0.5],
+    [0.5, 0.8, 1.2, 1.5],
+    [1.5, 0.8, 1.2, 0.5],
+    [1.5, np.nan, 0.8, 0.5],
+    [1.5, 1.2, 0.0, 0.5],
+], ids=["never_below", "never_above", "rising", "twice", "nan", "zero"])
+def test_no_single_crossing(gains):
+    with pytest.raises(MeasureError):
+        crossing(np.array([0.1, 0.2, 0.3, 0.4]), np.array(gains))
+
+
+def test_crossing_lengths_differ():
+    with pytest.raises(MeasureError):
+        crossing(np.array([0.1, 0.2, 0.3, 0.4]), np.array([1.5, 1.2, 0.8]))
+
+
+# ============================================================================
+# Synthetic sweep
+# ============================================================================
+# In each mode the swept tone's own gain falls through one at a known swing,
+# and the small tone's gain falls linearly with that swing. The lower of the
+# two running gains moves between the cases.
+
+OWN = {0: (1.5, 0.52), 1: (1.2, 0.71)}
+
+
+def running_gain(mode, swing, other):
+    start, slope = other[mode]
+    return start - slope * swing
+
+
+def write_run(folder, mode, swing_text, other):
+    swing = float(swing_text)
+    own = falling(swing, *OWN[mode])
+    small = running_gain(mode, swing, other)
+    if mode == 0:
+        low = core_record("lo", tone(F_LO, SMALL_V) + tone(F_HI, R_HL * swing),
+                          tone(F_LO, small * SMALL_V, 0.4) + tone(F_HI, 0.1 * swing))
+        high = core_record("hi", tone(F_HI, swing) + tone(F_LO, R_LH * SMALL_V),
+                           tone(F_HI, own * swing, -0.3) + tone(F_LO, 0.02))
+    else:
+        low = core_record("lo", tone(F_LO, swing) + tone(F_HI, R_HL * SMALL_V),
+                          tone(F_LO, own * swing, 0.2) + tone(F_HI, 0.02))
+        high = core_record("hi", tone(F_HI, SMALL_V) + tone(F_LO, R_LH * swing),
+                           tone(F_HI, small * SMALL_V, -1.0) + tone(F_LO, 0.1 * swing))
+
+    raw = RawWrite()
+    raw.add_trace(Trace("time", TIME))
+    for name in loop.VECTORS:
+        raw.add_trace(Trace(name, {**low, **high}[name]))
+    path = folder / f"loop_{mode}_{swing_text}.raw"
+    raw.save(path)
+    return path
+
+
+def write_sweep(folder, other, log=LOG):
+    for mode in (0, 1):
+        for swing_text in SWINGS:
+            write_run(folder, mode, swing_text, other)
+    (folder / "run.log").write_text(log)
+
+
+def run_main(monkeypatch, capsys, folder):
+    if folder is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = loop.main()
+    output = capsys.readouterr()
+    values = {}
+    for line in output.out.splitlines():
+        name, equals, number = line.partition(" = ")
+        assert equals, f"unparsed line {line!r}"
+        values[name] = float(number)
+    return status, values, output.err
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+@pytest.mark.parametrize("other, weaker", [
+    ({0: (1.9, 0.8), 1: (2.1, 0.9)}, "gain_hi_running_lo"),
+    ({0: (1.9, 0.8), 1: (2.3, 0.9)}, "gain_lo_running_hi"),
+], ids=["hi_weaker", "lo_weaker"])
+def test_figures(tmp_path, monkeypatch, capsys, other, weaker):
+    write_sweep(tmp_path, other)
+    status, values, _ = run_main(monkeypatch, capsys, tmp_path)
+    assert status == 0
+
+    swing_hi, swing_lo = OWN[0][1], OWN[1][1]
+    running = {"gain_lo_running_hi": running_gain(0, swing_hi, other),
+               "gain_hi_running_lo": running_gain(1, swing_lo, other)}
+    assert values["swing_hi_v"] == pytest.approx(swing_hi, abs=1e-3)
+    assert values["swing_lo_v"] == pytest.approx(swing_lo, abs=1e-3)
+    for name, value in running.items():
+        assert values[name] == pytest.approx(value, rel=1e-3)
+    assert values["gain_min"] == pytest.approx(running[weaker], rel=1e-3)
+
+    for swing_text in SWINGS:
+        swing, tag = float(swing_text), swing_text.replace(".", "p")
+        assert values[f"gain_hi_at_{tag}"] == pytest.approx(falling(swing, *OWN[0]), rel=1e-3)
+        assert values[f"gain_lo_at_{tag}"] == pytest.approx(falling(swing, *OWN[1]), rel=1e-3)
+        assert values[f"gain_lo_against_hi_{tag}"] == pytest.approx(
+            running_gain(0, swing, other), rel=1e-3)
+        assert values[f"gain_hi_against_lo_{tag}"] == pytest.approx(
+            running_gain(1, swing, other), rel=1e-3)
+    assert len(values) == 4 * len(SWINGS) + 5
+
+
+# ============================================================================
+# Failures
+# ============================================================================
+
+OTHER = {0: (1.9, 0.8), 1: (2.1, 0.9)}
+
+
+def test_no_run_folder(monkeypatch, capsys):
+    status, values, error = run_main(monkeypatch, capsys, None)
+    assert status != 0 and values == {}
+    assert "SIGNOFF_DIR" in error
+
+
+@pytest.mark.parametrize("log, message", [
+    (f"f_lo_loop_hz = {F_LO:.6e}\n", "f_hi_loop_hz"),
+    (f"f_lo_loop_hz = {F_LO:.6e}\nf_hi_loop_hz = failed\n", "f_hi_loop_hz"),
+    (f"f_lo_loop_hz = nan\nf_hi_loop_hz = {F_HI:.6e}\n", "f_lo_loop_hz"),
+], ids=["missing", "not_a_number", "nan"])
+def test_bad_log(tmp_path, log, message):
+    write_sweep(tmp_path, OTHER)
+    with pytest.raises(MeasureError, match=message):
+        figures(tmp_path, log)
+
+
+def test_too_few_runs(tmp_path):
+    write_sweep(tmp_path, OTHER)
+    for swing_text in SWINGS[2:]:
+        (tmp_path / f"loop_1_{swing_text}.raw").unlink()
+    with pytest.raises(MeasureError, match="mode 1 has 2 runs"):
+        figures(tmp_path, LOG)
+
+
+def test_truncated_raw_file(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, OTHER)
+    path = tmp_path / "loop_1_0.45.raw"
+    path.write_bytes(path.read_bytes()[:-1000])
+    with pytest.raises(RawFileError):
+        figures(tmp_path, LOG)
+    status, values, error = run_main(monkeypatch, capsys, tmp_path)
+    assert status != 0 and values == {}
+    assert "loop_1_0.45.raw" in error
+
+
+def test_missing_vector(tmp_path, monkeypatch):
+    write_sweep(tmp_path, OTHER)
+    monkeypatch.setattr(loop, "VECTORS", loop.VECTORS[:-1])
+    write_run(tmp_path, 0, "0.3", OTHER)
+    monkeypatch.undo()
+    with pytest.raises(RawFileError, match=r"v\(drvhi_n\)"):
+        figures(tmp_path, LOG)
+
+
+def test_sweep_stops_short_of_crossing(tmp_path):
+    write_sweep(tmp_path, OTHER)
+    for swing_text in SWINGS[4:]:
+        (tmp_path / f"loop_0_{swing_text}.raw").unlink()
+    with pytest.raises(MeasureError, match="does not fall through one"):
+        figures(tmp_path, LOG)
