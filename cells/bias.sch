@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-bias.sch  reference, gated mirror lines and gate biases
+bias.sch  reference, gated bias lines and gate biases
 ------------------------------------------------------------} -40 -1000 0 0 0.4 0.4 {}
 C {iopin.sym} -500 -900 0 0 {name=p1 lab=ibias sim_pinnumber=1}
 C {ipin.sym} -500 -870 0 0 {name=p2 lab=en_lo sim_pinnumber=2}
@@ -136,88 +136,104 @@ N 640 -540 720 -540 {lab=vss}
 C {lab_pin.sym} 720 -540 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {inverter, small, drives
 switch gates only} 580 -470 0 0 0.25 0.25 {}
-T {Gated mirror lines} 900 -880 0 0 0.4 0.4 {layer=4}
-L 4 900 -850 1300 -850 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -720 0 0 {name=M6
-l=0.13u
-w=2u
-ng=1
+T {Gated lines} 900 -1160 0 0 0.4 0.4 {layer=4}
+L 4 900 -1130 1300 -1130 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -1000 0 0 {name=M6
+l=0.5u
+w=24u
+ng=6
 m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-N 980 -750 980 -770 {lab=ibias}
-C {lab_pin.sym} 980 -770 0 1 {name=l69 sig_type=std_logic lab=ibias}
-N 980 -690 980 -670 {lab=ntail_lo}
-C {lab_pin.sym} 980 -670 0 1 {name=l71 sig_type=std_logic lab=ntail_lo}
-N 940 -720 920 -720 {lab=en_lo}
-C {lab_pin.sym} 920 -720 0 0 {name=l73 sig_type=std_logic lab=en_lo}
-N 980 -720 1060 -720 {lab=vss}
-C {lab_pin.sym} 1060 -720 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {pass, small, the line
-slews on 100 uA anyway} 920 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -720 0 0 {name=M7
-l=0.13u
-w=4u
-ng=1
-m=1
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=5.76p
+ad=4.56p
+ps=34.88u
+pd=26.28u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1280 -750 1280 -770 {lab=ntail_lo}
-C {lab_pin.sym} 1280 -770 0 1 {name=l79 sig_type=std_logic lab=ntail_lo}
-N 1280 -690 1280 -670 {lab=ibias}
-C {lab_pin.sym} 1280 -670 0 1 {name=l81 sig_type=std_logic lab=ibias}
-N 1240 -720 1220 -720 {lab=en_lo_b}
-C {lab_pin.sym} 1220 -720 0 0 {name=l83 sig_type=std_logic lab=en_lo_b}
-N 1280 -720 1360 -720 {lab=vdd}
-C {lab_pin.sym} 1360 -720 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {pass, 2 x the NMOS} 1220 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -440 0 0 {name=M8
+N 980 -1030 980 -1050 {lab=vdd}
+C {lab_pin.sym} 980 -1050 0 1 {name=l401 sig_type=std_logic lab=vdd}
+N 980 -970 980 -950 {lab=mid_ntail_lo}
+C {lab_pin.sym} 980 -950 0 1 {name=l402 sig_type=std_logic lab=mid_ntail_lo}
+N 940 -1000 920 -1000 {lab=pref_lo}
+C {lab_pin.sym} 920 -1000 0 0 {name=l403 sig_type=std_logic lab=pref_lo}
+N 980 -1000 1060 -1000 {lab=vdd}
+C {lab_pin.sym} 1060 -1000 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {line source, 6 x 4u,
+150 uA} 920 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -720 0 0 {name=M7
 l=0.13u
-w=1u
-ng=1
+w=12u
+ng=3
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 980 -750 980 -770 {lab=mid_ntail_lo}
+C {lab_pin.sym} 980 -770 0 1 {name=l405 sig_type=std_logic lab=mid_ntail_lo}
+N 980 -690 980 -670 {lab=ntail_lo}
+C {lab_pin.sym} 980 -670 0 1 {name=l406 sig_type=std_logic lab=ntail_lo}
+N 940 -720 920 -720 {lab=en_lo_b}
+C {lab_pin.sym} 920 -720 0 0 {name=l407 sig_type=std_logic lab=en_lo_b}
+N 980 -720 1060 -720 {lab=vdd}
+C {lab_pin.sym} 1060 -720 0 1 {name=l408 sig_type=std_logic lab=vdd}
+T {switch, 3 x 4u,
+one finger per 50 uA} 920 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -720 0 0 {name=M28
+l=0.13u
+w=12u
+ng=3
+m=1
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 1280 -750 1280 -770 {lab=mid_ntail_lo}
+C {lab_pin.sym} 1280 -770 0 1 {name=l409 sig_type=std_logic lab=mid_ntail_lo}
+N 1280 -690 1280 -670 {lab=ntail_lo}
+C {lab_pin.sym} 1280 -670 0 1 {name=l410 sig_type=std_logic lab=ntail_lo}
+N 1240 -720 1220 -720 {lab=en_lo}
+C {lab_pin.sym} 1220 -720 0 0 {name=l411 sig_type=std_logic lab=en_lo}
+N 1280 -720 1360 -720 {lab=vss}
+C {lab_pin.sym} 1360 -720 0 1 {name=l412 sig_type=std_logic lab=vss}
+T {switch, NMOS half,
+same size} 1220 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -440 0 0 {name=M29
+l=0.5u
+w=13.2u
+ng=3
+m=1
+as=3.168p
+ad=3.168p
+ps=19.04u
+pd=19.04u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 980 -470 980 -490 {lab=ntail_lo}
-C {lab_pin.sym} 980 -490 0 1 {name=l89 sig_type=std_logic lab=ntail_lo}
+C {lab_pin.sym} 980 -490 0 1 {name=l413 sig_type=std_logic lab=ntail_lo}
 N 980 -410 980 -390 {lab=vss}
-C {lab_pin.sym} 980 -390 0 1 {name=l91 sig_type=std_logic lab=vss}
-N 940 -440 920 -440 {lab=en_lo_b}
-C {lab_pin.sym} 920 -440 0 0 {name=l93 sig_type=std_logic lab=en_lo_b}
+C {lab_pin.sym} 980 -390 0 1 {name=l414 sig_type=std_logic lab=vss}
+N 940 -440 920 -440 {lab=ntail_lo}
+C {lab_pin.sym} 920 -440 0 0 {name=l415 sig_type=std_logic lab=ntail_lo}
 N 980 -440 1060 -440 {lab=vss}
-C {lab_pin.sym} 1060 -440 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {pull-down, gate load only} 920 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 -440 0 0 {name=C1
-model=cap_cmim
-w=8.11e-6
-l=8.11e-6
-m=1
-spiceprefix=X}
-N 1260 -470 1260 -490 {lab=ntail_lo}
-C {lab_pin.sym} 1260 -490 0 1 {name=l99 sig_type=std_logic lab=ntail_lo}
-N 1260 -410 1260 -390 {lab=vss}
-C {lab_pin.sym} 1260 -390 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {line decoupling, 0.1 pF,
-gate load dominates} 1220 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -720 0 0 {name=M9
+C {lab_pin.sym} 1060 -440 0 1 {name=l416 sig_type=std_logic lab=vss}
+T {line diode, 3 x 4.4u, 150 uA,
+wider fingers trim out the
+mirror chain's Vds errors
+(full-circuit run at tt,
+schematic)} 920 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -440 0 0 {name=M8
 l=0.13u
 w=2u
 ng=1
@@ -230,73 +246,125 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1620 -750 1620 -770 {lab=ibias}
-C {lab_pin.sym} 1620 -770 0 1 {name=l105 sig_type=std_logic lab=ibias}
-N 1620 -690 1620 -670 {lab=nbuf_lo}
-C {lab_pin.sym} 1620 -670 0 1 {name=l107 sig_type=std_logic lab=nbuf_lo}
-N 1580 -720 1560 -720 {lab=en_lo}
-C {lab_pin.sym} 1560 -720 0 0 {name=l109 sig_type=std_logic lab=en_lo}
-N 1620 -720 1700 -720 {lab=vss}
-C {lab_pin.sym} 1700 -720 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {pass, small, the line
-slews on 100 uA anyway} 1560 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -720 0 0 {name=M10
-l=0.13u
-w=4u
-ng=1
+N 1280 -470 1280 -490 {lab=ntail_lo}
+C {lab_pin.sym} 1280 -490 0 1 {name=l417 sig_type=std_logic lab=ntail_lo}
+N 1280 -410 1280 -390 {lab=vss}
+C {lab_pin.sym} 1280 -390 0 1 {name=l418 sig_type=std_logic lab=vss}
+N 1240 -440 1220 -440 {lab=en_lo_b}
+C {lab_pin.sym} 1220 -440 0 0 {name=l419 sig_type=std_logic lab=en_lo_b}
+N 1280 -440 1360 -440 {lab=vss}
+C {lab_pin.sym} 1360 -440 0 1 {name=l420 sig_type=std_logic lab=vss}
+T {pull-down, grounds
+the line when off} 1220 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 -1000 0 0 {name=C1
+model=cap_cmim
+w=18.26e-6
+l=18.26e-6
 m=1
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+spiceprefix=X}
+N 1260 -1030 1260 -1050 {lab=ntail_lo}
+C {lab_pin.sym} 1260 -1050 0 1 {name=l421 sig_type=std_logic lab=ntail_lo}
+N 1260 -970 1260 -950 {lab=vss}
+C {lab_pin.sym} 1260 -950 0 1 {name=l422 sig_type=std_logic lab=vss}
+T {line decoupling, 0.5 pF,
+against the core ripple,
+sized to the 5 ns budget} 1220 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=M9
+l=0.5u
+w=48u
+ng=12
+m=1
+as=10.32p
+ad=9.12p
+ps=61.16u
+pd=52.56u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1920 -750 1920 -770 {lab=nbuf_lo}
-C {lab_pin.sym} 1920 -770 0 1 {name=l115 sig_type=std_logic lab=nbuf_lo}
-N 1920 -690 1920 -670 {lab=ibias}
-C {lab_pin.sym} 1920 -670 0 1 {name=l117 sig_type=std_logic lab=ibias}
-N 1880 -720 1860 -720 {lab=en_lo_b}
-C {lab_pin.sym} 1860 -720 0 0 {name=l119 sig_type=std_logic lab=en_lo_b}
-N 1920 -720 2000 -720 {lab=vdd}
-C {lab_pin.sym} 2000 -720 0 1 {name=l121 sig_type=std_logic lab=vdd}
-T {pass, 2 x the NMOS} 1860 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -440 0 0 {name=M11
+N 1620 -1030 1620 -1050 {lab=vdd}
+C {lab_pin.sym} 1620 -1050 0 1 {name=l423 sig_type=std_logic lab=vdd}
+N 1620 -970 1620 -950 {lab=mid_nbuf_lo}
+C {lab_pin.sym} 1620 -950 0 1 {name=l424 sig_type=std_logic lab=mid_nbuf_lo}
+N 1580 -1000 1560 -1000 {lab=pref_lo}
+C {lab_pin.sym} 1560 -1000 0 0 {name=l425 sig_type=std_logic lab=pref_lo}
+N 1620 -1000 1700 -1000 {lab=vdd}
+C {lab_pin.sym} 1700 -1000 0 1 {name=l426 sig_type=std_logic lab=vdd}
+T {line source, 12 x 4u,
+300 uA} 1560 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -720 0 0 {name=M10
 l=0.13u
-w=1u
-ng=1
+w=24u
+ng=6
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=5.76p
+ad=4.56p
+ps=34.88u
+pd=26.28u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 1620 -750 1620 -770 {lab=mid_nbuf_lo}
+C {lab_pin.sym} 1620 -770 0 1 {name=l427 sig_type=std_logic lab=mid_nbuf_lo}
+N 1620 -690 1620 -670 {lab=nbuf_lo}
+C {lab_pin.sym} 1620 -670 0 1 {name=l428 sig_type=std_logic lab=nbuf_lo}
+N 1580 -720 1560 -720 {lab=en_lo_b}
+C {lab_pin.sym} 1560 -720 0 0 {name=l429 sig_type=std_logic lab=en_lo_b}
+N 1620 -720 1700 -720 {lab=vdd}
+C {lab_pin.sym} 1700 -720 0 1 {name=l430 sig_type=std_logic lab=vdd}
+T {switch, 6 x 4u,
+one finger per 50 uA} 1560 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -720 0 0 {name=M30
+l=0.13u
+w=24u
+ng=6
+m=1
+as=5.76p
+ad=4.56p
+ps=34.88u
+pd=26.28u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 1920 -750 1920 -770 {lab=mid_nbuf_lo}
+C {lab_pin.sym} 1920 -770 0 1 {name=l431 sig_type=std_logic lab=mid_nbuf_lo}
+N 1920 -690 1920 -670 {lab=nbuf_lo}
+C {lab_pin.sym} 1920 -670 0 1 {name=l432 sig_type=std_logic lab=nbuf_lo}
+N 1880 -720 1860 -720 {lab=en_lo}
+C {lab_pin.sym} 1860 -720 0 0 {name=l433 sig_type=std_logic lab=en_lo}
+N 1920 -720 2000 -720 {lab=vss}
+C {lab_pin.sym} 2000 -720 0 1 {name=l434 sig_type=std_logic lab=vss}
+T {switch, NMOS half,
+same size} 1860 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -440 0 0 {name=M31
+l=0.5u
+w=24.9u
+ng=6
+m=1
+as=5.976p
+ad=4.731p
+ps=36.08u
+pd=27.18u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1620 -470 1620 -490 {lab=nbuf_lo}
-C {lab_pin.sym} 1620 -490 0 1 {name=l125 sig_type=std_logic lab=nbuf_lo}
+C {lab_pin.sym} 1620 -490 0 1 {name=l435 sig_type=std_logic lab=nbuf_lo}
 N 1620 -410 1620 -390 {lab=vss}
-C {lab_pin.sym} 1620 -390 0 1 {name=l127 sig_type=std_logic lab=vss}
-N 1580 -440 1560 -440 {lab=en_lo_b}
-C {lab_pin.sym} 1560 -440 0 0 {name=l129 sig_type=std_logic lab=en_lo_b}
+C {lab_pin.sym} 1620 -390 0 1 {name=l436 sig_type=std_logic lab=vss}
+N 1580 -440 1560 -440 {lab=nbuf_lo}
+C {lab_pin.sym} 1560 -440 0 0 {name=l437 sig_type=std_logic lab=nbuf_lo}
 N 1620 -440 1700 -440 {lab=vss}
-C {lab_pin.sym} 1700 -440 0 1 {name=l131 sig_type=std_logic lab=vss}
-T {pull-down, gate load only} 1560 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 -440 0 0 {name=C2
-model=cap_cmim
-w=8.11e-6
-l=8.11e-6
-m=1
-spiceprefix=X}
-N 1900 -470 1900 -490 {lab=nbuf_lo}
-C {lab_pin.sym} 1900 -490 0 1 {name=l135 sig_type=std_logic lab=nbuf_lo}
-N 1900 -410 1900 -390 {lab=vss}
-C {lab_pin.sym} 1900 -390 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {line decoupling, 0.1 pF,
-gate load dominates} 1860 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -720 0 0 {name=M12
+C {lab_pin.sym} 1700 -440 0 1 {name=l438 sig_type=std_logic lab=vss}
+T {line diode, 6 x 4.15u, 300 uA,
+wider fingers trim out the
+mirror chain's Vds errors
+(full-circuit run at tt,
+schematic)} 1560 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -440 0 0 {name=M11
 l=0.13u
 w=2u
 ng=1
@@ -309,73 +377,112 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 2260 -750 2260 -770 {lab=ibias}
-C {lab_pin.sym} 2260 -770 0 1 {name=l141 sig_type=std_logic lab=ibias}
-N 2260 -690 2260 -670 {lab=ntail_hi}
-C {lab_pin.sym} 2260 -670 0 1 {name=l143 sig_type=std_logic lab=ntail_hi}
-N 2220 -720 2200 -720 {lab=en_hi}
-C {lab_pin.sym} 2200 -720 0 0 {name=l145 sig_type=std_logic lab=en_hi}
-N 2260 -720 2340 -720 {lab=vss}
-C {lab_pin.sym} 2340 -720 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {pass, small, the line
-slews on 100 uA anyway} 2200 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -720 0 0 {name=M13
-l=0.13u
-w=4u
-ng=1
+N 1920 -470 1920 -490 {lab=nbuf_lo}
+C {lab_pin.sym} 1920 -490 0 1 {name=l439 sig_type=std_logic lab=nbuf_lo}
+N 1920 -410 1920 -390 {lab=vss}
+C {lab_pin.sym} 1920 -390 0 1 {name=l440 sig_type=std_logic lab=vss}
+N 1880 -440 1860 -440 {lab=en_lo_b}
+C {lab_pin.sym} 1860 -440 0 0 {name=l441 sig_type=std_logic lab=en_lo_b}
+N 1920 -440 2000 -440 {lab=vss}
+C {lab_pin.sym} 2000 -440 0 1 {name=l442 sig_type=std_logic lab=vss}
+T {pull-down, grounds
+the line when off} 1860 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1000 0 0 {name=M12
+l=0.5u
+w=24u
+ng=6
 m=1
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=5.76p
+ad=4.56p
+ps=34.88u
+pd=26.28u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 2560 -750 2560 -770 {lab=ntail_hi}
-C {lab_pin.sym} 2560 -770 0 1 {name=l151 sig_type=std_logic lab=ntail_hi}
-N 2560 -690 2560 -670 {lab=ibias}
-C {lab_pin.sym} 2560 -670 0 1 {name=l153 sig_type=std_logic lab=ibias}
-N 2520 -720 2500 -720 {lab=en_hi_b}
-C {lab_pin.sym} 2500 -720 0 0 {name=l155 sig_type=std_logic lab=en_hi_b}
-N 2560 -720 2640 -720 {lab=vdd}
-C {lab_pin.sym} 2640 -720 0 1 {name=l157 sig_type=std_logic lab=vdd}
-T {pass, 2 x the NMOS} 2500 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -440 0 0 {name=M14
+N 2260 -1030 2260 -1050 {lab=vdd}
+C {lab_pin.sym} 2260 -1050 0 1 {name=l443 sig_type=std_logic lab=vdd}
+N 2260 -970 2260 -950 {lab=mid_ntail_hi}
+C {lab_pin.sym} 2260 -950 0 1 {name=l444 sig_type=std_logic lab=mid_ntail_hi}
+N 2220 -1000 2200 -1000 {lab=pref_hi}
+C {lab_pin.sym} 2200 -1000 0 0 {name=l445 sig_type=std_logic lab=pref_hi}
+N 2260 -1000 2340 -1000 {lab=vdd}
+C {lab_pin.sym} 2340 -1000 0 1 {name=l446 sig_type=std_logic lab=vdd}
+T {line source, 6 x 4u,
+150 uA} 2200 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -720 0 0 {name=M13
 l=0.13u
-w=1u
-ng=1
+w=12u
+ng=3
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2260 -750 2260 -770 {lab=mid_ntail_hi}
+C {lab_pin.sym} 2260 -770 0 1 {name=l447 sig_type=std_logic lab=mid_ntail_hi}
+N 2260 -690 2260 -670 {lab=ntail_hi}
+C {lab_pin.sym} 2260 -670 0 1 {name=l448 sig_type=std_logic lab=ntail_hi}
+N 2220 -720 2200 -720 {lab=en_hi_b}
+C {lab_pin.sym} 2200 -720 0 0 {name=l449 sig_type=std_logic lab=en_hi_b}
+N 2260 -720 2340 -720 {lab=vdd}
+C {lab_pin.sym} 2340 -720 0 1 {name=l450 sig_type=std_logic lab=vdd}
+T {switch, 3 x 4u,
+one finger per 50 uA} 2200 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -720 0 0 {name=M32
+l=0.13u
+w=12u
+ng=3
+m=1
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2560 -750 2560 -770 {lab=mid_ntail_hi}
+C {lab_pin.sym} 2560 -770 0 1 {name=l451 sig_type=std_logic lab=mid_ntail_hi}
+N 2560 -690 2560 -670 {lab=ntail_hi}
+C {lab_pin.sym} 2560 -670 0 1 {name=l452 sig_type=std_logic lab=ntail_hi}
+N 2520 -720 2500 -720 {lab=en_hi}
+C {lab_pin.sym} 2500 -720 0 0 {name=l453 sig_type=std_logic lab=en_hi}
+N 2560 -720 2640 -720 {lab=vss}
+C {lab_pin.sym} 2640 -720 0 1 {name=l454 sig_type=std_logic lab=vss}
+T {switch, NMOS half,
+same size} 2500 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -440 0 0 {name=M33
+l=0.5u
+w=13.2u
+ng=3
+m=1
+as=3.168p
+ad=3.168p
+ps=19.04u
+pd=19.04u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 2260 -470 2260 -490 {lab=ntail_hi}
-C {lab_pin.sym} 2260 -490 0 1 {name=l161 sig_type=std_logic lab=ntail_hi}
+C {lab_pin.sym} 2260 -490 0 1 {name=l455 sig_type=std_logic lab=ntail_hi}
 N 2260 -410 2260 -390 {lab=vss}
-C {lab_pin.sym} 2260 -390 0 1 {name=l163 sig_type=std_logic lab=vss}
-N 2220 -440 2200 -440 {lab=en_hi_b}
-C {lab_pin.sym} 2200 -440 0 0 {name=l165 sig_type=std_logic lab=en_hi_b}
+C {lab_pin.sym} 2260 -390 0 1 {name=l456 sig_type=std_logic lab=vss}
+N 2220 -440 2200 -440 {lab=ntail_hi}
+C {lab_pin.sym} 2200 -440 0 0 {name=l457 sig_type=std_logic lab=ntail_hi}
 N 2260 -440 2340 -440 {lab=vss}
-C {lab_pin.sym} 2340 -440 0 1 {name=l167 sig_type=std_logic lab=vss}
-T {pull-down, gate load only} 2200 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2540 -440 0 0 {name=C3
-model=cap_cmim
-w=8.11e-6
-l=8.11e-6
-m=1
-spiceprefix=X}
-N 2540 -470 2540 -490 {lab=ntail_hi}
-C {lab_pin.sym} 2540 -490 0 1 {name=l171 sig_type=std_logic lab=ntail_hi}
-N 2540 -410 2540 -390 {lab=vss}
-C {lab_pin.sym} 2540 -390 0 1 {name=l173 sig_type=std_logic lab=vss}
-T {line decoupling, 0.1 pF,
-gate load dominates} 2500 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -720 0 0 {name=M15
+C {lab_pin.sym} 2340 -440 0 1 {name=l458 sig_type=std_logic lab=vss}
+T {line diode, 3 x 4.4u, 150 uA,
+wider fingers trim out the
+mirror chain's Vds errors
+(full-circuit run at tt,
+schematic)} 2200 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -440 0 0 {name=M14
 l=0.13u
 w=2u
 ng=1
@@ -388,18 +495,174 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 2900 -750 2900 -770 {lab=ibias}
-C {lab_pin.sym} 2900 -770 0 1 {name=l177 sig_type=std_logic lab=ibias}
-N 2900 -690 2900 -670 {lab=nbuf_hi}
-C {lab_pin.sym} 2900 -670 0 1 {name=l179 sig_type=std_logic lab=nbuf_hi}
-N 2860 -720 2840 -720 {lab=en_hi}
-C {lab_pin.sym} 2840 -720 0 0 {name=l181 sig_type=std_logic lab=en_hi}
-N 2900 -720 2980 -720 {lab=vss}
-C {lab_pin.sym} 2980 -720 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {pass, small, the line
-slews on 100 uA anyway} 2840 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -720 0 0 {name=M16
+N 2560 -470 2560 -490 {lab=ntail_hi}
+C {lab_pin.sym} 2560 -490 0 1 {name=l459 sig_type=std_logic lab=ntail_hi}
+N 2560 -410 2560 -390 {lab=vss}
+C {lab_pin.sym} 2560 -390 0 1 {name=l460 sig_type=std_logic lab=vss}
+N 2520 -440 2500 -440 {lab=en_hi_b}
+C {lab_pin.sym} 2500 -440 0 0 {name=l461 sig_type=std_logic lab=en_hi_b}
+N 2560 -440 2640 -440 {lab=vss}
+C {lab_pin.sym} 2640 -440 0 1 {name=l462 sig_type=std_logic lab=vss}
+T {pull-down, grounds
+the line when off} 2500 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2540 -1000 0 0 {name=C2
+model=cap_cmim
+w=18.26e-6
+l=18.26e-6
+m=1
+spiceprefix=X}
+N 2540 -1030 2540 -1050 {lab=ntail_hi}
+C {lab_pin.sym} 2540 -1050 0 1 {name=l463 sig_type=std_logic lab=ntail_hi}
+N 2540 -970 2540 -950 {lab=vss}
+C {lab_pin.sym} 2540 -950 0 1 {name=l464 sig_type=std_logic lab=vss}
+T {line decoupling, 0.5 pF,
+against the core ripple,
+sized to the 5 ns budget} 2500 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -1000 0 0 {name=M15
+l=0.5u
+w=48u
+ng=12
+m=1
+as=10.32p
+ad=9.12p
+ps=61.16u
+pd=52.56u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2900 -1030 2900 -1050 {lab=vdd}
+C {lab_pin.sym} 2900 -1050 0 1 {name=l465 sig_type=std_logic lab=vdd}
+N 2900 -970 2900 -950 {lab=mid_nbuf_hi}
+C {lab_pin.sym} 2900 -950 0 1 {name=l466 sig_type=std_logic lab=mid_nbuf_hi}
+N 2860 -1000 2840 -1000 {lab=pref_hi}
+C {lab_pin.sym} 2840 -1000 0 0 {name=l467 sig_type=std_logic lab=pref_hi}
+N 2900 -1000 2980 -1000 {lab=vdd}
+C {lab_pin.sym} 2980 -1000 0 1 {name=l468 sig_type=std_logic lab=vdd}
+T {line source, 12 x 4u,
+300 uA} 2840 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -720 0 0 {name=M16
 l=0.13u
+w=24u
+ng=6
+m=1
+as=5.76p
+ad=4.56p
+ps=34.88u
+pd=26.28u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2900 -750 2900 -770 {lab=mid_nbuf_hi}
+C {lab_pin.sym} 2900 -770 0 1 {name=l469 sig_type=std_logic lab=mid_nbuf_hi}
+N 2900 -690 2900 -670 {lab=nbuf_hi}
+C {lab_pin.sym} 2900 -670 0 1 {name=l470 sig_type=std_logic lab=nbuf_hi}
+N 2860 -720 2840 -720 {lab=en_hi_b}
+C {lab_pin.sym} 2840 -720 0 0 {name=l471 sig_type=std_logic lab=en_hi_b}
+N 2900 -720 2980 -720 {lab=vdd}
+C {lab_pin.sym} 2980 -720 0 1 {name=l472 sig_type=std_logic lab=vdd}
+T {switch, 6 x 4u,
+one finger per 50 uA} 2840 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -720 0 0 {name=M34
+l=0.13u
+w=24u
+ng=6
+m=1
+as=5.76p
+ad=4.56p
+ps=34.88u
+pd=26.28u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 3200 -750 3200 -770 {lab=mid_nbuf_hi}
+C {lab_pin.sym} 3200 -770 0 1 {name=l473 sig_type=std_logic lab=mid_nbuf_hi}
+N 3200 -690 3200 -670 {lab=nbuf_hi}
+C {lab_pin.sym} 3200 -670 0 1 {name=l474 sig_type=std_logic lab=nbuf_hi}
+N 3160 -720 3140 -720 {lab=en_hi}
+C {lab_pin.sym} 3140 -720 0 0 {name=l475 sig_type=std_logic lab=en_hi}
+N 3200 -720 3280 -720 {lab=vss}
+C {lab_pin.sym} 3280 -720 0 1 {name=l476 sig_type=std_logic lab=vss}
+T {switch, NMOS half,
+same size} 3140 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -440 0 0 {name=M35
+l=0.5u
+w=24.9u
+ng=6
+m=1
+as=5.976p
+ad=4.731p
+ps=36.08u
+pd=27.18u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2900 -470 2900 -490 {lab=nbuf_hi}
+C {lab_pin.sym} 2900 -490 0 1 {name=l477 sig_type=std_logic lab=nbuf_hi}
+N 2900 -410 2900 -390 {lab=vss}
+C {lab_pin.sym} 2900 -390 0 1 {name=l478 sig_type=std_logic lab=vss}
+N 2860 -440 2840 -440 {lab=nbuf_hi}
+C {lab_pin.sym} 2840 -440 0 0 {name=l479 sig_type=std_logic lab=nbuf_hi}
+N 2900 -440 2980 -440 {lab=vss}
+C {lab_pin.sym} 2980 -440 0 1 {name=l480 sig_type=std_logic lab=vss}
+T {line diode, 6 x 4.15u, 300 uA,
+wider fingers trim out the
+mirror chain's Vds errors
+(full-circuit run at tt,
+schematic)} 2840 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -440 0 0 {name=M17
+l=0.13u
+w=2u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 3200 -470 3200 -490 {lab=nbuf_hi}
+C {lab_pin.sym} 3200 -490 0 1 {name=l481 sig_type=std_logic lab=nbuf_hi}
+N 3200 -410 3200 -390 {lab=vss}
+C {lab_pin.sym} 3200 -390 0 1 {name=l482 sig_type=std_logic lab=vss}
+N 3160 -440 3140 -440 {lab=en_hi_b}
+C {lab_pin.sym} 3140 -440 0 0 {name=l483 sig_type=std_logic lab=en_hi_b}
+N 3200 -440 3280 -440 {lab=vss}
+C {lab_pin.sym} 3280 -440 0 1 {name=l484 sig_type=std_logic lab=vss}
+T {pull-down, grounds
+the line when off} 3140 -370 0 0 0.25 0.25 {}
+T {Band references} 3500 -1160 0 0 0.4 0.4 {layer=4}
+L 4 3500 -1130 3900 -1130 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 -1000 0 0 {name=M37
+l=0.5u
+w=8u
+ng=2
+m=1
+as=2.72p
+ad=1.52p
+ps=17.36u
+pd=8.76u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 3580 -1030 3580 -1050 {lab=vdd}
+C {lab_pin.sym} 3580 -1050 0 1 {name=l485 sig_type=std_logic lab=vdd}
+N 3580 -970 3580 -950 {lab=pref_lo}
+C {lab_pin.sym} 3580 -950 0 1 {name=l486 sig_type=std_logic lab=pref_lo}
+N 3540 -1000 3520 -1000 {lab=pref_lo}
+C {lab_pin.sym} 3520 -1000 0 0 {name=l487 sig_type=std_logic lab=pref_lo}
+N 3580 -1000 3660 -1000 {lab=vdd}
+C {lab_pin.sym} 3660 -1000 0 1 {name=l488 sig_type=std_logic lab=vdd}
+T {band reference,
+2 x 4u, 50 uA} 3520 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -720 0 0 {name=M36
+l=0.5u
 w=4u
 ng=1
 m=1
@@ -407,53 +670,71 @@ as=1.36p
 ad=1.36p
 ps=8.68u
 pd=8.68u
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-N 3200 -750 3200 -770 {lab=nbuf_hi}
-C {lab_pin.sym} 3200 -770 0 1 {name=l187 sig_type=std_logic lab=nbuf_hi}
-N 3200 -690 3200 -670 {lab=ibias}
-C {lab_pin.sym} 3200 -670 0 1 {name=l189 sig_type=std_logic lab=ibias}
-N 3160 -720 3140 -720 {lab=en_hi_b}
-C {lab_pin.sym} 3140 -720 0 0 {name=l191 sig_type=std_logic lab=en_hi_b}
-N 3200 -720 3280 -720 {lab=vdd}
-C {lab_pin.sym} 3280 -720 0 1 {name=l193 sig_type=std_logic lab=vdd}
-T {pass, 2 x the NMOS} 3140 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -440 0 0 {name=M17
-l=0.13u
-w=1u
-ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 2900 -470 2900 -490 {lab=nbuf_hi}
-C {lab_pin.sym} 2900 -490 0 1 {name=l197 sig_type=std_logic lab=nbuf_hi}
-N 2900 -410 2900 -390 {lab=vss}
-C {lab_pin.sym} 2900 -390 0 1 {name=l199 sig_type=std_logic lab=vss}
-N 2860 -440 2840 -440 {lab=en_hi_b}
-C {lab_pin.sym} 2840 -440 0 0 {name=l201 sig_type=std_logic lab=en_hi_b}
-N 2900 -440 2980 -440 {lab=vss}
-C {lab_pin.sym} 2980 -440 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {pull-down, gate load only} 2840 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3180 -440 0 0 {name=C4
-model=cap_cmim
-w=8.11e-6
-l=8.11e-6
+N 3580 -750 3580 -770 {lab=pref_lo}
+C {lab_pin.sym} 3580 -770 0 1 {name=l489 sig_type=std_logic lab=pref_lo}
+N 3580 -690 3580 -670 {lab=vss}
+C {lab_pin.sym} 3580 -670 0 1 {name=l490 sig_type=std_logic lab=vss}
+N 3540 -720 3520 -720 {lab=ibias}
+C {lab_pin.sym} 3520 -720 0 0 {name=l491 sig_type=std_logic lab=ibias}
+N 3580 -720 3660 -720 {lab=vss}
+C {lab_pin.sym} 3660 -720 0 1 {name=l492 sig_type=std_logic lab=vss}
+T {half unit, one 4u
+finger, 50 uA} 3520 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -1000 0 0 {name=M39
+l=0.5u
+w=8u
+ng=2
 m=1
-spiceprefix=X}
-N 3180 -470 3180 -490 {lab=nbuf_hi}
-C {lab_pin.sym} 3180 -490 0 1 {name=l207 sig_type=std_logic lab=nbuf_hi}
-N 3180 -410 3180 -390 {lab=vss}
-C {lab_pin.sym} 3180 -390 0 1 {name=l209 sig_type=std_logic lab=vss}
-T {line decoupling, 0.1 pF,
-gate load dominates} 3140 -370 0 0 0.25 0.25 {}
+as=2.72p
+ad=1.52p
+ps=17.36u
+pd=8.76u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 3880 -1030 3880 -1050 {lab=vdd}
+C {lab_pin.sym} 3880 -1050 0 1 {name=l493 sig_type=std_logic lab=vdd}
+N 3880 -970 3880 -950 {lab=pref_hi}
+C {lab_pin.sym} 3880 -950 0 1 {name=l494 sig_type=std_logic lab=pref_hi}
+N 3840 -1000 3820 -1000 {lab=pref_hi}
+C {lab_pin.sym} 3820 -1000 0 0 {name=l495 sig_type=std_logic lab=pref_hi}
+N 3880 -1000 3960 -1000 {lab=vdd}
+C {lab_pin.sym} 3960 -1000 0 1 {name=l496 sig_type=std_logic lab=vdd}
+T {band reference,
+2 x 4u, 50 uA} 3820 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3860 -720 0 0 {name=M38
+l=0.5u
+w=4u
+ng=1
+m=1
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 3880 -750 3880 -770 {lab=pref_hi}
+C {lab_pin.sym} 3880 -770 0 1 {name=l497 sig_type=std_logic lab=pref_hi}
+N 3880 -690 3880 -670 {lab=vss}
+C {lab_pin.sym} 3880 -670 0 1 {name=l498 sig_type=std_logic lab=vss}
+N 3840 -720 3820 -720 {lab=ibias}
+C {lab_pin.sym} 3820 -720 0 0 {name=l499 sig_type=std_logic lab=ibias}
+N 3880 -720 3960 -720 {lab=vss}
+C {lab_pin.sym} 3960 -720 0 1 {name=l500 sig_type=std_logic lab=vss}
+T {half unit, one 4u
+finger, 50 uA} 3820 -650 0 0 0.25 0.25 {}
+T {Each band has its own PMOS reference, so switching
+one band's lines cannot move the other band's. The
+switches sit at the mirror drains, because a switch at
+the source lets the mirror source sag while off and
+kicks the reference gate when it closes.} 3500 -560 0 0 0.25 0.25 {}
 T {Gate-bias replicas} 0 -260 0 0 0.4 0.4 {layer=4}
 L 4 0 -230 400 -230 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -40 0 0 {name=M18
