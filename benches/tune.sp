@@ -19,7 +19,7 @@
 * capacitance behind the 1 kohm DAC and the steep end of the varactor leave
 * the tone tens of MHz high for the first 10 ns.
 .param t_en=1n t_edge=100p t_window=3n
-.param t_start=9n t_up=10n t_down=22n t_enable=6n t_swap=8n
+.param t_start=14n t_up=10n t_down=22n t_enable=6n t_swap=14n
 
 .param s1={t_en+t_start+t_window}
 .param s2={s1+t_up+t_window}
@@ -40,7 +40,7 @@
 * 5         on    off   max        0          s5
 * 6         on    off   0          0          s6
 * 7         off   on    0          0          s7
-* 8         off   on    0          max        122 ns
+* 8         off   on    0          max        133 ns
 ven_lo en_lo_s 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd} {s6} {vdd} {s6+t_edge} 0)
 ven_hi en_hi_s 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd} {s4} {vdd} {s4+t_edge} 0
 +                    {s6} 0 {s6+t_edge} {vdd})
@@ -77,7 +77,7 @@ foreach code 0 1 2 3
   alterparam code_lo = $code
   alterparam code_hi = 2
   reset
-  tran 2p 122n 0 2p
+  tran 2p 133n 0 2p
   write tune_lo{$code}_hi2.raw $outputs $sources $stress
   destroy all
 end
@@ -86,7 +86,7 @@ foreach code 0 1 3
   alterparam code_lo = 2
   alterparam code_hi = $code
   reset
-  tran 2p 122n 0 2p
+  tran 2p 133n 0 2p
   write tune_lo2_hi{$code}.raw $outputs $sources $stress
   destroy all
 end

@@ -14,7 +14,7 @@ from slatone.measure.rawfile import read_transient
 from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
 from slatone.measure.stimulus import plateaus
 from slatone.measure.stress import CORE_PAIRS, peak_stress, vectors_of
-from slatone.measure.window import missing_reason, phase_tone, strongest_bin
+from slatone.measure.window import FLOOR_DBM, missing_reason, phase_tone, strongest_bin
 
 NOMINAL     = 2
 CODES       = (0, 1, 2, 3)
@@ -121,9 +121,11 @@ def tones(time, vectors, window, bands):
     lines = {band: [strongest_bin(time, wave(band, side), BANDS[band], *window)
                     for side in SIDES]
              for band in bands}
+    # A line under the floor is noise, whose phase slope gives no frequency.
     coarse = {band: sum(line.freq for line in found) / len(found)
               for band, found in lines.items()
-              if all(line.freq is not None for line in found)}
+              if all(line.freq is not None and dbm(line.amplitude) >= FLOOR_DBM
+                     for line in found)}
 
     # weaker output's power, of the band's largest bin where no line stands
     measured, powers = {}, {}
@@ -141,9 +143,12 @@ def tones(time, vectors, window, bands):
         if band in measured:
             reasons = [missing_reason(dbm(tone.amplitude), tone.fade_db, powers.get(OTHER[band]))
                        for tone in measured[band]]
+            low, high = BANDS[band]
+            reasons += ["phase slope leaves the band, no steady tone"
+                        for tone in measured[band] if not low <= tone.freq <= high]
             reason = next((reason for reason in reasons if reason), None)
         else:
-            reason = "no line inside the band"
+            reason = missing_reason(powers[band]) or "no line inside the band"
         if reason:
             result[band] = Tone(None, powers[band], reason)
             continue
