@@ -266,8 +266,10 @@ def test_tone_under_floor():
 
 def test_flat_output(nominal):
     # the low outputs sit at DC while the low band is off
-    with pytest.raises(MeasureError):
-        tones(TIME, nominal, (106 * NS, 109 * NS), ["lo", "hi"])
+    found = tones(TIME, nominal, (106 * NS, 109 * NS), ["lo", "hi"])
+    assert found["lo"].freq is None
+    assert "floor" in found["lo"].reason
+    assert found["hi"].freq is not None
 
 
 def test_outputs_disagree(nominal):
@@ -451,3 +453,15 @@ def test_missing_vector(tmp_path):
     write_raw(tmp_path / "tune_lo0_hi2.raw", vectors, time)
     with pytest.raises(RawFileError, match=r"v\(vtune_hi_s\)"):
         tune.figures(tmp_path)
+
+
+def test_noise_window_is_a_missing_tone(nominal):
+    # 10 uV of noise on the low outputs, whose phase slope is meaningless
+    vectors = dict(nominal)
+    noise = np.random.default_rng(7).normal(0, 1e-5, (2, len(TIME)))
+    vectors["v(load_lo_p)"] = 0.9 + noise[0]
+    vectors["v(load_lo_n)"] = 0.9 + noise[1]
+    found = tones(TIME, vectors, (61 * NS, 64 * NS), ["lo", "hi"])
+    assert found["lo"].freq is None
+    assert "floor" in found["lo"].reason
+    assert found["hi"].freq is not None
