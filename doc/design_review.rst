@@ -91,22 +91,33 @@ M (minor).
        (ratio 1.245), so nominal codes that cover both bands at once do not
        exist.
      - S
-     - Each band is judged at its best code with the other code nominal, and
-       the tune bench prints the frequency pairs that it reached.
-     - Rows lo_band and hi_band; tune bench frequency table.
+     - None yet. Each band is judged at its best code with the other code
+       nominal, and the tune bench prints every frequency pair it reached.
+       At tt the tones do not coexist where the tanks come closest
+       (section 3).
+     - Rows lo_band, hi_band, tune_tone_power and tune_balance, listed as
+       unmet.
    * - R2
      - Power, balance and intermodulation are judged at mid-tune only; a tone
        that fails at a tune corner passes the main bench.
      - S
-     - The tune bench prints the worst concurrent tone power and balance over
-       its concurrent segments.
-     - Figures tune.tune_weaker_tone_dbm and tune.tune_tone_diff_db.
+     - Own rows tune_tone_power and tune_balance hold the weaker tone and
+       the tone difference over every concurrent segment of the tune bench.
+       The startup bench repeats its three sequences at the closest tune
+       pair (vtune_lo 1.2 V, vtune_hi 0 V). Intermodulation across the tune
+       segments is not measured yet.
+     - Rows tune_tone_power, tune_balance and startup_con; intermodulation
+       at the tune corners listed as not built.
    * - R3
      - The varactor range budget of 12.7% leaves out pulling, so a corner can
        miss the high band at every code.
      - S
-     - Range budget raised to 15.2%.
-     - Rows hi_band and lo_band at every corner.
+     - The cover margin of each code includes pulling, because it is the
+       worst over the other band's tune ends and single-band mode. The
+       varactors give 12.6 to 15.3% of one code's centre in single-band
+       mode (tune bench, tt, schematic), short of the 15.2% that the case
+       asks at most codes.
+     - Rows lo_band and hi_band at every corner, listed as unmet.
 
 2. Impedance levels after the first run
 =======================================
@@ -120,3 +131,32 @@ order. The low gate-loop mode then lies at 10.7 GHz, below the plan's 18 GHz
 rule, which had been set to limit the other tone's boost on the gates. The
 competition figure and the loop bench judge that boost directly, so the rule
 is dropped. The note on mode competition in the failure notes gives the runs.
+
+3. Status at typical
+====================
+
+The figures below are from ``signoff sim`` runs of single benches at tt on
+the schematic, after the changes of section 2 and of the mode-competition
+note.
+
+D1. The peak gate-drain voltage of the startup bench is 1.47 V at mid-tune
+(high pair, while the high band starts beside the running low band). The tune
+bench reaches 1.67 V on the low pair at the lowest low code with vtune_lo at
+1.2 V, concurrent, which is over the 1.55 V budget and the 1.65 V rating, so
+row vgd_peak is unmet at tt. The swing grows with the tank's parallel
+resistance at the top of each band, and nothing limits the amplitude there.
+
+D3. Each band starts when added to the running other band at mid-tune. The
+low tone reaches 90% of its final amplitude 17.8 ns after its enable edge
+with the high band running, and the high tone 6.6 ns after its edge with the
+low band running. The loop bench gives the low tone a gain of 1.39 against
+the high tone at its running gate swing of 1.01 V, and the high tone 1.64
+against the low tone at 1.08 V. Three attempts are recorded. The plan's
+levels failed in every order (section 2). New impedance levels and gate loads
+started both tones in every order, but left the low tone with a gain of 1.08
+against the running high tone, and a mismatch run lost it. A low pair of
+higher overdrive with a 2.0 mA tail and restored gate load gave the figures
+above. The enable-edge restart was not needed at mid-tune and was not built.
+At the closest tune pair (vtune_lo 1.2 V, vtune_hi 0 V) neither added band
+starts and the low tone dies when both start from off, so row startup_con is
+unmet at tt.
