@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests import signals
+from tests.signals import assert_fails, parse
+
 ROOT = Path(__file__).resolve().parents[1]
 
 F_LO = 5.1037e9
@@ -68,20 +71,7 @@ def write_deck(folder, outputs, stop_ns=40, names=None):
 
 
 def run_post(folder):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "slatone.post.main"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=300)
-
-
-def parse(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        values[name] = float(number)
-    return values
+    return signals.run_post("main", folder)
 
 
 # ============================================================================
@@ -114,12 +104,6 @@ def test_figures(tmp_path, outputs, weaker, lo_weaker, hi_weaker, product):
 # ============================================================================
 # Failures
 # ============================================================================
-
-def assert_fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
-
 
 def test_no_run_folder():
     assert_fails(run_post(None), "SIGNOFF_DIR")

@@ -11,6 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests import signals
+from tests.signals import assert_fails, parse
+
 from slatone.measure import MeasureError
 from slatone.measure.stress import CORE_PAIRS, vectors_of
 from slatone.post.startup import PAIRS, figures, measure_record, record_name
@@ -313,26 +316,7 @@ def test_missing_tone_sets_the_figure(tmp_path):
 # ============================================================================
 
 def run_post(folder):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "slatone.post.startup"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=300)
-
-
-def parse(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        values[name] = float(number)
-    return values
-
-
-def assert_fails(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
+    return signals.run_post("startup", folder)
 
 
 def test_no_run_folder():

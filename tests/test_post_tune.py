@@ -4,6 +4,8 @@
 
 import numpy as np
 import pytest
+
+from tests.signals import parse
 from spicelib.raw.raw_write import RawWrite, Trace
 
 from slatone.measure import MeasureError
@@ -158,11 +160,7 @@ def run_main(monkeypatch, capsys, records):
     monkeypatch.setenv("SIGNOFF_DIR", "tune_runs")
     tune.main()
     output = capsys.readouterr()
-    values = {}
-    for line in output.out.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        values[name] = float(number)
+    values = parse(output.out)
     return values, output.err.splitlines()
 
 

@@ -6,6 +6,8 @@
 import numpy as np
 import pytest
 
+from tests.signals import tones, uneven_time
+
 from slatone.measure import MeasureError
 from slatone.measure.spectrum import power_at, strongest_line, two_tone
 
@@ -18,16 +20,7 @@ def dbm(amplitude, resistance=50.0):
 
 
 def simulator_time(stop_ns=45.0, seed=7):
-    """Uneven steps of 0.5 to 2 ps, as a transient solver leaves them."""
-    steps = np.random.default_rng(seed).uniform(0.5e-12, 2.0e-12, int(stop_ns / 1.2e-3))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return time[time <= stop_ns * 1e-9]
-
-
-def tones(time, lines, offset=0.0):
-    """Sum of cosines, each given as (frequency, amplitude, phase)."""
-    return offset + sum(amplitude * np.cos(2 * np.pi * freq * time + phase)
-                        for freq, amplitude, phase in lines)
+    return uneven_time(stop_ns, seed)
 
 
 # ============================================================================

@@ -2,13 +2,12 @@
 # main.py  tone powers and intermodulation of the main bench
 # ----------------------------------------------------------------------------
 
-import os
-import sys
 from pathlib import Path
 
 from slatone.measure import MeasureError
 from slatone.measure.rawfile import read_transient
 from slatone.measure.spectrum import HI_BAND, LO_BAND, power_at, strongest_line
+from slatone.post import report
 
 RECORD_NS = 40.0
 WINDOW_NS = 20.0
@@ -56,17 +55,7 @@ def figures(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run_dir:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        values = figures(run_dir)
-    except MeasureError as error:
-        sys.exit(f"slatone.post.main: {error}")
-
-    # Nothing is printed until every figure exists.
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report("main", lambda run_dir: (figures(run_dir), []))
 
 
 if __name__ == "__main__":

@@ -2,8 +2,6 @@
 # startup.py  start-up times of the enable sequences
 # ----------------------------------------------------------------------------
 
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +15,7 @@ from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
 from slatone.measure.stimulus import edge_time
 from slatone.measure.stress import CORE_PAIRS, peak_stress, vectors_of
 from slatone.measure.window import missing_reason, strongest_bin
+from slatone.post import report
 
 RECORD_NS   = 80.0
 REST_NS     = 5.0
@@ -179,18 +178,7 @@ def figures(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run_dir:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        values, notes = figures(run_dir)
-    except MeasureError as error:
-        sys.exit(f"slatone.post.startup: {error}")
-
-    for note in notes:
-        print(f"slatone.post.startup: {note}", file=sys.stderr)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report("startup", figures)
 
 
 if __name__ == "__main__":

@@ -2,8 +2,6 @@
 # tune.py  band cover and tuning range of the tune bench
 # ----------------------------------------------------------------------------
 
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +13,7 @@ from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
 from slatone.measure.stimulus import plateaus
 from slatone.measure.stress import CORE_PAIRS, peak_stress, vectors_of
 from slatone.measure.window import FLOOR_DBM, missing_reason, phase_tone, strongest_bin
+from slatone.post import report
 
 NOMINAL     = 2
 CODES       = (0, 1, 2, 3)
@@ -269,18 +268,7 @@ def figures(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run_dir:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        values, notes = figures(run_dir)
-    except MeasureError as error:
-        sys.exit(f"slatone.post.tune: {error}")
-
-    for note in notes:
-        print(f"slatone.post.tune: {note}", file=sys.stderr)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report("tune", figures)
 
 
 if __name__ == "__main__":
