@@ -98,7 +98,7 @@ echo "f_hi_loop_hz = $f_hi_found"
 * swept tone from small to past its running swing
 let run = 0
 foreach mode 0 1
-  foreach big 0.05 0.15 0.3 0.45 0.6 0.8 1.0 1.2
+  foreach big 0.05 0.15 0.3 0.45 0.6 0.8 1.0 1.2 1.5 1.8
     alterparam mode=$mode
     alterparam b_big=$big
     reset
