@@ -270,12 +270,16 @@ def test_flat_output(nominal):
     assert found["hi"].freq is not None
 
 
-def test_outputs_disagree(nominal):
+def test_common_mode_line_leaves_the_tone(nominal):
+    # A common-mode line 250 MHz away beats with the tone in opposite senses at
+    # p and n, which moves a single output's reading by megahertz.
     vectors = dict(nominal)
-    shifted = 0.2 * np.cos(2 * np.pi * (5.37 * GHZ + 5e6) * TIME)
-    vectors["v(load_lo_n)"] = np.where(TIME > 50 * NS, 0.9 + shifted, nominal["v(load_lo_n)"])
-    with pytest.raises(MeasureError, match="lo outputs disagree"):
-        tones(TIME, vectors, (61 * NS, 64 * NS), ["lo", "hi"])
+    common = 0.06 * np.cos(2 * np.pi * 5.62 * GHZ * TIME)
+    for side in ("p", "n"):
+        vectors[f"v(load_lo_{side})"] = nominal[f"v(load_lo_{side})"] + common
+    found = tones(TIME, vectors, (61 * NS, 64 * NS), ["lo", "hi"])
+    assert found["lo"].freq / GHZ == pytest.approx(5.37, abs=FREQ_GHZ)
+
 
 
 # ============================================================================

@@ -20,7 +20,6 @@ CODES       = (0, 1, 2, 3)
 WINDOW_NS   = 3.0
 SHORTEST_NS = 8.0
 LEVEL_V     = 1e-3
-AGREE_HZ    = 2e6
 MISSING_MHZ = -1000.0
 
 SIDES   = ("p", "n")
@@ -127,13 +126,19 @@ def tones(time, vectors, window, bands):
                      for line in found)}
 
     # weaker output's power, of the band's largest bin where no line stands
-    measured, powers = {}, {}
+    measured, powers, differential = {}, {}, {}
     for band in bands:
         if band in coarse:
             measured[band] = [phase_tone(time, wave(band, side), *window, line.freq,
                                          coarse.get(OTHER[band]))
                               for side, line in zip(SIDES, lines[band])]
             powers[band] = min(dbm(tone.amplitude) for tone in measured[band])
+
+            # Frequency from the differential output, because a common-mode
+            # line near the tone (7.4 GHz at ff_cold) beats with it in
+            # opposite senses at p and n.
+            differential[band] = phase_tone(time, wave(band, "p") - wave(band, "n"), *window,
+                                            coarse[band], coarse.get(OTHER[band]))
         else:
             powers[band] = min(dbm(line.amplitude) for line in lines[band])
 
@@ -144,7 +149,8 @@ def tones(time, vectors, window, bands):
                        for tone in measured[band]]
             low, high = BANDS[band]
             reasons += ["phase slope leaves the band, no steady tone"
-                        for tone in measured[band] if not low <= tone.freq <= high]
+                        for tone in measured[band] + [differential[band]]
+                        if not low <= tone.freq <= high]
             reason = next((reason for reason in reasons if reason), None)
         else:
             reason = missing_reason(powers[band]) or "no line inside the band"
@@ -152,11 +158,7 @@ def tones(time, vectors, window, bands):
             result[band] = Tone(None, powers[band], reason)
             continue
 
-        freqs = [tone.freq for tone in measured[band]]
-        if max(freqs) - min(freqs) > AGREE_HZ:
-            raise MeasureError(f"{band} outputs disagree on the tone: "
-                               + ", ".join(f"{freq / 1e9:.4f} GHz" for freq in freqs))
-        result[band] = Tone(sum(freqs) / len(freqs), powers[band], None)
+        result[band] = Tone(differential[band].freq, powers[band], None)
     return result
 
 
