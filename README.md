@@ -67,7 +67,54 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification from the whole
+sign-off run of CI on a fresh clone (`signoff run signoff/slatone.toml`,
+verdict SIGNOFF OPEN). Every figure is from the schematic, because no cell
+is drawn yet. The worst column is the worst of the four corners, or of the
+ten mismatch samples. Rows marked unmet stand in `signoff/pending` with
+their reasons.
+
+| Row | Limit | tt | Worst (corner) | Status |
+| --- | --- | --- | --- | --- |
+| concurrent_typ, weaker tone | at least -15 dBm | -8.75 dBm | tt only | met |
+| tone_power | at least -15 dBm | -8.75 dBm | -14.34 dBm (ss_hot) | met |
+| balance | at most 6 dB | 0.28 dB | 2.63 dB (ff_cold) | met |
+| balance_mismatch, 10 samples | at most 6 dB | | 1.17 dB (sample 3) | met |
+| imd | at least 20 dB | 34.1 dB | 26.4 dB (ff_cold) | met |
+| power | at most 36 mW | 24.5 mW | tt only | met |
+| loop_gain | at least 1 | 1.39 | 1.39 (tt) | met |
+| startup_lo | at most 20 ns | 6.6 ns | 9.0 ns (ss_hot) | met |
+| startup_hi | at most 20 ns | 6.5 ns | 11.9 ns (ss_hot) | met |
+| startup_con | at most 20 ns | 78.95 ns | 78.95 ns (every corner) | unmet |
+| vgd_peak_startup | at most 1.65 V | 1.47 V | 2.25 V (ff_cold) | unmet |
+| vgd_peak | at most 1.65 V | 1.67 V | 2.20 V (ff_cold) | unmet |
+| lo_band | at least 0 MHz | -50.6 MHz | -50.6 MHz (tt) | unmet |
+| hi_band | at least 0 MHz | 37.1 MHz | -101.8 MHz (ff_cold) | unmet |
+| lo_range (stretch) | at least 15% | 29.0% | 24.9% (ff_cold) | met |
+| tune_tone_power (own row) | at least -15 dBm | -69.7 dBm | -83.9 dBm (ss_hot) | unmet |
+| tune_balance (own row) | at most 6 dB | 64.9 dB | 76.9 dB (ss_hot) | unmet |
+| pn_lo, pn_hi, pn_lo_stretch, model_agree | model | | | not built |
+
+At mid-tune and nominal codes the main bench puts the low tone at 5.117 GHz
+and the high tone at 6.988 GHz at tt, and the ten mismatch samples spread
+them over 5.098 to 5.135 GHz and 6.975 to 7.016 GHz. Every sequence starts
+both tones at mid-tune. The low tone added to the running high band is the
+slowest (17.8 ns at tt, startup bench). Where the tanks come closest
+(vtune_lo at 1.2 V with vtune_hi at 0 V, and the neighbouring tune corners of
+the tune bench) the two tones do not coexist: one of them never starts or
+dies, which fails startup_con, the band covers and the own tune rows. The
+gate-drain peak follows the amplitude, which nothing limits, and exceeds the
+rating at the top of a band and at ff_cold.
+
+The start-up envelopes at mid-tune are plotted below (startup bench, tt,
+schematic, from the same run).
+
+![Start-up envelopes](doc/startup_tt.png)
+
+The open-loop gains against the other tone's gate swing are plotted below
+(loop bench, tt, schematic, from the same run).
+
+![Loop gain against swing](doc/loop_tt.png)
 
 ## 4. Design notes
 
@@ -128,9 +175,9 @@ bash .ci/run            # installs, builds the netlists, runs the tests and the 
 python3 -m pytest -q    # the measurement tests alone
 ```
 
-`.ci/run` installs make (apt) if it is missing and the Python packages of
-`requirements.txt` (numpy, scipy, matplotlib, spicelib, pytest), and needs
-ngspice, xschem and `signoff` on the PATH. `make` builds the leaf-cell
+`.ci/run` installs make and patch (apt) where they are missing and the
+Python packages of `requirements.txt` (numpy, scipy, matplotlib, spicelib,
+pytest), and needs ngspice, xschem and `signoff` on the PATH. `make` builds the leaf-cell
 netlists from the xschem schematics into `build/cells` and fails on a
 missing symbol, a wrong port order, a device outside the kit or stale
 junction areas. Raw files are read with spicelib. One bench at one corner
@@ -143,4 +190,31 @@ python3 -m slatone.plots startup build/signoff/slatone/spec/startup/tt doc/start
 python3 -m slatone.plots loop build/signoff/slatone/spec/loop/tt doc/loop_tt.png
 ```
 
-RUNTIME_SECTION
+## 7. Run time
+
+The seconds per transient below come from the same CI run, with the four
+corners of each bench running side by side on 8 cores (one ngspice thread a
+run).
+
+| Bench | Transients a corner | Length | Seconds each |
+| --- | --- | --- | --- |
+| main | 1, and 10 mismatch samples at tt | 50 ns | 36 to 54 |
+| tune | 7 | 133 ns | 92 to 119 |
+| startup | 6 | 80 ns | 53 to 94 |
+| loop | 20 | 8 ns | 4 to 9 |
+
+CI counts 67 transients of 50 to 133 ns (the main bench at 4 corners, its
+10 samples and one fault rerun, and tune and startup at 4 corners) and 80
+short loop runs. The plan's budget of 70 transients holds, but the tune
+runs are longer than its 80 ns. The whole `.ci/run` took 14 min 17 s
+(sign-off 826 s), within the 30 minutes planned. The tune bench is the
+longest path, because its seven runs share one deck.
+
+## 8. Open items
+
+`signoff/pending` lists what is not met or not built: the rows above marked
+unmet, the model bench and its rows, the drawn and extracted cores with their
+configurations of kind analog, the model and layout faults, intermodulation
+at the tune corners, and the crossing runs outside CI. The tank-noise
+sources are sized from the tanks' parallel resistance in the resonance
+script, not from a .noise run, which has not been made yet.
