@@ -135,9 +135,9 @@ is dropped. The note on mode competition in the failure notes gives the runs.
 3. Status at typical
 ====================
 
-The figures below are from ``signoff sim`` runs of single benches at tt on
-the schematic, after the changes of section 2 and of the mode-competition
-note.
+The figures below are from the whole sign-off run of CI at tt, on the
+schematic, after the changes of section 2 and of the mode-competition note.
+The README gives the other corners.
 
 D1. The peak gate-drain voltage of the startup bench is 1.47 V at mid-tune
 (high pair, while the high band starts beside the running low band). The tune
