@@ -2,16 +2,17 @@
 # Makefile  leaf-cell netlists of the Slatone VCO
 # ----------------------------------------------------------------------------
 
-CELLS    := core_lo core_hi bias buf
+CELLS    := core_lo core_hi bias buf aac
 BUILD    := build/cells
 KIT      := ihp-sg13g2
 XSCHEMRC  = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
 # Port order of every cell, as spice/slatone.sp instantiates it
-PORTS_core_lo := d_p d_n g_p g_n vtune vvar cb0 cb1 ntail vdd vss
-PORTS_core_hi := d_p d_n g_p g_n vtune vvar cb0 cb1 ntail vdd vss
-PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vdd vss
+PORTS_core_lo := d_p d_n g_p g_n vtune vvar vbank cb0 cb1 ntail vdd vss
+PORTS_core_hi := d_p d_n g_p g_n vtune vvar vbank cb0 cb1 ntail vdd vss
+PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vbank vamp_lo vamp_hi vdd vss
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
+PORTS_aac     := d_p d_n ntail vamp en vdd vss
 
 .PHONY: all netlists clean FORCE
 .DELETE_ON_ERROR:

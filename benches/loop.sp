@@ -26,12 +26,13 @@ vclo1 cb_lo1 0 {vdd}
 vchi0 cb_hi0 0 0
 vchi1 cb_hi1 0 {vdd}
 
-xbias ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vdd 0 bias
-xlo   dlo_p dlo_n drvlo_p drvlo_n vtune_lo vvar cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
-xhi   dhi_p dhi_n drvhi_p drvhi_n vtune_hi vvar cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
+xbias ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vbank vamp_lo vamp_hi
++     vdd 0 bias
+xlo   dlo_p dlo_n drvlo_p drvlo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
+xhi   dhi_p dhi_n drvhi_p drvhi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
 xxfmr dlo_p dlo_n vdd glo_p glo_n vg_lo dhi_p dhi_n vdd ghi_p ghi_n vg_hi xfmr
-xrlo  vdd vdd glo_p glo_n vtune_lo vvar cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
-xrhi  vdd vdd ghi_p ghi_n vtune_hi vvar cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
+xrlo  vdd vdd glo_p glo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
+xrhi  vdd vdd ghi_p ghi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
 xbuflo dlo_p dlo_n out_lo_p out_lo_n nbuf_lo vdd 0 buf
 xbufhi dhi_p dhi_n out_hi_p out_hi_n nbuf_hi vdd 0 buf
 cplp out_lo_p 0 250f

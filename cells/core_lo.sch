@@ -13,11 +13,12 @@ C {iopin.sym} -500 -840 0 0 {name=p3 lab=g_p sim_pinnumber=3}
 C {iopin.sym} -500 -810 0 0 {name=p4 lab=g_n sim_pinnumber=4}
 C {ipin.sym} -500 -780 0 0 {name=p5 lab=vtune sim_pinnumber=5}
 C {ipin.sym} -500 -750 0 0 {name=p6 lab=vvar sim_pinnumber=6}
-C {ipin.sym} -500 -720 0 0 {name=p7 lab=cb0 sim_pinnumber=7}
-C {ipin.sym} -500 -690 0 0 {name=p8 lab=cb1 sim_pinnumber=8}
-C {ipin.sym} -500 -660 0 0 {name=p9 lab=ntail sim_pinnumber=9}
-C {iopin.sym} -500 -630 0 0 {name=p10 lab=vdd sim_pinnumber=10}
-C {iopin.sym} -500 -600 0 0 {name=p11 lab=vss sim_pinnumber=11}
+C {ipin.sym} -500 -720 0 0 {name=p7 lab=vbank sim_pinnumber=7}
+C {ipin.sym} -500 -690 0 0 {name=p8 lab=cb0 sim_pinnumber=8}
+C {ipin.sym} -500 -660 0 0 {name=p9 lab=cb1 sim_pinnumber=9}
+C {ipin.sym} -500 -630 0 0 {name=p10 lab=ntail sim_pinnumber=10}
+C {iopin.sym} -500 -600 0 0 {name=p11 lab=vdd sim_pinnumber=11}
+C {iopin.sym} -500 -570 0 0 {name=p12 lab=vss sim_pinnumber=12}
 T {Pair and tail} 0 -880 0 0 0.4 0.4 {layer=4}
 L 4 0 -850 400 -850 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -720 0 0 {name=M1

@@ -8,12 +8,16 @@
 * ============================================================================
 * Blocks
 * ============================================================================
-xbias ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vdd vss bias
+xbias ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vbank vamp_lo vamp_hi
++     vdd vss bias
 
-xlo   dlo_p dlo_n glo_p glo_n vtune_lo vvar cb_lo0 cb_lo1 ntail_lo vdd vss core_lo
-xhi   dhi_p dhi_n ghi_p ghi_n vtune_hi vvar cb_hi0 cb_hi1 ntail_hi vdd vss core_hi
+xlo   dlo_p dlo_n glo_p glo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd vss core_lo
+xhi   dhi_p dhi_n ghi_p ghi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd vss core_hi
 
 xxfmr dlo_p dlo_n vdd glo_p glo_n vg_lo dhi_p dhi_n vdd ghi_p ghi_n vg_hi xfmr
+
+xaaclo dlo_p dlo_n ntail_lo vamp_lo en_lo vdd vss aac
+xaachi dhi_p dhi_n ntail_hi vamp_hi en_hi vdd vss aac
 
 xbuflo dlo_p dlo_n out_lo_p out_lo_n nbuf_lo vdd vss buf
 xbufhi dhi_p dhi_n out_hi_p out_hi_n nbuf_hi vdd vss buf
