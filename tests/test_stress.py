@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from slatone.measure import MeasureError
-from slatone.measure.stress import CORE_PAIRS, GROUND, core_pairs, peak_stress, vectors_of
+from slatone.measure.stress import (BANK_NODES, CORE_PAIRS, GROUND, core_pairs,
+                                    lowest_bank_voltage, peak_stress, vectors_of)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -138,3 +139,26 @@ def test_garbled_vector(kind):
 def test_no_device():
     with pytest.raises(MeasureError, match="no device"):
         peak_stress(quiet_record(), [])
+
+
+# ============================================================================
+# Lowest bank-node voltage
+# ============================================================================
+
+def test_lowest_bank_voltage_finds_the_node_and_its_minimum():
+    time = np.linspace(0, 1e-9, 101)
+    vectors = {name: 0.7 + 0.2 * np.sin(2 * np.pi * 5e9 * time) for name in BANK_NODES}
+    vectors["v(xdut.xhi.b1_n)"] = 0.7 + 0.95 * np.sin(2 * np.pi * 5e9 * time)
+    low, node = lowest_bank_voltage(vectors)
+    assert node == "v(xdut.xhi.b1_n)"
+    assert low == pytest.approx(-0.25, abs=2e-3)
+
+
+def test_lowest_bank_voltage_fails_on_a_missing_or_broken_vector():
+    vectors = {name: np.full(5, 0.7) for name in BANK_NODES}
+    del vectors["v(xdut.xlo.b0_p)"]
+    with pytest.raises(MeasureError):
+        lowest_bank_voltage(vectors)
+    vectors["v(xdut.xlo.b0_p)"] = np.array([0.7, np.nan, 0.7, 0.7, 0.7])
+    with pytest.raises(MeasureError):
+        lowest_bank_voltage(vectors)

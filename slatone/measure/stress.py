@@ -67,3 +67,27 @@ def peak_stress(vectors, pairs=CORE_PAIRS):
         raise MeasureError("no device to judge")
     device = max(peaks, key=peaks.get)
     return peaks[device], device
+
+
+def bank_nodes(band):
+    """Drain and source nodes of one core's bank switches, as raw file vectors."""
+    return [f"v(xdut.x{band}.b{bit}_{side})" for bit in (0, 1) for side in ("p", "n")]
+
+
+BANK_NODES = bank_nodes("lo") + bank_nodes("hi")
+
+
+def lowest_bank_voltage(vectors, nodes=BANK_NODES):
+    """Lowest voltage on any bank-switch node over the record, and the node."""
+    lows = {}
+    for name in nodes:
+        if name not in vectors:
+            raise MeasureError(f"no vector {name} for the bank-node voltage")
+        wave = np.asarray(vectors[name], dtype=float)
+        if len(wave) == 0 or not np.all(np.isfinite(wave)):
+            raise MeasureError(f"{name}: vector is empty or holds NaN or inf")
+        lows[name] = wave.min()
+    if not lows:
+        raise MeasureError("no bank node to judge")
+    node = min(lows, key=lows.get)
+    return lows[node], node
