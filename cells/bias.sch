@@ -801,8 +801,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 N 680 -150 680 -170 {lab=vdd}
 C {lab_pin.sym} 680 -170 0 1 {name=l129 sig_type=std_logic lab=vdd}
-N 680 -90 680 -70 {lab=vg_lo}
-C {lab_pin.sym} 680 -70 0 1 {name=l130 sig_type=std_logic lab=vg_lo}
+N 680 -90 680 -70 {lab=vgi_lo}
+C {lab_pin.sym} 680 -70 0 1 {name=l130 sig_type=std_logic lab=vgi_lo}
 N 640 -120 620 -120 {lab=pgate}
 C {lab_pin.sym} 620 -120 0 0 {name=l131 sig_type=std_logic lab=pgate}
 N 680 -120 760 -120 {lab=vdd}
@@ -821,12 +821,12 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 680 90 680 70 {lab=vg_lo}
-C {lab_pin.sym} 680 70 0 1 {name=l133 sig_type=std_logic lab=vg_lo}
+N 680 90 680 70 {lab=vgi_lo}
+C {lab_pin.sym} 680 70 0 1 {name=l133 sig_type=std_logic lab=vgi_lo}
 N 680 150 680 170 {lab=rep_lo}
 C {lab_pin.sym} 680 170 0 1 {name=l134 sig_type=std_logic lab=rep_lo}
-N 640 120 620 120 {lab=vg_lo}
-C {lab_pin.sym} 620 120 0 0 {name=l135 sig_type=std_logic lab=vg_lo}
+N 640 120 620 120 {lab=vgi_lo}
+C {lab_pin.sym} 620 120 0 0 {name=l135 sig_type=std_logic lab=vgi_lo}
 N 680 120 760 120 {lab=vss}
 C {lab_pin.sym} 760 120 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {pair replica, 50 uA at
@@ -851,8 +851,8 @@ w=44.67e-6
 l=44.67e-6
 m=1
 spiceprefix=X}
-N 900 90 900 70 {lab=vg_lo}
-C {lab_pin.sym} 900 70 0 1 {name=l139 sig_type=std_logic lab=vg_lo}
+N 900 90 900 70 {lab=vgi_lo}
+C {lab_pin.sym} 900 70 0 1 {name=l139 sig_type=std_logic lab=vgi_lo}
 N 900 150 900 170 {lab=vss}
 C {lab_pin.sym} 900 170 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {centre-tap decoupling,
@@ -872,8 +872,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 N 1180 -150 1180 -170 {lab=vdd}
 C {lab_pin.sym} 1180 -170 0 1 {name=l141 sig_type=std_logic lab=vdd}
-N 1180 -90 1180 -70 {lab=vg_hi}
-C {lab_pin.sym} 1180 -70 0 1 {name=l142 sig_type=std_logic lab=vg_hi}
+N 1180 -90 1180 -70 {lab=vgi_hi}
+C {lab_pin.sym} 1180 -70 0 1 {name=l142 sig_type=std_logic lab=vgi_hi}
 N 1140 -120 1120 -120 {lab=pgate}
 C {lab_pin.sym} 1120 -120 0 0 {name=l143 sig_type=std_logic lab=pgate}
 N 1180 -120 1260 -120 {lab=vdd}
@@ -892,12 +892,12 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1180 90 1180 70 {lab=vg_hi}
-C {lab_pin.sym} 1180 70 0 1 {name=l145 sig_type=std_logic lab=vg_hi}
+N 1180 90 1180 70 {lab=vgi_hi}
+C {lab_pin.sym} 1180 70 0 1 {name=l145 sig_type=std_logic lab=vgi_hi}
 N 1180 150 1180 170 {lab=rep_hi}
 C {lab_pin.sym} 1180 170 0 1 {name=l146 sig_type=std_logic lab=rep_hi}
-N 1140 120 1120 120 {lab=vg_hi}
-C {lab_pin.sym} 1120 120 0 0 {name=l147 sig_type=std_logic lab=vg_hi}
+N 1140 120 1120 120 {lab=vgi_hi}
+C {lab_pin.sym} 1120 120 0 0 {name=l147 sig_type=std_logic lab=vgi_hi}
 N 1180 120 1260 120 {lab=vss}
 C {lab_pin.sym} 1260 120 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {pair replica, 50 uA at
@@ -922,8 +922,8 @@ w=44.67e-6
 l=44.67e-6
 m=1
 spiceprefix=X}
-N 1400 90 1400 70 {lab=vg_hi}
-C {lab_pin.sym} 1400 70 0 1 {name=l151 sig_type=std_logic lab=vg_hi}
+N 1400 90 1400 70 {lab=vgi_hi}
+C {lab_pin.sym} 1400 70 0 1 {name=l151 sig_type=std_logic lab=vgi_hi}
 N 1400 150 1400 170 {lab=vss}
 C {lab_pin.sym} 1400 170 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {centre-tap decoupling,
@@ -970,8 +970,8 @@ N 1780 -150 1780 -170 {lab=pvar}
 C {lab_pin.sym} 1780 -170 0 1 {name=l157 sig_type=std_logic lab=pvar}
 N 1780 -90 1780 -70 {lab=casc}
 C {lab_pin.sym} 1780 -70 0 1 {name=l158 sig_type=std_logic lab=casc}
-N 1740 -120 1720 -120 {lab=vg_lo}
-C {lab_pin.sym} 1720 -120 0 0 {name=l159 sig_type=std_logic lab=vg_lo}
+N 1740 -120 1720 -120 {lab=vgi_lo}
+C {lab_pin.sym} 1720 -120 0 0 {name=l159 sig_type=std_logic lab=vgi_lo}
 N 1780 -120 1860 -120 {lab=vss}
 C {lab_pin.sym} 1860 -120 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {cascode on vg_lo, holds M24
@@ -1216,3 +1216,34 @@ N 5080 -120 5160 -120 {lab=vss}
 C {lab_pin.sym} 5160 -120 0 1 {name=l200 sig_type=std_logic lab=vss}
 T {pull-down, stops the
 loop while the band is off} 5020 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1960 120 0 0 {name=R5
+w=2e-06
+l=1.2e-06
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1960 90 1960 70 {lab=vgi_lo}
+C {lab_pin.sym} 1960 70 0 1 {name=l201 sig_type=std_logic lab=vgi_lo}
+N 1960 150 1960 170 {lab=vg_lo}
+C {lab_pin.sym} 1960 170 0 1 {name=l202 sig_type=std_logic lab=vg_lo}
+T {centre-tap damping, about 150 ohm.
+Damps the gate windings common-mode
+resonance, which the pairs can sustain
+near 22 GHz at ff_cold. Carries no DC.} 1920 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2160 120 0 0 {name=R6
+w=2e-06
+l=1.2e-06
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 2160 90 2160 70 {lab=vgi_hi}
+C {lab_pin.sym} 2160 70 0 1 {name=l203 sig_type=std_logic lab=vgi_hi}
+N 2160 150 2160 170 {lab=vg_hi}
+C {lab_pin.sym} 2160 170 0 1 {name=l204 sig_type=std_logic lab=vg_hi}
+T {centre-tap damping, same as R5} 2120 190 0 0 0.25 0.25 {}

@@ -14,7 +14,13 @@ xbias ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vbank
 xlo   dlo_p dlo_n glo_p glo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd vss core_lo
 xhi   dhi_p dhi_n ghi_p ghi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd vss core_hi
 
-xxfmr dlo_p dlo_n vdd glo_p glo_n vg_lo dhi_p dhi_n vdd ghi_p ghi_n vg_hi xfmr
+xxfmr dlo_p dlo_n dtap_lo glo_p glo_n vg_lo dhi_p dhi_n dtap_hi ghi_p ghi_n vg_hi xfmr
+
+* Drain centre taps reach vdd through 15 ohm of silicided poly, which damps
+* the drains' common-mode resonance near 21.5 GHz. Without it the pairs
+* sustain that mode at ff_cold and it starves the high tone.
+xrtap_lo dtap_lo vdd vss rsil w=4e-6 l=8.6e-6
+xrtap_hi dtap_hi vdd vss rsil w=4e-6 l=8.6e-6
 
 xaaclo dlo_p dlo_n ntail_lo vamp_lo en_lo vdd vss aac
 xaachi dhi_p dhi_n ntail_hi vamp_hi en_hi vdd vss aac
