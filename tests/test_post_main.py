@@ -80,18 +80,19 @@ def run_post(folder):
 # The expected figures are worked by hand: the weaker tone, the weaker output
 # of each band and the largest product move between the two cases.
 
-@pytest.mark.parametrize("outputs, weaker, lo_weaker, hi_weaker, product", [
-    (HI_WEAKER, 0.15, 0.20, 0.15, 2.0e-3),
-    (LO_WEAKER, 0.15, 0.15, 0.20, 2.0e-3),
+@pytest.mark.parametrize("outputs, weaker, lo_weaker, hi_weaker, product, spur", [
+    (HI_WEAKER, 0.15, 0.20, 0.15, 2.0e-3, IMD_12),
+    (LO_WEAKER, 0.15, 0.15, 0.20, 2.0e-3, IMD_21),
 ], ids=["hi_weaker", "lo_weaker"])
-def test_figures(tmp_path, outputs, weaker, lo_weaker, hi_weaker, product):
+def test_figures(tmp_path, outputs, weaker, lo_weaker, hi_weaker, product, spur):
     write_deck(tmp_path, outputs)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = parse(result.stdout)
 
     assert set(values) == {"f_lo_ghz", "f_hi_ghz", "weaker_tone_dbm",
-                           "tone_diff_db", "imd_rejection_db"}
+                           "tone_diff_db", "imd_rejection_db", "spur_rejection_db",
+                           "spur_ghz"}
     assert values["f_lo_ghz"] == pytest.approx(F_LO / 1e9, abs=FREQ_GHZ)
     assert values["f_hi_ghz"] == pytest.approx(F_HI / 1e9, abs=FREQ_GHZ)
     assert values["weaker_tone_dbm"] == pytest.approx(dbm(weaker), abs=POWER_DB)
@@ -99,6 +100,11 @@ def test_figures(tmp_path, outputs, weaker, lo_weaker, hi_weaker, product):
                                                    abs=POWER_DB)
     assert values["imd_rejection_db"] == pytest.approx(dbm(weaker) - dbm(product),
                                                        abs=POWER_DB)
+
+    # the largest product is also the strongest spur
+    assert values["spur_rejection_db"] == pytest.approx(dbm(weaker) - dbm(product),
+                                                        abs=POWER_DB)
+    assert values["spur_ghz"] == pytest.approx(spur / 1e9, abs=FREQ_GHZ)
 
 
 # ============================================================================

@@ -7,6 +7,7 @@ from pathlib import Path
 from slatone.measure import MeasureError
 from slatone.measure.rawfile import read_transient
 from slatone.measure.spectrum import HI_BAND, LO_BAND, power_at, strongest_line
+from slatone.measure.spur import strongest_spur
 from slatone.post import report
 
 RECORD_NS = 40.0
@@ -45,12 +46,20 @@ def figures(run_dir):
                 for wave in vectors.values()
                 for freq in (2 * f_lo - f_hi, 2 * f_hi - f_lo)]
 
+    # strongest other line at any output
+    spurs = {name: strongest_spur(time, wave, (f_lo, f_hi), window_ns=WINDOW_NS)
+             for name, wave in vectors.items()}
+    spur_output = max(spurs, key=lambda name: spurs[name][1])
+    spur_freq, spur_dbm = spurs[spur_output]
+
     return {
         "f_lo_ghz":         f_lo / 1e9,
         "f_hi_ghz":         f_hi / 1e9,
         "weaker_tone_dbm":  weaker,
         "tone_diff_db":     abs(weaker_lo - weaker_hi),
         "imd_rejection_db": weaker - max(products),
+        "spur_rejection_db": weaker - spur_dbm,
+        "spur_ghz":         spur_freq / 1e9,
     }
 
 
