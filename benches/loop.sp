@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* loop.sp  open-loop gain at the pairs' gates, two tones
+* loop.sp  open-loop gain at the pairs' gates, amplitude loops settled
 * ----------------------------------------------------------------------------
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -7,18 +7,27 @@
 .include ../spice/xfmr.sp
 
 .param vdd=1.2 vtune_max=1.2
+.param aac_lo=0 aac_hi=0
+.csparam t_settle=20n
 
 * ============================================================================
 * Circuit with both loops opened at the pair gates
 * ============================================================================
 * The gate windings end on replica cores, whose drains sit on vdd, so each
 * winding sees a pair's gate load. The real pairs' gates are driven instead.
+* Both bias enables stay high. The starting tone's amplitude loop has its en
+* pin held low through a CMOS driver, which resets its integrator and leaves
+* that core at its start-up current, while the running tone's loop regulates.
 vsup  vreg 0 {vdd}
 rsup  vreg vdd 0.2
 iref  0 ibias 100u
 rref  ibias 0 1meg
 ven_lo en_lo 0 {vdd}
 ven_hi en_hi 0 {vdd}
+vaen_lo aen_lo_s 0 {aac_lo*vdd}
+vaen_hi aen_hi_s 0 {aac_hi*vdd}
+raen_lo aen_lo_s aen_lo 200
+raen_hi aen_hi_s aen_hi 200
 vtlo  vtune_lo 0 {vtune_max/2}
 vthi  vtune_hi 0 {vtune_max/2}
 vclo0 cb_lo0 0 0
@@ -33,6 +42,8 @@ xhi   dhi_p dhi_n drvhi_p drvhi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd
 xxfmr dlo_p dlo_n vdd glo_p glo_n vg_lo dhi_p dhi_n vdd ghi_p ghi_n vg_hi xfmr
 xrlo  vdd vdd glo_p glo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
 xrhi  vdd vdd ghi_p ghi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
+xaaclo dlo_p dlo_n ntail_lo vamp_lo aen_lo vdd 0 aac
+xaachi dhi_p dhi_n ntail_hi vamp_hi aen_hi vdd 0 aac
 xbuflo dlo_p dlo_n out_lo_p out_lo_n nbuf_lo vdd 0 buf
 xbufhi dhi_p dhi_n out_hi_p out_hi_n nbuf_hi vdd 0 buf
 cplp out_lo_p 0 250f
@@ -47,8 +58,8 @@ rlhn out_hi_n 0 50
 * ============================================================================
 * Two-tone gate drive
 * ============================================================================
-* mode 0: the low tone at a_small, the high tone swept as b_big; mode 1 the
-* other way round. Each tone reaches the other core's gates in the ratio of
+* mode 0: the low tone at a_small, the high tone swept as b_big and its
+* amplitude loop running; mode 1 the other way round. Each tone reaches the other core's gates in the ratio of
 * its mode shape from the resonance script (gate over gate, differential).
 .param mode=0 a_small=0.05 b_big=0.2 f_lo=5.1e9 f_hi=7.0e9 ac_lo=0 ac_hi=0
 .param r_hl=-0.365 r_lh=0.274
@@ -69,6 +80,27 @@ vhin2 drvhi_n shi_n  dc 0 sin(0 {-r_lh*a_lo/2} {f_lo})
 * ============================================================================
 .control
 option method=gear reltol=1e-4
+
+* gate-loop mode, both pairs' gates driven in turn, both loops at start-up
+* and then both at the top current that the DC point gives them
+foreach state 0 1
+  alterparam aac_lo=$state
+  alterparam aac_hi=$state
+  alterparam ac_lo=1
+  alterparam ac_hi=0
+  reset
+  ac lin 721 12e9 30e9
+  write gate_{$state}_lo.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n)
+  alterparam ac_lo=0
+  alterparam ac_hi=1
+  reset
+  ac lin 721 12e9 30e9
+  write gate_{$state}_hi.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n)
+  destroy all
+end
+alterparam aac_lo=0
+alterparam aac_hi=0
+alterparam ac_hi=0
 
 * tone frequencies where each small-signal loop has zero phase
 alterparam ac_lo=1
@@ -96,15 +128,23 @@ alterparam f_hi=$f_hi_found
 echo "f_lo_loop_hz = $f_lo_found"
 echo "f_hi_loop_hz = $f_hi_found"
 
-* swept tone from small to past its running swing
-let run = 0
+* swept tone through its running swing. Its amplitude loop settles within
+* about 12 ns of the start (loop bench at tt, schematic), ahead of the last
+* two 4 ns windows that the post script compares.
 foreach mode 0 1
-  foreach big 0.05 0.15 0.3 0.45 0.6 0.8 1.0 1.2 1.5 1.8
-    alterparam mode=$mode
+  alterparam mode=$mode
+  alterparam aac_lo=$mode
+  if $mode = 0
+    alterparam aac_hi=1
+  else
+    alterparam aac_hi=0
+  end
+  foreach big 0.3 0.6 0.9 1.2 1.5 1.8
     alterparam b_big=$big
     reset
-    tran 2p 8n 0 2p
-    write loop_{$mode}_{$big}.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n)
+    tran 2p $&t_settle 0 2p
+    write loop_{$mode}_{$big}.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n) v(xaaclo.x) v(xaachi.x)
+    destroy all
   end
 end
 .endc

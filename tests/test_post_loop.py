@@ -11,12 +11,12 @@ from spicelib.raw.raw_write import RawWrite, Trace
 from slatone.measure import MeasureError
 from slatone.measure.rawfile import RawFileError
 from slatone.post import loop
-from slatone.post.loop import crossing, figures, gain
+from slatone.post.loop import crossing, gain, settled_gain
 
 F_LO    = 5.0712e9
 F_HI    = 6.9345e9
 SMALL_V = 0.05
-SWINGS  = ("0.05", "0.15", "0.3", "0.45", "0.6", "0.8", "1.0", "1.2")
+SWINGS  = ("0.3", "0.45", "0.6", "0.8", "1.0", "1.2")
 LOG     = f"f_lo_loop_hz = {F_LO:.6e}\nf_hi_loop_hz = {F_HI:.6e}\n"
 
 # share of each tone at the other core's drive
@@ -72,6 +72,19 @@ def test_gain_reads_last_window(two_cores):
     early = TIME < 3.5e-9
     two_cores["v(glo_p)"] = np.where(early, 0.0, two_cores["v(glo_p)"])
     assert gain(TIME, two_cores, "lo", F_LO) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_unsettled_gain_fails(two_cores):
+    # the winding grows by 10% from the first 4 ns to the last
+    growth = np.where(TIME < 4e-9, 1.0, 1.1)
+    for side in ("p", "n"):
+        two_cores[f"v(glo_{side})"] = 0.7 + (two_cores[f"v(glo_{side})"] - 0.7) * growth
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_gain(TIME, two_cores, "lo", F_LO)
+
+
+def test_settled_gain(two_cores):
+    assert settled_gain(TIME, two_cores, "hi", F_HI) == pytest.approx(1.6, rel=1e-3)
 
 
 def test_gain_without_drive(two_cores):
@@ -158,6 +171,54 @@ def write_run(folder, mode, swing_text, other):
     return path
 
 
+# ============================================================================
+# Gate-loop runs
+# ============================================================================
+# Each state's return matrix has one locus through zero phase, of gain 0.31
+# with the amplitude loops at start-up and 0.44 at their top current, and
+# one through 180 degrees, which is no crossing.
+
+GATE_FREQS = np.linspace(12e9, 30e9, 721)
+GATE = {0: (0.31, 20.5e9), 1: (0.44, 21.4e9)}
+
+
+def gate_matrices(state):
+    gain, freq = GATE[state]
+    phase = np.radians(-12.0 * (GATE_FREQS - freq) / 1e9)
+    first = gain * np.exp(0.02 * (GATE_FREQS - freq) / 1e9 + 1j * phase)
+    second = -0.8 * np.exp(1j * np.radians(-9.0 * (GATE_FREQS - 22e9) / 1e9))
+    basis = np.array([[1.0, 0.3j], [0.2, 1.0]])
+    diagonal = np.zeros((len(GATE_FREQS), 2, 2), dtype=complex)
+    diagonal[:, 0, 0], diagonal[:, 1, 1] = first, second
+    return basis @ diagonal @ np.linalg.inv(basis)
+
+
+def fake_ac(states=GATE):
+    def read(path, names):
+        state, driven = path.stem.split("_")[1:]
+        column = ("lo", "hi").index(driven)
+        matrices = gate_matrices(int(state)) if int(state) in states else None
+        if matrices is None:
+            raise RawFileError(f"{path}: no such raw file")
+        vectors = {}
+        for core, row in (("lo", 0), ("hi", 1)):
+            drive = np.full(len(GATE_FREQS), 0.5 if core == driven else 0.0, dtype=complex)
+            vectors[f"v(drv{core}_p)"], vectors[f"v(drv{core}_n)"] = drive / 2 + 1, 1 - drive / 2
+            winding = matrices[:, row, column] * 0.5
+            vectors[f"v(g{core}_p)"], vectors[f"v(g{core}_n)"] = winding / 2, -winding / 2
+        return GATE_FREQS, {name: vectors[name] for name in names}
+    return read
+
+
+@pytest.fixture(autouse=True)
+def gate_runs(monkeypatch):
+    monkeypatch.setattr(loop, "read_ac", fake_ac())
+
+
+def figures(folder, log):
+    return loop.figures(folder, log, [])
+
+
 def write_sweep(folder, other, log=LOG):
     for mode in (0, 1):
         for swing_text in SWINGS:
@@ -206,7 +267,42 @@ def test_figures(tmp_path, monkeypatch, capsys, other, weaker):
             running_gain(0, swing, other), rel=1e-3)
         assert values[f"gain_hi_against_lo_{tag}"] == pytest.approx(
             running_gain(1, swing, other), rel=1e-3)
-    assert len(values) == 4 * len(SWINGS) + 5
+    assert values["gate_loop_gain"] == pytest.approx(0.44, rel=2e-3)
+    assert values["gate_loop_ghz"] == pytest.approx(21.4, abs=0.01)
+    assert values["gate_loop_peak"] >= values["gate_loop_gain"]
+    assert len(values) == 4 * len(SWINGS) + 10
+
+
+def test_gate_loop_without_crossing(tmp_path, monkeypatch, capsys):
+    # In state 1 each winding returns half its drive at 40 degrees, which
+    # never crosses zero phase, so the gate-loop gain is left out and its
+    # row fails.
+    write_sweep(tmp_path, OTHER)
+    honest = fake_ac()
+
+    def rotated(path, names):
+        freqs, vectors = honest(path, names)
+        if path.stem.startswith("gate_1"):
+            for core in ("lo", "hi"):
+                for side in ("p", "n"):
+                    vectors[f"v(g{core}_{side})"] = (0.5 * np.exp(1j * np.radians(40.0))
+                                                     * vectors[f"v(drv{core}_{side})"])
+        return freqs, vectors
+
+    monkeypatch.setattr(loop, "read_ac", rotated)
+    status, values, error = run_main(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert "gate_loop_gain" not in values
+    assert "gain_min" in values and "gate_loop_peak" in values
+    assert "no loop phase crosses zero" in error
+
+
+def test_gate_loop_run_missing(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, OTHER)
+    monkeypatch.setattr(loop, "read_ac", fake_ac(states={0: GATE[0]}))
+    status, values, error = run_main(monkeypatch, capsys, tmp_path)
+    assert status != 0 and values == {}
+    assert "gate_1_lo.raw" in error
 
 
 # ============================================================================
@@ -263,7 +359,8 @@ def test_missing_vector(tmp_path, monkeypatch):
 
 def test_sweep_stops_short_of_crossing(tmp_path):
     write_sweep(tmp_path, OTHER)
-    for swing_text in SWINGS[4:]:
+    for swing_text in SWINGS[2:]:
         (tmp_path / f"loop_0_{swing_text}.raw").unlink()
+    write_run(tmp_path, 0, "0.5", OTHER)
     with pytest.raises(MeasureError, match="does not fall through one"):
         figures(tmp_path, LOG)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from slatone.measure import MeasureError
-from slatone.measure.rawfile import RawFileError, read_transient
+from slatone.measure.rawfile import RawFileError, read_ac, read_transient
 
 RC_DECK = """\
 * rc step for the raw file reader
@@ -141,3 +141,45 @@ def test_not_finite_value(raw_dir, tmp_path, value):
     (tmp_path / "bad.raw").write_bytes(bytes(data))
     with pytest.raises(RawFileError, match="NaN or inf"):
         read_transient(tmp_path / "bad.raw", ["v(out)"])
+
+
+# ============================================================================
+# AC runs
+# ============================================================================
+
+def ac_raw(folder, sweep="ac lin 11 0.5meg 1.5meg"):
+    """RC low-pass with its corner at 1 MHz, as an ngspice AC raw file."""
+    deck = folder / "rc.sp"
+    deck.write_text("* RC low-pass for the AC reader test\n"
+                    "vin in 0 dc 0 ac 1\n"
+                    "r1 in out 1k\n"
+                    f"c1 out 0 {1 / (2 * np.pi * 1e3 * 1e6):.6e}\n"
+                    ".control\n"
+                    f"{sweep}\n"
+                    "write rc.raw v(in) v(out)\n"
+                    "quit\n"
+                    ".endc\n"
+                    ".end\n")
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=120)
+    return folder / "rc.raw"
+
+
+def test_ac_corner(tmp_path):
+    freqs, vectors = read_ac(ac_raw(tmp_path), ["v(in)", "v(out)"])
+    assert freqs[0] == pytest.approx(0.5e6) and freqs[-1] == pytest.approx(1.5e6)
+    ratio = vectors["v(out)"] / vectors["v(in)"]
+    corner = np.argmin(np.abs(freqs - 1e6))
+    assert abs(ratio[corner]) == pytest.approx(2**-0.5, rel=1e-4)
+    assert np.degrees(np.angle(ratio[corner])) == pytest.approx(-45.0, abs=0.01)
+
+
+def test_ac_missing_vector(tmp_path):
+    with pytest.raises(RawFileError, match=r"v\(mid\)"):
+        read_ac(ac_raw(tmp_path), ["v(mid)"])
+
+
+def test_transient_file_is_no_ac_run(tmp_path):
+    path = ac_raw(tmp_path, sweep="tran 1u 10u")
+    with pytest.raises(RawFileError, match="AC plot"):
+        read_ac(path, ["v(out)"])

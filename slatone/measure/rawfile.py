@@ -66,3 +66,46 @@ def read_transient(path, names):
         raise RawFileError(f"{path}: time axis runs backwards")
 
     return time, vectors
+
+
+def read_ac(path, names):
+    """Return the frequency axis and a dict of the named complex vectors of an AC run."""
+    path = Path(path)
+    if not path.is_file():
+        raise RawFileError(f"{path}: no such raw file")
+    if path.stat().st_size == 0:
+        raise RawFileError(f"{path}: raw file is empty")
+
+    logging.getLogger("spicelib").setLevel(logging.ERROR)
+    try:
+        raw = RawRead(path, traces_to_read="*", verbose=False)
+    except Exception as error:
+        raise RawFileError(f"{path}: unreadable raw file ({error})") from error
+
+    plots = [plot for plot in raw.plots
+             if plot.get_plot_name().lower().startswith("ac")]
+    if len(plots) != 1:
+        raise RawFileError(f"{path}: expected one AC plot, found {len(plots)}")
+    plot = plots[0]
+
+    points = int(plot.get_raw_property("No. Points"))
+    freqs = np.abs(np.asarray(plot.get_axis()))
+    if len(freqs) != points:
+        raise RawFileError(f"{path}: {len(freqs)} points read, header says {points}")
+
+    available = plot.get_trace_names()
+    vectors = {}
+    for name in names:
+        if name not in available:
+            raise RawFileError(f"{path}: no vector {name} (has {', '.join(available)})")
+        vectors[name] = np.asarray(plot.get_wave(name), dtype=complex)
+
+    for name, wave in {"frequency": freqs, **vectors}.items():
+        if len(wave) != points:
+            raise RawFileError(f"{path}: vector {name} has {len(wave)} of {points} points")
+        if not np.all(np.isfinite(wave)):
+            raise RawFileError(f"{path}: vector {name} holds NaN or inf")
+    if np.any(np.diff(freqs) <= 0):
+        raise RawFileError(f"{path}: frequency axis does not rise")
+
+    return freqs, vectors

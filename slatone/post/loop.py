@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# loop.py  open-loop gain of each tone against the other
+# loop.py  open-loop gains with the amplitude loops settled
 # ----------------------------------------------------------------------------
 
 import os
@@ -10,10 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from slatone.measure import MeasureError
-from slatone.measure.rawfile import read_transient
+from slatone.measure.gateloop import loop_matrices, peak_gain, zero_phase_gain
+from slatone.measure.rawfile import read_ac, read_transient
 from slatone.measure.spectrum import line_phasor, uniform_window
 
 WINDOW_NS = 4.0
+SETTLED   = 0.03
+STATES    = (0, 1)
 VECTORS = ["v(glo_p)", "v(glo_n)", "v(drvlo_p)", "v(drvlo_n)",
            "v(ghi_p)", "v(ghi_n)", "v(drvhi_p)", "v(drvhi_n)"]
 
@@ -22,11 +25,13 @@ VECTORS = ["v(glo_p)", "v(glo_n)", "v(drvlo_p)", "v(drvlo_n)",
 # One run
 # ============================================================================
 
-def gain(time, vectors, core, freq):
-    """Winding over drive at freq, at one core's gates."""
+def gain(time, vectors, core, freq, end=None):
+    """Winding over drive at freq, at one core's gates, in the window ending at end."""
+    keep = slice(None) if end is None else time <= end
+
     def phasor(name):
         wave = vectors[f"v({name}_p)"] - vectors[f"v({name}_n)"]
-        return line_phasor(*uniform_window(time, wave, WINDOW_NS), freq)
+        return line_phasor(*uniform_window(time[keep], wave[keep], WINDOW_NS), freq)
 
     drive = phasor(f"drv{core}")
     if not abs(drive) > 0:
@@ -49,11 +54,63 @@ def crossing(swings, gains):
     return swings[first] + share * (swings[second] - swings[first])
 
 
+def settled_gain(time, vectors, core, freq):
+    """Gain of the last window, once it agrees with the window before it.
+
+    The running core's amplitude loop must have settled, so the gains of the
+    last two windows must agree within SETTLED.
+    """
+    late = gain(time, vectors, core, freq)
+    early = gain(time, vectors, core, freq, end=time[-1] - WINDOW_NS * 1e-9)
+    if not abs(late - early) <= SETTLED * late:
+        raise MeasureError(f"{core} gain moves from {early:.4g} to {late:.4g} over the last "
+                           f"two {WINDOW_NS} ns windows, the amplitude loop has not settled")
+    return late
+
+
+# ============================================================================
+# Gate-loop mode
+# ============================================================================
+
+def gate_loop(run_dir, values, notes):
+    """Worst zero-phase return ratio over both amplitude-loop states.
+
+    The largest return ratio in the band is printed too. Where no locus
+    crosses zero phase, gate_loop_gain is left out, so its row fails.
+    """
+    crossings, peaks, axis = [], [], None
+    for state in STATES:
+        runs = {}
+        for driven in ("lo", "hi"):
+            freqs, vectors = read_ac(Path(run_dir) / f"gate_{state}_{driven}.raw", VECTORS)
+            runs[driven] = {name: vectors[f"v({name}_p)"] - vectors[f"v({name}_n)"]
+                            for name in ("glo", "ghi", "drvlo", "drvhi")}
+            if axis is None:
+                axis = freqs
+            elif len(freqs) != len(axis) or not np.allclose(freqs, axis):
+                raise MeasureError(f"gate_{state}_{driven}.raw has another frequency axis")
+        matrices = loop_matrices(runs)
+        peaks.append(peak_gain(axis, matrices))
+        try:
+            crossings.append(zero_phase_gain(axis, matrices))
+        except MeasureError as error:
+            notes.append(f"amplitude loops in state {state}: {error}")
+
+    gain, freq, phase = max(peaks)
+    values["gate_loop_peak"] = gain
+    values["gate_loop_peak_ghz"] = freq / 1e9
+    values["gate_loop_peak_deg"] = phase
+    if len(crossings) == len(STATES):
+        gain, freq = max(crossings)
+        values["gate_loop_gain"] = gain
+        values["gate_loop_ghz"] = freq / 1e9
+
+
 # ============================================================================
 # Figures
 # ============================================================================
 
-def figures(run_dir, log_text):
+def figures(run_dir, log_text, notes):
     freqs = {}
     for band in ("lo", "hi"):
         found = re.search(rf"^f_{band}_loop_hz = (\S+)", log_text, re.M)
@@ -76,7 +133,7 @@ def figures(run_dir, log_text):
         for path in runs:
             time, vectors = read_transient(path, VECTORS)
             swings.append(float(path.stem.split("_")[2]))
-            own.append(gain(time, vectors, big, freqs[big]))
+            own.append(settled_gain(time, vectors, big, freqs[big]))
             other.append(gain(time, vectors, small, freqs[small]))
             tag = path.stem.split("_")[2].replace(".", "p")
             values[f"gain_{big}_at_{tag}"] = own[-1]
@@ -87,6 +144,8 @@ def figures(run_dir, log_text):
         values[f"gain_{small}_running_{big}"] = np.interp(running, swings, other)
 
     values["gain_min"] = min(values["gain_lo_running_hi"], values["gain_hi_running_lo"])
+
+    gate_loop(run_dir, values, notes)
     return values
 
 
@@ -97,10 +156,13 @@ def main():
             raise MeasureError("SIGNOFF_DIR is not set")
         log = run_dir / "run.log"
         text = log.read_text() if log.exists() else sys.stdin.read()
-        values = figures(run_dir, text)
+        notes = []
+        values = figures(run_dir, text, notes)
     except (MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"loop: {note}", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
