@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# tune.py  band cover and tuning range of the tune bench
+# tune.py  band cover, tuning range and stress of the tune bench
 # ----------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,11 +12,11 @@ from slatone.measure.cover import (HI_COVER, LO_COVER, check_table, common_range
 from slatone.measure.rawfile import read_transient
 from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
 from slatone.measure.stimulus import plateaus
-from slatone.measure.stress import CORE_PAIRS, peak_stress, vectors_of
+from slatone.measure.stress import (BANK_NODES, CORE_PAIRS, lowest_bank_voltage, peak_stress,
+                                    vectors_of)
 from slatone.measure.window import FLOOR_DBM, missing_reason, phase_tone, strongest_bin
 from slatone.post import report
 
-NOMINAL     = 2
 CODES       = (0, 1, 2, 3)
 WINDOW_NS   = 3.0
 SHORTEST_NS = 8.0
@@ -29,25 +30,24 @@ OTHER   = {"lo": "hi", "hi": "lo"}
 SOURCES = ("v(en_lo_s)", "v(en_hi_s)", "v(vtune_lo_s)", "v(vtune_hi_s)")
 OUTPUTS = tuple(f"v(load_{band}_{side})" for band in BANDS for side in SIDES)
 
-SEGMENTS = ("con_min_min", "con_min_max", "con_max_min", "con_max_max",
-            "lo_min", "lo_max", "hi_min", "hi_max")
+KINDS = {"single": ("lo_min", "lo_max", "hi_min", "hi_max"),
+         "con":    ("con_min_min", "con_min_max", "con_max_max", "con_max_min")}
 
-# condition of the other band -> segments at tune 0 and at tune max
+# condition of the other band -> (kind of run, segment at tune 0, at tune max)
 CONDITIONS = {
-    "lo": {"hi_min": ("con_min_min", "con_max_min"),
-           "hi_max": ("con_min_max", "con_max_max"),
-           "hi_off": ("lo_min", "lo_max")},
-    "hi": {"lo_min": ("con_min_min", "con_min_max"),
-           "lo_max": ("con_max_min", "con_max_max"),
-           "lo_off": ("hi_min", "hi_max")},
+    "lo": {"hi_min": ("con", "con_min_min", "con_max_min"),
+           "hi_max": ("con", "con_min_max", "con_max_max"),
+           "hi_off": ("single", "lo_min", "lo_max")},
+    "hi": {"lo_min": ("con", "con_min_min", "con_min_max"),
+           "lo_max": ("con", "con_max_min", "con_max_max"),
+           "lo_off": ("single", "hi_min", "hi_max")},
 }
 
-RUNS = {"lo": [(code, NOMINAL) for code in CODES],
-        "hi": [(NOMINAL, code) for code in CODES]}
+RUN_FILE = re.compile(r"tune_(single|con)_lo([0-3])_hi([0-3])\.raw")
 
 
-def run_name(run):
-    return f"lo{run[0]}_hi{run[1]}"
+def run_name(kind, pair):
+    return f"{kind}_lo{pair[0]}_hi{pair[1]}"
 
 
 @dataclass
@@ -68,7 +68,7 @@ def levels(wave, name):
     return low, high
 
 
-def segments(time, vectors):
+def segments(time, vectors, expected):
     """Measure window (start, stop) of every segment, by name."""
     en_lo, en_hi, tune_lo, tune_hi = (vectors[name] for name in SOURCES)
     thresholds = [sum(levels(wave, name)) / 2 for wave, name in zip((en_lo, en_hi), SOURCES)]
@@ -101,7 +101,7 @@ def segments(time, vectors):
             raise MeasureError(f"segment {name} occurs twice")
         found[name] = (stop - WINDOW_NS * 1e-9, stop)
 
-    absent = [name for name in SEGMENTS if name not in found]
+    absent = [name for name in expected if name not in found]
     if absent:
         raise MeasureError(f"no segment {', '.join(absent)} of at least {SHORTEST_NS} ns")
     return found
@@ -162,110 +162,191 @@ def tones(time, vectors, window, bands):
     return result
 
 
-def measure_run(path):
-    names = list(OUTPUTS + SOURCES) + vectors_of(CORE_PAIRS)
+def measure_run(path, kind):
+    """Tones of every segment, peak stress and lowest bank node of one run."""
+    names = sorted(set(OUTPUTS + SOURCES) | set(vectors_of(CORE_PAIRS)) | set(BANK_NODES))
     time, vectors = read_transient(path, names)
-    stress, _ = peak_stress(vectors)
+    stress = peak_stress(vectors)
+    bank = lowest_bank_voltage(vectors)
 
     table = {}
-    for name, window in segments(time, vectors).items():
+    for name, window in segments(time, vectors, KINDS[kind]).items():
+        if name not in KINDS[kind]:
+            raise MeasureError(f"{path.name}: segment {name} does not belong in a {kind} run")
         bands = [band for band in BANDS if name.startswith(("con", band))]
         table[name] = (window, tones(time, vectors, window, bands))
-    return table, stress
+    return table, stress, bank
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def read_runs(run_dir):
+    """Every run of the folder, as (kind, pair) -> (table, stress, bank)."""
+    runs = {}
+    for path in sorted(Path(run_dir).glob("tune_*.raw")):
+        found = RUN_FILE.fullmatch(path.name)
+        if not found:
+            raise MeasureError(f"{path.name} is no run of the tune bench")
+        kind, pair = found[1], (int(found[2]), int(found[3]))
+        runs[kind, pair] = measure_run(path, kind)
+
+    absent = [run_name("single", (code, code)) for code in CODES
+              if ("single", (code, code)) not in runs]
+    if absent:
+        raise MeasureError(f"no single-band run {', '.join(absent)}")
+    for kind, pair in runs:
+        if kind == "con" and ("single", pair) not in runs:
+            raise MeasureError(f"{run_name('con', pair)} has no single-band run of its pair")
+    return runs
+
+
+def tone_of(runs, kind, pair, segment, band):
+    return runs[kind, pair][0][segment][1][band]
 
 
 # ============================================================================
 # Cover and range
 # ============================================================================
 
-def band_table(runs, band):
-    """code -> condition -> (tone at tune 0, tone at tune max)."""
+def code_of(pair, band):
+    return pair[0] if band == "lo" else pair[1]
+
+
+def pair_margin(runs, pair, band, notes):
+    """Cover margin of one band's code in a pair, worst over the conditions."""
+    freqs = {}
+    for condition, (kind, *ends) in CONDITIONS[band].items():
+        found = [tone_of(runs, kind, pair, segment, band) for segment in ends]
+        if any(tone.freq is None for tone in found):
+            notes.append(f"pair lo {pair[0]} hi {pair[1]}: {band} tone missing with "
+                         f"{condition}, counted as {MISSING_MHZ:g} MHz")
+            return MISSING_MHZ
+        freqs[condition] = tuple(tone.freq for tone in found)
+    check_table({code_of(pair, band): freqs})
+    return cover_margin_mhz(common_range(freqs), COVERS[band])
+
+
+def alone_margin(runs, code, band):
+    """Margin of a code in its own single-band run, an upper bound of its cover."""
+    ends = CONDITIONS[band][f"{OTHER[band]}_off"][1:]
+    found = [tone_of(runs, "single", (code, code), segment, band) for segment in ends]
+    if any(tone.freq is None for tone in found):
+        return MISSING_MHZ
+    return cover_margin_mhz((min(tone.freq for tone in found),
+                             max(tone.freq for tone in found)), COVERS[band])
+
+
+def band_cover(runs, band, values, notes):
+    """Best code's margin, each code with the other band's code that suits it.
+
+    A code never run concurrently stands at its single-band margin, which
+    no condition can raise, so the figure holds only if no such code beats it.
+    """
+    pairs = [pair for kind, pair in runs if kind == "con"]
+    best = {}
+    for pair in pairs:
+        code = code_of(pair, band)
+        margin = pair_margin(runs, pair, band, notes)
+        values[f"{band}_pair_lo{pair[0]}_hi{pair[1]}_margin_mhz"] = margin
+        if code not in best or margin > best[code][0]:
+            best[code] = (margin, pair)
+    if not best:
+        raise MeasureError("no concurrent run to take a cover from")
+
+    code = max(sorted(best), key=lambda code: best[code][0])
+    margin, pair = best[code]
+    for other in CODES:
+        bound = alone_margin(runs, other, band)
+        values[f"{band}_code{other}_alone_margin_mhz"] = bound
+        if other not in best and bound > margin:
+            notes.append(f"{band} code {other} was not run concurrently and covers by "
+                         f"{bound:.1f} MHz alone, more than the {margin:.1f} MHz found, "
+                         f"so {band}_cover_mhz is undecided")
+            return
+    values[f"{band}_cover_mhz"] = margin
+    values[f"{band}_cover_lo_code"] = pair[0]
+    values[f"{band}_cover_hi_code"] = pair[1]
+
+
+def range_pct(runs, notes):
+    """Low-band range over every code and vtune_lo, single-band runs."""
     table = {}
-    for run in RUNS[band]:
-        code = run[0] if band == "lo" else run[1]
-        segments_of_run = runs[run]
-        table[code] = {condition: tuple(segments_of_run[segment][1][band] for segment in ends)
-                       for condition, ends in CONDITIONS[band].items()}
-    return table
-
-
-def margins(table, band):
-    result = {}
-    for code, rows in table.items():
-        if any(tone.freq is None for ends in rows.values() for tone in ends):
-            result[code] = MISSING_MHZ
-            continue
-        freqs = {condition: tuple(tone.freq for tone in ends) for condition, ends in rows.items()}
-        check_table({code: freqs})
-        result[code] = cover_margin_mhz(common_range(freqs), COVERS[band])
-    return result
-
-
-def range_pct(table, notes):
-    """Tuning range over every code, in the conditions where every tone runs."""
-    complete = [condition for condition in CONDITIONS["lo"]
-                if all(tone.freq is not None
-                       for rows in table.values() for tone in rows[condition])]
-    if not complete:
-        raise MeasureError("no condition of the high band has every low tone running")
-    left_out = [condition for condition in CONDITIONS["lo"] if condition not in complete]
-    if left_out:
-        notes.append(f"lo_range_pct leaves out {', '.join(left_out)}, "
-                     f"where a low tone is missing")
-    freqs = {code: {condition: tuple(tone.freq for tone in rows[condition])
-                    for condition in complete}
-             for code, rows in table.items()}
-    return tuning_range_pct(freqs)
+    for code in CODES:
+        found = [tone_of(runs, "single", (code, code), segment, "lo")
+                 for segment in ("lo_min", "lo_max")]
+        if any(tone.freq is None for tone in found):
+            notes.append(f"lo code {code} has no tone alone, so lo_range_pct is not measured")
+            return None
+        table[code] = {"lo_alone": tuple(tone.freq for tone in found)}
+    return tuning_range_pct(table)
 
 
 # ============================================================================
 # Figures
 # ============================================================================
 
-def figures(run_dir):
-    runs, stresses, notes = {}, [], []
-    for run in dict.fromkeys(RUNS["lo"] + RUNS["hi"]):
-        runs[run], stress = measure_run(Path(run_dir) / f"tune_{run_name(run)}.raw")
-        stresses.append(stress)
-
-    for run, table in runs.items():
-        for segment, ((start, stop), found) in table.items():
-            for band, tone in found.items():
-                if tone.reason:
-                    notes.append(f"run {run_name(run)}, window {segment} "
-                                 f"({start * 1e9:.1f} to {stop * 1e9:.1f} ns): "
-                                 f"{band} tone missing, {tone.reason}")
-
-    tables = {band: band_table(runs, band) for band in BANDS}
-    code_margins = {band: margins(tables[band], band) for band in BANDS}
-    values = {
-        "lo_cover_mhz": max(code_margins["lo"].values()),
-        "hi_cover_mhz": max(code_margins["hi"].values()),
-        "lo_range_pct": range_pct(tables["lo"], notes),
-        "vgd_peak_v":   max(stresses),
-    }
-
-    for band in BANDS:
-        for code, margin in code_margins[band].items():
-            values[f"{band}_code{code}_margin_mhz"] = margin
-
-    # concurrent powers
+def coexistence(runs, values, notes):
+    """Concurrent segments of every pair, with the weaker tone and balance."""
     weaker, difference = [], []
-    for table in runs.values():
-        for segment, (_, found) in table.items():
-            if segment.startswith("con"):
-                weaker.append(min(tone.power_dbm for tone in found.values()))
-                difference.append(abs(found["lo"].power_dbm - found["hi"].power_dbm))
+    for (kind, pair), (table, _, _) in runs.items():
+        if kind != "con":
+            continue
+        for segment in KINDS["con"]:
+            found = table[segment][1]
+            _, lo_end, hi_end = segment.split("_")
+            cells = []
+            for band in BANDS:
+                tone = found[band]
+                if tone.freq is None:
+                    cells.append(f"{band} missing ({tone.reason})")
+                    continue
+                low, high = COVERS[band]
+                place = "in band" if low <= tone.freq <= high else "outside"
+                cells.append(f"{band} {tone.freq / 1e9:.4f} GHz {tone.power_dbm:.1f} dBm {place}")
+                values[f"{run_name(kind, pair)}_{segment}_f_{band}_ghz"] = tone.freq / 1e9
+            notes.append(f"coexistence lo {pair[0]} hi {pair[1]}, vtune_lo {lo_end}, "
+                         f"vtune_hi {hi_end}: " + ", ".join(cells))
+            weaker.append(min(tone.power_dbm for tone in found.values()))
+            difference.append(abs(found["lo"].power_dbm - found["hi"].power_dbm))
     values["tune_weaker_tone_dbm"] = min(weaker)
     values["tune_tone_diff_db"] = max(difference)
 
-    # frequency table
-    for run, table in runs.items():
-        for segment in SEGMENTS:
-            for band, tone in table[segment][1].items():
-                if tone.freq is not None:
-                    values[f"{run_name(run)}_{segment}_f_{band}_ghz"] = tone.freq / 1e9
 
+def figures(run_dir):
+    runs, notes = read_runs(run_dir), []
+    for (kind, pair), (table, _, _) in runs.items():
+        for segment, ((start, stop), found) in table.items():
+            for band, tone in found.items():
+                if tone.reason:
+                    notes.append(f"run {run_name(kind, pair)}, window {segment} "
+                                 f"({start * 1e9:.1f} to {stop * 1e9:.1f} ns): "
+                                 f"{band} tone missing, {tone.reason}")
+
+    values = {}
+    for band in BANDS:
+        band_cover(runs, band, values, notes)
+    lo_range = range_pct(runs, notes)
+    if lo_range is not None:
+        values["lo_range_pct"] = lo_range
+
+    stress, device = max(stress for _, stress, _ in runs.values())
+    bank, node = min(bank for _, _, bank in runs.values())
+    values["vgd_peak_v"] = stress
+    values["bank_node_low_v"] = bank
+    notes.append(f"peak stress {stress:.3f} V at {device}, lowest bank node {bank:.3f} V "
+                 f"at {node}")
+
+    # single-band frequency table
+    for (kind, pair), (table, _, _) in runs.items():
+        if kind == "single":
+            for segment, (_, found) in table.items():
+                for band, tone in found.items():
+                    if tone.freq is not None:
+                        values[f"{run_name(kind, pair)}_{segment}_f_{band}_ghz"] = tone.freq / 1e9
+
+    coexistence(runs, values, notes)
     return values, notes
 
 
