@@ -23,9 +23,9 @@ ROOT = Path(__file__).resolve().parents[1]
 F_LO      = 5.11e9
 F_HI      = 7.05e9
 VDD       = 1.2
-STOP_NS   = 80.0
+STOP_NS   = 70.0
 FIRST_NS  = 1.0
-ADDED_NS  = 41.0
+ADDED_NS  = 36.0
 EDGE_NS   = 0.1
 LEAK      = 0.05
 NOISE_V   = 20e-6
@@ -84,7 +84,7 @@ def envelope(time, edge, start, added=None, dip=None):
 DELAYS_NS = {
     "mid":   {"lo_alone": 3.0, "hi_added_lo": 0.6, "hi_added_hi": 4.4, "hi_alone": 2.6,
               "lo_added_hi": 1.1, "lo_added_lo": 5.2, "both_lo": 6.0, "both_hi": 3.7},
-    "close": {"lo_alone": 3.8, "hi_added_lo": 0.9, "hi_added_hi": 5.0, "hi_alone": 2.2,
+    "hard": {"lo_alone": 3.8, "hi_added_lo": 0.9, "hi_added_hi": 5.0, "hi_alone": 2.2,
               "lo_added_hi": 0.7, "lo_added_lo": 4.6, "both_lo": 5.5, "both_hi": 6.8},
 }
 SKEWS_NS = {"lo_alone": 0.4, "hi_added_lo": -0.3, "hi_added_hi": -0.5, "hi_alone": 0.3,
@@ -158,6 +158,12 @@ def record(sequence, shapes, seed=1, stress=0.0):
     for band, edge_ns in edges.items():
         vectors[f"v(en_{band}_s)"] = enable(time, edge_ns)
 
+    # nominal codes at mid-tune
+    for band in ("lo", "hi"):
+        vectors[f"v(cb_{band}0_s)"] = np.zeros_like(time)
+        vectors[f"v(cb_{band}1_s)"] = np.full(len(time), VDD)
+        vectors[f"v(vtune_{band}_s)"] = np.full(len(time), 0.6)
+
     # a quiet core, with one gate-drain peak where asked
     for name in vectors_of(CORE_PAIRS):
         vectors[name] = np.zeros_like(time)
@@ -181,7 +187,7 @@ def write_raw(path, time, vectors):
 def write_bench(folder, shapes=None, stress=None):
     """The six records of the bench, by pair and sequence."""
     shapes = shapes or {pair: default_shapes(pair) for pair in PAIRS}
-    stress = stress or {("close", "both"): STRESS_V, ("mid", "lo_then_hi"): 0.9 * STRESS_V}
+    stress = stress or {("hard", "both"): STRESS_V, ("mid", "lo_then_hi"): 0.9 * STRESS_V}
     for seed, pair in enumerate(PAIRS):
         for sequence in ("lo_then_hi", "hi_then_lo", "both"):
             time, vectors = record(sequence, shapes[pair], seed=seed + 1,
@@ -270,7 +276,7 @@ def test_worst_concurrent(tmp_path, case, pair):
                                                  abs=TIMER_NS)
 
 
-@pytest.mark.parametrize("where", [("mid", "hi_then_lo"), ("close", "lo_then_hi")])
+@pytest.mark.parametrize("where", [("mid", "hi_then_lo"), ("hard", "lo_then_hi")])
 def test_worst_stress(tmp_path, where):
     write_bench(tmp_path, stress={where: STRESS_V, ("mid", "both"): 0.8 * STRESS_V})
     values, _ = figures(tmp_path)
@@ -325,7 +331,7 @@ def test_no_run_folder():
 
 def test_missing_raw_file(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / record_name("close", "hi_then_lo")).unlink()
+    (tmp_path / record_name("hard", "hi_then_lo")).unlink()
     assert_fails(run_post(tmp_path), "no such raw file")
 
 
@@ -339,7 +345,7 @@ def test_truncated_raw_file(tmp_path):
 def test_short_record():
     time, vectors = record("both", default_shapes("mid"))
     keep = time <= 60e-9
-    with pytest.raises(MeasureError, match="needs 80"):
+    with pytest.raises(MeasureError, match="needs 70"):
         measure_record(time[keep], {name: wave[keep] for name, wave in vectors.items()}, "both")
 
 

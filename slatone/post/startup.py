@@ -11,22 +11,27 @@ from slatone.measure import MeasureError
 from slatone.measure.envelope import (FINAL_NS, LEVEL, SETTLED, from_rest, settle_time,
                                       startup_time, tone_envelope)
 from slatone.measure.rawfile import read_transient
+from slatone.measure.rectangle import CORNERS, corner_margin_mhz, setting, tone_figures
 from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
 from slatone.measure.stimulus import edge_time
-from slatone.measure.stress import CORE_PAIRS, peak_stress, vectors_of
+from slatone.measure.stress import (BANK_NODES, CORE_PAIRS, lowest_bank_voltage, peak_stress,
+                                    vectors_of)
 from slatone.measure.window import missing_reason, strongest_bin
 from slatone.post import report
 
-RECORD_NS   = 80.0
+RECORD_NS   = 70.0
 REST_NS     = 5.0
 LINE_NS     = 10.0
 TOGETHER_NS = 0.2
 SPAN_NS     = 25.0
 
-PAIRS   = ("mid", "close")
+PAIRS   = ("mid", "hard")
+HARD    = "lo5p3_hi6p6"
 SIDES   = ("p", "n")
 BANDS   = {"lo": LO_BAND, "hi": HI_BAND}
 ENABLES = {band: f"v(en_{band}_s)" for band in BANDS}
+SETTING = tuple(f"v({name})" for band in BANDS
+                for name in (f"cb_{band}0_s", f"cb_{band}1_s", f"vtune_{band}_s"))
 OUTPUTS = tuple(f"v(load_{band}_{side})" for band in BANDS for side in SIDES)
 
 # sequence -> order of the enable edges, None when both rise together
@@ -147,34 +152,60 @@ def measure_record(time, vectors, sequence):
 # ============================================================================
 
 def figures(run_dir):
-    names = list(OUTPUTS) + list(ENABLES.values()) + vectors_of(CORE_PAIRS)
-    cases, stresses, notes = {}, [], []
+    names = (list(OUTPUTS) + list(ENABLES.values()) + list(SETTING)
+             + sorted(set(vectors_of(CORE_PAIRS)) | set(BANK_NODES)))
+    cases, stresses, lows, notes, values = {}, [], [], [], {}
     for pair in PAIRS:
         for sequence in SEQUENCES:
             path = Path(run_dir) / record_name(pair, sequence)
             time, vectors = read_transient(path, names)
             stress, device = peak_stress(vectors)
             stresses.append((stress, device, path.name))
+            low, node = lowest_bank_voltage(vectors)
+            lows.append((low, node, path.name))
             for case, timing in measure_record(time, vectors, sequence).items():
                 cases[pair, case] = timing
                 if timing.reason:
                     notes.append(f"{path.name}: {case} tone not settled ({timing.reason}), "
                                  f"timed as the {timing.ns:.4g} ns left after its edge")
 
+            # setting and tones of the concurrent record from off
+            if sequence != "both":
+                continue
+            for band in BANDS:
+                code, tune = setting(vectors, band)
+                values[f"{pair}_code_{band}"] = code
+                values[f"{pair}_tune_{band}_v"] = tune
+            tones = tone_figures(time, vectors)
+            values[f"{pair}_f_lo_ghz"] = tones.f_lo / 1e9
+            values[f"{pair}_f_hi_ghz"] = tones.f_hi / 1e9
+            values[f"{pair}_weaker_tone_dbm"] = tones.weaker_dbm
+            values[f"{pair}_tone_diff_db"] = tones.diff_db
+            values[f"{pair}_imd_rejection_db"] = tones.imd_db
+            if pair == "hard":
+                for band, freq in (("lo", tones.f_lo), ("hi", tones.f_hi)):
+                    values[f"hard_{band}_margin_mhz"] = corner_margin_mhz(
+                        freq, *CORNERS[HARD][band])
+
     stress, device, where = max(stresses)
     notes.append(f"peak stress {stress:.4g} V on the {device}, {where}")
+    low, node, where = min(lows)
+    notes.append(f"lowest bank node {low:.4g} V on {node}, {where}")
 
     def worst(names):
         return max(cases[pair, name].ns for pair in PAIRS for name in names)
 
-    values = {
-        "t90_lo_ns":  worst(["lo_alone"]),
-        "t90_hi_ns":  worst(["hi_alone"]),
-        "t90_con_ns": worst(CONCURRENT),
-        "vgd_peak_v": stress,
+    headline = {
+        "t90_lo_ns":      worst(["lo_alone"]),
+        "t90_hi_ns":      worst(["hi_alone"]),
+        "t90_con_ns":     worst(CONCURRENT),
+        "vgd_peak_v":     stress,
+        "bank_low_v":     low,
+        "corner_margin_mhz": min(values["hard_lo_margin_mhz"], values["hard_hi_margin_mhz"]),
     }
-    values.update({f"t90_{pair}_{case}_ns": timing.ns for (pair, case), timing in cases.items()})
-    return values, notes
+    headline.update({f"t90_{pair}_{case}_ns": timing.ns for (pair, case), timing in cases.items()})
+    headline.update(values)
+    return headline, notes
 
 
 def main():
