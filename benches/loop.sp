@@ -39,7 +39,9 @@ xbias ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vbank
 +     vdd 0 bias
 xlo   dlo_p dlo_n drvlo_p drvlo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
 xhi   dhi_p dhi_n drvhi_p drvhi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
-xxfmr dlo_p dlo_n vdd glo_p glo_n vg_lo dhi_p dhi_n vdd ghi_p ghi_n vg_hi xfmr
+xxfmr dlo_p dlo_n dtap_lo glo_p glo_n vg_lo dhi_p dhi_n dtap_hi ghi_p ghi_n vg_hi xfmr
+xrtap_lo dtap_lo vdd 0 rsil w=4e-6 l=8.6e-6
+xrtap_hi dtap_hi vdd 0 rsil w=4e-6 l=8.6e-6
 xrlo  vdd vdd glo_p glo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
 xrhi  vdd vdd ghi_p ghi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
 xaaclo dlo_p dlo_n ntail_lo vamp_lo aen_lo vdd 0 aac
