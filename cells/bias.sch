@@ -143,13 +143,13 @@ T {Gated lines} 900 -1160 0 0 0.4 0.4 {layer=4}
 L 4 900 -1130 1300 -1130 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -1000 0 0 {name=M6
 l=0.5u
-w=8u
-ng=2
+w=4u
+ng=1
 m=1
-as=2.72p
-ad=1.52p
-ps=17.36u
-pd=8.76u
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -162,8 +162,8 @@ N 940 -1000 920 -1000 {lab=pref_lo}
 C {lab_pin.sym} 920 -1000 0 0 {name=l23 sig_type=std_logic lab=pref_lo}
 N 980 -1000 1060 -1000 {lab=vdd}
 C {lab_pin.sym} 1060 -1000 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {line source, 6 x 4u,
-150 uA} 920 -930 0 0 0.25 0.25 {}
+T {tail floor, one 4u unit,
+25 uA, aac adds the rest} 920 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -720 0 0 {name=M7
 l=0.13u
 w=12u
@@ -392,13 +392,13 @@ T {pull-down, grounds
 the line when off} 1860 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1000 0 0 {name=M12
 l=0.5u
-w=8u
-ng=2
+w=4u
+ng=1
 m=1
-as=2.72p
-ad=1.52p
-ps=17.36u
-pd=8.76u
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -411,8 +411,8 @@ N 2220 -1000 2200 -1000 {lab=pref_hi}
 C {lab_pin.sym} 2200 -1000 0 0 {name=l65 sig_type=std_logic lab=pref_hi}
 N 2260 -1000 2340 -1000 {lab=vdd}
 C {lab_pin.sym} 2340 -1000 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {line source, 6 x 4u,
-150 uA} 2200 -930 0 0 0.25 0.25 {}
+T {tail floor, one 4u unit,
+25 uA, aac adds the rest} 2200 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -720 0 0 {name=M13
 l=0.13u
 w=12u
@@ -1093,8 +1093,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 N 3580 -150 3580 -170 {lab=vdd}
 C {lab_pin.sym} 3580 -170 0 1 {name=l177 sig_type=std_logic lab=vdd}
-N 3580 -90 3580 -70 {lab=mid_vamp_lo}
-C {lab_pin.sym} 3580 -70 0 1 {name=l178 sig_type=std_logic lab=mid_vamp_lo}
+N 3580 -90 3580 -70 {lab=vamp_lo}
+C {lab_pin.sym} 3580 -70 0 1 {name=l178 sig_type=std_logic lab=vamp_lo}
 N 3540 -120 3520 -120 {lab=pref_lo}
 C {lab_pin.sym} 3520 -120 0 0 {name=l179 sig_type=std_logic lab=pref_lo}
 N 3580 -120 3660 -120 {lab=vdd}
@@ -1102,51 +1102,6 @@ C {lab_pin.sym} 3660 -120 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {amplitude reference, one 4u
 unit at half the band
 reference, 25 uA} 3520 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -120 0 0 {name=M41
-l=0.13u
-w=2u
-ng=1
-m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-N 3880 -150 3880 -170 {lab=mid_vamp_lo}
-C {lab_pin.sym} 3880 -170 0 1 {name=l181 sig_type=std_logic lab=mid_vamp_lo}
-N 3880 -90 3880 -70 {lab=vamp_lo}
-C {lab_pin.sym} 3880 -70 0 1 {name=l182 sig_type=std_logic lab=vamp_lo}
-N 3840 -120 3820 -120 {lab=en_lo_b}
-C {lab_pin.sym} 3820 -120 0 0 {name=l183 sig_type=std_logic lab=en_lo_b}
-N 3880 -120 3960 -120 {lab=vdd}
-C {lab_pin.sym} 3960 -120 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {switch} 3820 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -120 0 0 {name=M42
-l=0.13u
-w=1u
-ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-N 4180 -150 4180 -170 {lab=vamp_lo}
-C {lab_pin.sym} 4180 -170 0 1 {name=l185 sig_type=std_logic lab=vamp_lo}
-N 4180 -90 4180 -70 {lab=vss}
-C {lab_pin.sym} 4180 -70 0 1 {name=l186 sig_type=std_logic lab=vss}
-N 4140 -120 4120 -120 {lab=en_lo_b}
-C {lab_pin.sym} 4120 -120 0 0 {name=l187 sig_type=std_logic lab=en_lo_b}
-N 4180 -120 4260 -120 {lab=vss}
-C {lab_pin.sym} 4260 -120 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {pull-down, stops the
-loop while the band is off} 4120 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4460 -120 0 0 {name=M43
 l=0.5u
 w=4u
@@ -1162,8 +1117,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 N 4480 -150 4480 -170 {lab=vdd}
 C {lab_pin.sym} 4480 -170 0 1 {name=l189 sig_type=std_logic lab=vdd}
-N 4480 -90 4480 -70 {lab=mid_vamp_hi}
-C {lab_pin.sym} 4480 -70 0 1 {name=l190 sig_type=std_logic lab=mid_vamp_hi}
+N 4480 -90 4480 -70 {lab=vamp_hi}
+C {lab_pin.sym} 4480 -70 0 1 {name=l190 sig_type=std_logic lab=vamp_hi}
 N 4440 -120 4420 -120 {lab=pref_hi}
 C {lab_pin.sym} 4420 -120 0 0 {name=l191 sig_type=std_logic lab=pref_hi}
 N 4480 -120 4560 -120 {lab=vdd}
@@ -1171,51 +1126,6 @@ C {lab_pin.sym} 4560 -120 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {amplitude reference, one 4u
 unit at half the band
 reference, 25 uA} 4420 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4760 -120 0 0 {name=M44
-l=0.13u
-w=2u
-ng=1
-m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-N 4780 -150 4780 -170 {lab=mid_vamp_hi}
-C {lab_pin.sym} 4780 -170 0 1 {name=l193 sig_type=std_logic lab=mid_vamp_hi}
-N 4780 -90 4780 -70 {lab=vamp_hi}
-C {lab_pin.sym} 4780 -70 0 1 {name=l194 sig_type=std_logic lab=vamp_hi}
-N 4740 -120 4720 -120 {lab=en_hi_b}
-C {lab_pin.sym} 4720 -120 0 0 {name=l195 sig_type=std_logic lab=en_hi_b}
-N 4780 -120 4860 -120 {lab=vdd}
-C {lab_pin.sym} 4860 -120 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {switch} 4720 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5060 -120 0 0 {name=M45
-l=0.13u
-w=1u
-ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-N 5080 -150 5080 -170 {lab=vamp_hi}
-C {lab_pin.sym} 5080 -170 0 1 {name=l197 sig_type=std_logic lab=vamp_hi}
-N 5080 -90 5080 -70 {lab=vss}
-C {lab_pin.sym} 5080 -70 0 1 {name=l198 sig_type=std_logic lab=vss}
-N 5040 -120 5020 -120 {lab=en_hi_b}
-C {lab_pin.sym} 5020 -120 0 0 {name=l199 sig_type=std_logic lab=en_hi_b}
-N 5080 -120 5160 -120 {lab=vss}
-C {lab_pin.sym} 5160 -120 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {pull-down, stops the
-loop while the band is off} 5020 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1960 120 0 0 {name=R5
 w=2e-06
 l=1.2e-06
