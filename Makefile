@@ -14,7 +14,7 @@ PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
 PORTS_aac     := d_p d_n ntail vamp en vdd vss
 
-.PHONY: all netlists clean FORCE
+.PHONY: all netlists crossings clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -41,6 +41,15 @@ $(BUILD)/%.spice: cells/%.sch FORCE
 	    || { cat $(BUILD)/$*.log >&2; exit 1; }
 	@test -s $@ || { echo "$@: xschem wrote no netlist" >&2; exit 1; }
 	@awk -v cell=$* -v ports="$(PORTS_$*)" "$$CHECK_NETLIST" $@
+
+# ============================================================================
+# Crossing corners
+# ============================================================================
+# Kept out of all, because it simulates the main and loop benches at four
+# corners for several minutes. Figures go to doc/crossings.rst.
+
+crossings: netlists
+	python3 -m slatone.crossings
 
 clean:
 	rm -rf build
