@@ -8,7 +8,7 @@
 
 .param vdd=1.2 vtune_max=1.2
 .param aac_lo=0 aac_hi=0
-.csparam t_settle=20n
+.csparam t_settle=30n
 
 * ============================================================================
 * Circuit with both loops opened at the pair gates
@@ -131,7 +131,7 @@ echo "f_lo_loop_hz = $f_lo_found"
 echo "f_hi_loop_hz = $f_hi_found"
 
 * swept tone through its running swing. Its amplitude loop settles within
-* about 12 ns of the start (loop bench at tt, schematic), ahead of the last
+* about 20 ns of the start (amplitude loop start-up at tt, schematic), ahead of the last
 * two 4 ns windows that the post script compares.
 foreach mode 0 1
   alterparam mode=$mode

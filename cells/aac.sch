@@ -634,8 +634,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 620 -130 620 -150 {lab=vdd}
-C {lab_pin.sym} 620 -150 0 1 {name=l105 sig_type=std_logic lab=vdd}
+N 620 -130 620 -150 {lab=s23}
+C {lab_pin.sym} 620 -150 0 1 {name=l105 sig_type=std_logic lab=s23}
 N 620 -70 620 -50 {lab=s8}
 C {lab_pin.sym} 620 -50 0 1 {name=l106 sig_type=std_logic lab=s8}
 N 580 -100 560 -100 {lab=fa}
@@ -646,13 +646,13 @@ T {cuts the trim on
 fast attack} 560 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M8
 l=0.5u
-w=48u
-ng=12
+w=72u
+ng=18
 m=1
-as=10.32p
-ad=9.12p
-ps=61.16u
-pd=52.56u
+as=14.88p
+ad=13.68p
+ps=87.44u
+pd=78.84u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -692,13 +692,13 @@ C {lab_pin.sym} 1300 -100 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {reset while off} 1160 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M10
 l=0.5u
-w=24u
-ng=6
+w=36u
+ng=9
 m=1
-as=5.76p
-ad=4.56p
-ps=34.88u
-pd=26.28u
+as=7.44p
+ad=7.44p
+ps=43.72u
+pd=43.72u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -804,25 +804,25 @@ N 320 250 400 250 {lab=vss}
 C {lab_pin.sym} 400 250 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {1.02 times the replica,
 trips 1% over target} 260 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M27
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M23
 l=0.13u
-w=1u
-ng=1
+w=16u
+ng=4
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=4.24p
+ad=3.04p
+ps=26.12u
+pd=17.52u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 620 220 620 200 {lab=vdd}
 C {lab_pin.sym} 620 200 0 1 {name=l137 sig_type=std_logic lab=vdd}
-N 620 280 620 300 {lab=fa}
-C {lab_pin.sym} 620 300 0 1 {name=l138 sig_type=std_logic lab=fa}
-N 580 250 560 250 {lab=en}
-C {lab_pin.sym} 560 250 0 0 {name=l139 sig_type=std_logic lab=en}
+N 620 280 620 300 {lab=s23}
+C {lab_pin.sym} 620 300 0 1 {name=l138 sig_type=std_logic lab=s23}
+N 580 250 560 250 {lab=en_b}
+C {lab_pin.sym} 560 250 0 0 {name=l139 sig_type=std_logic lab=en_b}
 N 620 250 700 250 {lab=vdd}
 C {lab_pin.sym} 700 250 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {no trim while off} 560 320 0 0 0.25 0.25 {}
