@@ -692,13 +692,13 @@ C {lab_pin.sym} 1300 -100 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {reset while off} 1160 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M10
 l=0.5u
-w=36u
-ng=9
+w=20u
+ng=5
 m=1
-as=7.44p
-ad=7.44p
-ps=43.72u
-pd=43.72u
+as=4.4p
+ad=4.4p
+ps=26.2u
+pd=26.2u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -711,7 +711,9 @@ N 1480 -100 1460 -100 {lab=x}
 C {lab_pin.sym} 1460 -100 0 0 {name=l119 sig_type=std_logic lab=x}
 N 1520 -100 1600 -100 {lab=vdd}
 C {lab_pin.sym} 1600 -100 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {start diode, half of M8} 1460 -30 0 0 0.25 0.25 {}
+T {start diode, M8 over 3.6,
+sets the start tail
+near 1.4 mA for loop gain} 1460 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=M20
 l=0.5u
 w=6u
