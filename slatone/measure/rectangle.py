@@ -8,6 +8,7 @@ import numpy as np
 
 from slatone.measure import MeasureError
 from slatone.measure.spectrum import HI_BAND, LO_BAND, power_at, strongest_line
+from slatone.measure.window import FLOOR_DBM
 
 # ============================================================================
 # Defaults
@@ -25,6 +26,11 @@ CORNERS = {
     "lo5p3_hi6p6": {"lo": (5.3e9, True),  "hi": (6.6e9, False)},
     "lo5p3_hi7p2": {"lo": (5.3e9, True),  "hi": (7.2e9, True)},
 }
+
+
+# A corner without two tones prints these, which fail every row on them.
+MISSING = {"f_lo_ghz": 0.0, "f_hi_ghz": 0.0, "weaker_tone_dbm": -200.0, "tone_diff_db": 200.0,
+           "imd_rejection_db": -200.0, "lo_margin_mhz": -10000.0, "hi_margin_mhz": -10000.0}
 
 
 @dataclass
@@ -75,11 +81,15 @@ def band_tone(time, vectors, band, window_ns=WINDOW_NS):
     """Frequency and weaker output power of one band, both outputs agreeing."""
     lines = [strongest_line(time, vectors[f"v(load_{band}_{side})"], BANDS[band], window_ns)
              for side in SIDES]
+    weakest = min(power for _, power in lines)
+    if weakest < FLOOR_DBM:
+        raise MeasureError(f"{band} outputs hold no tone, the weaker one's strongest line "
+                           f"is {weakest:.1f} dBm")
     freqs = [freq for freq, _ in lines]
     if max(freqs) - min(freqs) > AGREE_HZ:
         raise MeasureError(f"{band} outputs disagree on the tone: "
                            + ", ".join(f"{freq / 1e9:.4f} GHz" for freq in freqs))
-    return sum(freqs) / len(freqs), min(power for _, power in lines)
+    return sum(freqs) / len(freqs), weakest
 
 
 def tone_figures(time, vectors, window_ns=WINDOW_NS):
@@ -91,3 +101,23 @@ def tone_figures(time, vectors, window_ns=WINDOW_NS):
                 for band in BANDS for side in SIDES
                 for freq in (2 * f_lo - f_hi, 2 * f_hi - f_lo)]
     return Tones(f_lo, f_hi, weaker, abs(lo_dbm - hi_dbm), weaker - max(products))
+
+
+def corner_figures(time, vectors, corner, window_ns=WINDOW_NS):
+    """Tones, balance, intermodulation and margins of a record at a corner.
+
+    Returns the values by name and None, or the failing values of MISSING
+    and the reason when the record holds no two tones.
+    """
+    if corner not in CORNERS:
+        raise MeasureError(f"no rectangle corner {corner}")
+    try:
+        tones = tone_figures(time, vectors, window_ns)
+    except MeasureError as error:
+        return dict(MISSING), f"no two tones ({error})"
+    values = {"f_lo_ghz": tones.f_lo / 1e9, "f_hi_ghz": tones.f_hi / 1e9,
+              "weaker_tone_dbm": tones.weaker_dbm, "tone_diff_db": tones.diff_db,
+              "imd_rejection_db": tones.imd_db}
+    for band, freq in (("lo", tones.f_lo), ("hi", tones.f_hi)):
+        values[f"{band}_margin_mhz"] = corner_margin_mhz(freq, *CORNERS[corner][band])
+    return values, None
