@@ -14,7 +14,8 @@
 * ============================================================================
 * Timing
 * ============================================================================
-* Both enables rise together. The last 20 ns hold the tone power and the
+* Both enables rise together at t_en. A record runs on for t_tones past the
+* search's look, and those last ns hold the tone power and the
 * intermodulation products.
 .param t_en=1n t_edge=100p
 
@@ -55,113 +56,241 @@ set stress = ( v(xdut.dlo_p) v(xdut.dlo_n) v(xdut.glo_p) v(xdut.glo_n) v(xdut.xl
 + v(xdut.xhi.vgate_p) v(xdut.xhi.vgate_n) v(vtune_hi) v(cb_hi0) v(cb_hi1)
 + v(xdut.xhi.b0_p) v(xdut.xhi.b0_n) v(xdut.xhi.b1_p) v(xdut.xhi.b1_n) v(xdut.ntail_hi) )
 
-* ----------------------------------------------------------------------------
-* Tune search and start at each corner
-* ----------------------------------------------------------------------------
-* Short runs with both bands started from off. Each tone's frequency is
-* counted from 50 rising crossings of its differential drain, which counts
-* the own tone as long as it is the larger one there. The tune of each band
-* follows the secant towards an aim a margin past the corner, and a tune
-* beyond the DAC's range steps the code once towards the aim and restarts
-* at mid-tune. A code change voids the last point, so t_old of -1 marks it. The searched
-* point is checked by the post script from the records themselves.
 op
 let value = v(tune_max)
 set vmax = "$&value"
 destroy all
 
-set names   = ( lo4p9_hi6p6 lo4p9_hi7p2 lo5p3_hi7p2 )
-set aims_lo = ( 4.87e9 4.87e9 5.33e9 )
-set aims_hi = ( 6.57e9 7.23e9 7.23e9 )
-set senses_lo = ( -1 -1 1 )
-set senses_hi = ( -1 1 1 )
+* ----------------------------------------------------------------------------
+* Corners and first guesses
+* ----------------------------------------------------------------------------
+* The first guesses and code spacings are those of tt.
+set corners       = ( lo4p9_hi6p6 lo4p9_hi7p2 lo5p3_hi7p2 )
+set edges_lo      = ( 4.9e9       4.9e9       5.3e9 )
+set edges_hi      = ( 6.6e9       7.2e9       7.2e9 )
+set above_lo      = ( 0           0           1 )
+set above_hi      = ( 0           1           1 )
+set guess_code_lo = ( 2           2           1 )
+set guess_tune_lo = ( 0.4         0.4         0.5 )
+set guess_code_hi = ( 3           1           1 )
+set guess_tune_hi = ( 0.9         0.7         0.7 )
+
+* ----------------------------------------------------------------------------
+* Search limits
+* ----------------------------------------------------------------------------
+* Each search run starts both bands from off and stops at a look, which
+* counts the rising zero crossings of each drain over the last t_count. A
+* tone is missing when either half of that span holds fewer than five
+* crossings or less than 0.1 V of swing, when the halves differ by more
+* than 2% or when it lies outside its band, and the run then goes on to the
+* next look up to look_last. A tone near_min to near_max past its corner
+* edge is near.
+set look_first = 20e-9
+set look_next  = 4e-9
+set look_last  = 32e-9
+set t_count    = 6e-9
+set t_tones    = 20e-9
+set steps      = 5
+set aim        = 45e6
+set near_min   = 10e6
+set near_max   = 80e6
+compose band_low  values 4.0e9 6.0e9
+compose band_high values 6.0e9 8.5e9
 
 foreach corner 1 2 3
-set aim_lo  = $aims_lo[$corner]
-set aim_hi  = $aims_hi[$corner]
-set sense_lo = $senses_lo[$corner]
-set sense_hi = $senses_hi[$corner]
-set code_lo = 2
-set code_hi = 2
-set tune_lo = 0.6
-set tune_hi = 0.6
-set t_lo_old = -1
-set t_hi_old = -1
-set f_lo_old = 0
-set f_hi_old = 0
-set slope_lo = 0.4e9
-set slope_hi = 0.5e9
+  setplot const
+  compose edge      values $edges_lo[$corner] $edges_hi[$corner]
+  compose above     values $above_lo[$corner] $above_hi[$corner]
+  let sense = 2*above - 1
+  compose code      values $guess_code_lo[$corner] $guess_code_hi[$corner]
+  compose tune      values $guess_tune_lo[$corner] $guess_tune_hi[$corner]
+  compose spacing   values 0.3e9 0.35e9
+  compose good      values 0 0
+  compose good_code values 0 0
+  compose good_tune values 0 0
+  compose good_freq values 0 0
+  compose blocked   values 0 0
+  compose best_code values $guess_code_lo[$corner] $guess_code_hi[$corner]
+  compose best_tune values $guess_tune_lo[$corner] $guess_tune_hi[$corner]
+  let best_score = 1e12
+  let best_look = $look_first
+  let best_step = 0
+  let found = 0
+  let step = 0
 
-foreach step 0 1 2
-  alterparam code_lo = $code_lo
-  alterparam code_hi = $code_hi
-  alterparam tune_lo = $tune_lo
-  alterparam tune_hi = $tune_hi
-  reset
-  tran 2p 30n 0 2p
-  let drain_lo = v(xdut.dlo_p) - v(xdut.dlo_n)
-  let drain_hi = v(xdut.dhi_p) - v(xdut.dhi_n)
-  meas tran search_period_lo TRIG drain_lo VAL=0 TD=18n RISE=1 TARG drain_lo VAL=0 TD=18n RISE=51
-  meas tran search_period_hi TRIG drain_hi VAL=0 TD=18n RISE=1 TARG drain_hi VAL=0 TD=18n RISE=51
-  let freq_lo = 50/search_period_lo
-  let freq_hi = 50/search_period_hi
-  echo search step $step code_lo $code_lo tune_lo $tune_lo freq_lo $&freq_lo code_hi $code_hi tune_hi $tune_hi freq_hi $&freq_hi
-  let value = freq_lo
-  set freq_lo = "$&value"
-  let value = freq_hi
-  set freq_hi = "$&value"
-  if abs($tune_lo - $t_lo_old) gt 1e-3
-    let slope = ($freq_lo - $f_lo_old)/($tune_lo - $t_lo_old)
-    if slope gt 0
-      set slope_lo = "$&slope"
+  while step lt $steps
+    setplot const
+    let value = code[0]
+    alterparam code_lo = $&value
+    let value = code[1]
+    alterparam code_hi = $&value
+    let value = tune[0]
+    alterparam tune_lo = $&value
+    let value = tune[1]
+    alterparam tune_hi = $&value
+    reset
+    delete all
+    set look = $look_first
+    stop when time > $look
+    tran 2p 60n 0 2p
+    set run = $curplot
+
+    * ------------------------------------------------------------------
+    * Looks at the running tones
+    * ------------------------------------------------------------------
+    set looking = 1
+    while $looking
+      let times = time
+      let last_index = length(times) - 1
+      let early = times[0, last_index - 1]
+      let late = times[1, last_index]
+      let from = $look - $t_count
+      let middle = $look - $t_count/2
+      foreach band lo hi
+        let drain = v(xdut.d{$band}_p) - v(xdut.d{$band}_n)
+        let before = drain[0, last_index - 1]
+        let after = drain[1, last_index]
+        let change = after - before
+        let cross = early - before*(late - early)/(change + (change eq 0))
+        let rise = (before le 0) and (after gt 0) and (early ge from)
+        let rise_a = rise and (early lt middle)
+        let rise_b = rise and (early ge middle)
+        let count = mean(rise)*length(rise)
+        let count_a = mean(rise_a)*length(rise_a)
+        let count_b = mean(rise_b)*length(rise_b)
+        let span = vecmax(cross*rise) - vecmin(cross*rise + (1 - rise))
+        let span_a = vecmax(cross*rise_a) - vecmin(cross*rise_a + (1 - rise_a))
+        let span_b = vecmax(cross*rise_b) - vecmin(cross*rise_b + (1 - rise_b))
+        let {$band}_freq = (count - 1)/(span + (count lt 2))
+        let freq_a = (count_a - 1)/(span_a + (count_a lt 2))
+        let freq_b = (count_b - 1)/(span_b + (count_b lt 2))
+        let swing_a = vecmax(abs(drain)*(times ge from)*(times lt middle))
+        let swing_b = vecmax(abs(drain)*(times ge middle))
+        let {$band}_tone = (count_a ge 5) and (count_b ge 5) and (swing_a ge 0.1)
+        let {$band}_tone = {$band}_tone and (swing_b ge 0.1) and (abs(freq_a - freq_b) lt 0.02*freq_b)
+      end
+      setplot const
+      compose freq values {$run}.lo_freq {$run}.hi_freq
+      compose tone values {$run}.lo_tone {$run}.hi_tone
+      let tone = tone and (freq gt band_low) and (freq lt band_high)
+      let more = $look + $look_next
+      if (vecmin(tone) gt 0.5) or (more gt $look_last + 1e-12)
+        set looking = 0
+      else
+        set look = "$&more"
+        setplot $run
+        delete all
+        stop when time > $look
+        resume
+      end
+    end
+
+    * ------------------------------------------------------------------
+    * Step of each band
+    * ------------------------------------------------------------------
+    * A band with a tone follows the secant towards its aim, and a tune
+    * beyond the DAC's range takes the next code towards it. The varactor
+    * is steep near 0 V and flat near the top, so a secant far from that
+    * prior is taken for noise. A band that lost its tone goes halfway back
+    * to its last point with one, and a code change that lost it is not
+    * tried again.
+    let step = step + 1
+    let margin = sense*(freq - edge)
+    let near = tone and (margin ge $near_min) and (margin le $near_max)
+    let distance = ($near_min - margin)*(margin lt $near_min) + (margin - $near_max)*(margin gt $near_max)
+    let score = vecmax(distance*tone) + 1e9*(2 - tone[0] - tone[1])
+    echo search $corners[$corner] step $&step code $&code tune $&tune freq $&freq tone $&tone look $look
+    if score lt best_score
+      let best_score = score
+      let best_code = code
+      let best_tune = tune
+      let best_look = $look
+      let best_step = step
+    end
+    if vecmin(near) gt 0.5
+      let found = 1
+      let step = $steps
+    else
+      let same = good and tone and (good_code eq code) and (abs(tune - good_tune) gt 0.05)
+      let measured = (freq - good_freq)/(tune - good_tune + (same lt 0.5))
+      let prior = 1.4e9*exp(-(tune + good_tune*same)/(0.45*(1 + same))) + 0.1e9
+      let fit = same and (measured gt prior/2.5) and (measured lt prior*2.5)
+      let slope = measured*fit + prior*(1 - fit)
+      let moved = good and tone and (good_code ne code)
+      let shift = (freq - good_freq - slope*(tune - good_tune))*(good_code - code)
+      let fit = moved and (shift gt 0.1e9) and (shift lt 0.8e9)
+      let spacing = shift*fit + spacing*(1 - fit)
+      let lost = good and (1 - tone) and (good_code ne code)
+      let blocked = blocked or lost
+
+      * Only the low band changes code where both would, so that a lost tone
+      * tells which change lost it.
+      let estimate = tune + (edge + sense*$aim - freq)/slope
+      let faster = (estimate gt $vmax) and (code gt 0) and (1 - blocked)
+      let slower = (estimate lt 0) and (code lt 3) and (1 - blocked)
+      let change = faster + slower
+      let allowed = 1 - change[0]*change[1]*(vector(2) eq 1)
+      let faster = faster*allowed
+      let slower = slower*allowed
+      let estimate = estimate + spacing/slope*(slower - faster)
+      let next_code = code + slower - faster
+      let rail = $vmax*(good_code gt code)
+      let back_tune = (tune + good_tune)/2*(good_code eq code) + (good_tune + rail)/2*(good_code ne code)
+      let back_tune = back_tune*good + (tune + 0.6)/2*(1 - good)
+      let back_code = good_code*good + 2*(1 - good)
+      let next_tune = estimate*tone + back_tune*(1 - tone)
+      let next_code = next_code*tone + back_code*(1 - tone)
+      let next_tune = next_tune*(next_tune gt 0)
+      let next_tune = next_tune - (next_tune - $vmax)*(next_tune gt $vmax)
+      let good = good or tone
+      let good_code = code*tone + good_code*(1 - tone)
+      let good_tune = tune*tone + good_tune*(1 - tone)
+      let good_freq = freq*tone + good_freq*(1 - tone)
+      let code = next_code
+      let tune = next_tune
+    end
+    if (found = 0) and (step lt $steps)
+      destroy $run
     end
   end
-  set t_lo_old = $tune_lo
-  set f_lo_old = $freq_lo
-  let estimate = $tune_lo + ($aim_lo - $freq_lo)/$slope_lo
-  if (estimate gt $vmax) or (estimate lt 0)
-    if ($code_lo - ($sense_lo) ge 0) and ($code_lo - ($sense_lo) le 3)
-      let value = $code_lo - ($sense_lo)
-      set code_lo = "$&value"
-      set t_lo_old = -1
-      let estimate = $vmax/2
-    end
+
+  * ------------------------------------------------------------------
+  * Record of the corner
+  * ------------------------------------------------------------------
+  * The run with both tones near goes on for t_tones past its look. Without
+  * one, the last run goes on if it came nearest to the corner, and else the
+  * nearest point is run again from off.
+  setplot const
+  let code = best_code
+  let tune = best_tune
+  if (found = 0) and (best_step lt step)
+    destroy $run
+    let value = code[0]
+    alterparam code_lo = $&value
+    let value = code[1]
+    alterparam code_hi = $&value
+    let value = tune[0]
+    alterparam tune_lo = $&value
+    let value = tune[1]
+    alterparam tune_hi = $&value
+    let record_end = best_look + $t_tones
+    set record_end = "$&record_end"
+    echo search $corners[$corner] nearest code $&code tune $&tune
+    reset
+    delete all
+    stop when time > $record_end
+    tran 2p 60n 0 2p
+  else
+    let record_end = $look + $t_tones
+    set record_end = "$&record_end"
+    echo search $corners[$corner] record code $&code tune $&tune near $&found
+    setplot $run
+    delete all
+    stop when time > $record_end
+    resume
   end
-  let estimate = estimate*(estimate gt 0)
-  let estimate = estimate - (estimate - $vmax)*(estimate gt $vmax)
-  set tune_lo = "$&estimate"
-  if abs($tune_hi - $t_hi_old) gt 1e-3
-    let slope = ($freq_hi - $f_hi_old)/($tune_hi - $t_hi_old)
-    if slope gt 0
-      set slope_hi = "$&slope"
-    end
-  end
-  set t_hi_old = $tune_hi
-  set f_hi_old = $freq_hi
-  let estimate = $tune_hi + ($aim_hi - $freq_hi)/$slope_hi
-  if (estimate gt $vmax) or (estimate lt 0)
-    if ($code_hi - ($sense_hi) ge 0) and ($code_hi - ($sense_hi) le 3)
-      let value = $code_hi - ($sense_hi)
-      set code_hi = "$&value"
-      set t_hi_old = -1
-      let estimate = $vmax/2
-    end
-  end
-  let estimate = estimate*(estimate gt 0)
-  let estimate = estimate - (estimate - $vmax)*(estimate gt $vmax)
-  set tune_hi = "$&estimate"
+  write rect_{$corners[$corner]}.raw $outputs $sources $stress
   destroy all
-end
-echo search result $names[$corner] code_lo $code_lo tune_lo $tune_lo code_hi $code_hi tune_hi $tune_hi
-
-alterparam code_lo = $code_lo
-alterparam code_hi = $code_hi
-alterparam tune_lo = $tune_lo
-alterparam tune_hi = $tune_hi
-reset
-tran 2p 60n 0 2p
-write rect_{$names[$corner]}.raw $outputs $sources $stress
-destroy all
 end
 .endc
 .end

@@ -23,9 +23,10 @@ ROOT = Path(__file__).resolve().parents[1]
 F_LO      = 5.11e9
 F_HI      = 7.05e9
 VDD       = 1.2
-STOP_NS   = 70.0
+STOP_NS   = {"lo_then_hi": 47.0, "hi_then_lo": 47.0, "both": 24.0}
+TONES_NS  = 44.0
 FIRST_NS  = 1.0
-ADDED_NS  = 36.0
+ADDED_NS  = 24.0
 EDGE_NS   = 0.1
 LEAK      = 0.05
 NOISE_V   = 20e-6
@@ -55,7 +56,7 @@ class Start:
 @dataclass
 class Dip:
     delay_ns:  float
-    rise_ns:   float = 1.5
+    rise_ns:   float = 1.2
     low:       float = 0.4
     amplitude: float = 0.085
 
@@ -90,7 +91,7 @@ DELAYS_NS = {
 SKEWS_NS = {"lo_alone": 0.4, "hi_added_lo": -0.3, "hi_added_hi": -0.5, "hi_alone": 0.3,
             "lo_added_hi": 0.5, "lo_added_lo": -0.4, "both_lo": 0.3, "both_hi": -0.3}
 
-RISES_NS = {"lo": 2.0, "hi": 1.6}
+RISES_NS = {"lo": 1.4, "hi": 1.2}
 
 
 def default_shapes(pair):
@@ -110,10 +111,10 @@ def expected_ns(shapes, case):
     return max(shapes[case, side].t90_ns() for side in ("p", "n"))
 
 
-def simulator_time(seed):
-    steps = np.random.default_rng(seed).uniform(2e-12, 6e-12, int(STOP_NS / 3.9e-3))
+def simulator_time(seed, stop_ns):
+    steps = np.random.default_rng(seed).uniform(2e-12, 6e-12, int(stop_ns / 3.9e-3))
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < STOP_NS * 1e-9], STOP_NS * 1e-9)
+    return np.append(time[time < stop_ns * 1e-9], stop_ns * 1e-9)
 
 
 def enable(time, edge_ns):
@@ -121,9 +122,9 @@ def enable(time, edge_ns):
                      [0, 0, VDD, VDD])
 
 
-def record(sequence, shapes, seed=1, stress=0.0):
+def record(sequence, shapes, seed=1, stress=0.0, stop_ns=None):
     """Time axis and vectors of one sequence, edges from FIRST_NS and ADDED_NS."""
-    time = simulator_time(seed)
+    time = simulator_time(seed, stop_ns or STOP_NS[sequence])
 
     # tones timed from each edge's half swing
     first, added = ((edge + EDGE_NS / 2) * 1e-9 for edge in (FIRST_NS, ADDED_NS))
@@ -190,8 +191,10 @@ def write_bench(folder, shapes=None, stress=None):
     stress = stress or {("hard", "both"): STRESS_V, ("mid", "lo_then_hi"): 0.9 * STRESS_V}
     for seed, pair in enumerate(PAIRS):
         for sequence in ("lo_then_hi", "hi_then_lo", "both"):
+            # the record from off at the hardest corner also holds the tones
+            stop_ns = TONES_NS if (pair, sequence) == ("hard", "both") else None
             time, vectors = record(sequence, shapes[pair], seed=seed + 1,
-                                   stress=stress.get((pair, sequence), 0.0))
+                                   stress=stress.get((pair, sequence), 0.0), stop_ns=stop_ns)
             write_raw(folder / record_name(pair, sequence), time, vectors)
     return shapes
 
@@ -225,6 +228,16 @@ def test_headline_figures(bench):
     assert values["t90_hi_ns"] == pytest.approx(worst(["hi_alone"]), abs=TIMER_NS)
     assert values["t90_con_ns"] == pytest.approx(worst(CONCURRENT), abs=TIMER_NS)
     assert values["vgd_peak_v"] == pytest.approx(STRESS_V, rel=1e-3)
+
+
+def test_tones_at_the_hardest_corner(bench):
+    # both tones short of the corner (5.3 with 6.6 GHz), 5.11 and 7.05 GHz
+    _, values = bench
+    assert values["hard_lo_margin_mhz"] == pytest.approx(-190.0, abs=0.5)
+    assert values["hard_hi_margin_mhz"] == pytest.approx(-450.0, abs=0.5)
+    assert values["corner_margin_mhz"] == pytest.approx(-450.0, abs=0.5)
+    assert values["hard_weaker_tone_dbm"] == pytest.approx(10 * np.log10(0.09**2 / 0.1), abs=0.1)
+    assert "mid_weaker_tone_dbm" not in values
 
 
 def test_running_tone_without_dip():
@@ -267,10 +280,16 @@ def test_worse_pair(tmp_path, figure, case, pair):
     assert values[figure] == pytest.approx(expected_ns(shapes[pair], case), abs=TIMER_NS)
 
 
+# A slowed tone rises in 1 ns, so that it settles well inside the short
+# records, and a dip is delayed further because it recovers sooner.
 @pytest.mark.parametrize("case, pair", [(case, PAIRS[index % 2])
                                         for index, case in enumerate(CONCURRENT)])
 def test_worst_concurrent(tmp_path, case, pair):
-    shapes = write_bench(tmp_path, slowed(case, pair, 10.0))
+    extra_ns = 8.0 if case in ("hi_added_lo", "lo_added_hi") else 4.0
+    shapes = slowed(case, pair, extra_ns)
+    for side in ("p", "n"):
+        shapes[pair][case, side] = replace(shapes[pair][case, side], rise_ns=1.0)
+    shapes = write_bench(tmp_path, shapes)
     values, _ = figures(tmp_path)
     assert values["t90_con_ns"] == pytest.approx(expected_ns(shapes[pair], case),
                                                  abs=TIMER_NS)
@@ -289,10 +308,11 @@ def test_worst_stress(tmp_path, where):
 # Each is timed as the whole record after its edge, which no limit passes.
 
 @pytest.mark.parametrize("sequence, case, shape, left_ns", [
-    ("lo_then_hi", "hi_added_hi", Start(0.0, amplitude=0.0), STOP_NS - ADDED_NS),
-    ("hi_then_lo", "lo_added_hi", Dip(1.0, low=0.0, amplitude=0.0), STOP_NS - ADDED_NS),
-    ("both", "both_lo", Start(0.0, amplitude=0.0), STOP_NS - FIRST_NS),
-    ("hi_then_lo", "lo_added_lo", Start(30.0, rise_ns=5.0), STOP_NS - ADDED_NS),
+    ("lo_then_hi", "hi_added_hi", Start(0.0, amplitude=0.0), STOP_NS["lo_then_hi"] - ADDED_NS),
+    ("hi_then_lo", "lo_added_hi", Dip(1.0, low=0.0, amplitude=0.0),
+     STOP_NS["hi_then_lo"] - ADDED_NS),
+    ("both", "both_lo", Start(0.0, amplitude=0.0), STOP_NS["both"] - FIRST_NS),
+    ("hi_then_lo", "lo_added_lo", Start(18.0, rise_ns=5.0), STOP_NS["hi_then_lo"] - ADDED_NS),
 ], ids=["never_starts", "stops", "never_starts_from_off", "still_rising"])
 def test_tone_not_settled(sequence, case, shape, left_ns):
     shapes = default_shapes("mid")
@@ -311,7 +331,7 @@ def test_missing_tone_sets_the_figure(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = parse(result.stdout)
-    left = STOP_NS - ADDED_NS - EDGE_NS / 2
+    left = STOP_NS["lo_then_hi"] - ADDED_NS - EDGE_NS / 2
     assert values["t90_mid_hi_added_hi_ns"] == pytest.approx(left, abs=0.01)
     assert values["t90_con_ns"] == pytest.approx(left, abs=0.01)
     assert "hi_added_hi" in result.stderr
@@ -342,10 +362,18 @@ def test_truncated_raw_file(tmp_path):
     assert_fails(run_post(tmp_path), "startup_mid_both.raw")
 
 
+def test_short_record_for_the_tones(tmp_path):
+    write_bench(tmp_path)
+    time, vectors = record("both", default_shapes("hard"), seed=2, stop_ns=30.0)
+    write_raw(tmp_path / record_name("hard", "both"), time, vectors)
+    with pytest.raises(MeasureError, match="needs 40 ns for the tones"):
+        figures(tmp_path)
+
+
 def test_short_record():
     time, vectors = record("both", default_shapes("mid"))
-    keep = time <= 60e-9
-    with pytest.raises(MeasureError, match="needs 70"):
+    keep = time <= 20e-9
+    with pytest.raises(MeasureError, match="needs 24"):
         measure_record(time[keep], {name: wave[keep] for name, wave in vectors.items()}, "both")
 
 

@@ -14,9 +14,9 @@ from slatone.post import report
 from slatone.post.startup import BANDS, OUTPUTS, REST_NS, SIDES
 
 POINTS    = ("mid", "hard")
-UP_NS     = 35.0
-DOWN_NS   = 65.0
-STOP_NS   = 95.0
+UP_NS     = 26.0
+DOWN_NS   = 42.0
+STOP_NS   = 58.0
 GUARD_NS  = 3.0
 MOVED_V   = 1e-4
 PIN       = "v(ibias)"

@@ -6,13 +6,13 @@ from pathlib import Path
 
 from slatone.measure import MeasureError
 from slatone.measure.rawfile import read_transient
-from slatone.measure.rectangle import CORNERS, corner_margin_mhz, setting, tone_figures
+from slatone.measure.rectangle import corner_figures, setting
 from slatone.measure.stimulus import edge_time
 from slatone.measure.stress import BANK_NODES, CORE_PAIRS, lowest_bank_voltage, peak_stress, vectors_of
 from slatone.post import report
 from slatone.post.startup import BANDS, ENABLES, OUTPUTS, SETTING, tone_timing
 
-RECORD_NS = 60.0
+RECORD_NS = 40.0
 POINTS    = ("lo4p9_hi6p6", "lo4p9_hi7p2", "lo5p3_hi7p2")
 
 
@@ -44,21 +44,11 @@ def measure_point(run_dir, point, names):
     values["bank_low_v"], node = lowest_bank_voltage(vectors)
     notes.append(f"{path.name}: peak stress on the {device}, lowest bank node {node}")
 
-    # A missing tone fails its margin and power rows instead of vanishing.
-    try:
-        tones = tone_figures(time, vectors)
-    except MeasureError as error:
-        notes.append(f"{path.name}: no two tones ({error})")
-        values.update({"f_lo_ghz": 0.0, "f_hi_ghz": 0.0, "weaker_tone_dbm": -200.0,
-                       "tone_diff_db": 200.0, "imd_rejection_db": -200.0,
-                       "corner_margin_mhz": -10000.0})
-        return values, notes
-    values.update({"f_lo_ghz": tones.f_lo / 1e9, "f_hi_ghz": tones.f_hi / 1e9,
-                   "weaker_tone_dbm": tones.weaker_dbm, "tone_diff_db": tones.diff_db,
-                   "imd_rejection_db": tones.imd_db})
-    values["corner_margin_mhz"] = min(corner_margin_mhz(freq, *CORNERS[point][band])
-                                      for band, freq in (("lo", tones.f_lo),
-                                                         ("hi", tones.f_hi)))
+    found, reason = corner_figures(time, vectors, point)
+    if reason:
+        notes.append(f"{path.name}: {reason}")
+    values.update(found)
+    values["corner_margin_mhz"] = min(found["lo_margin_mhz"], found["hi_margin_mhz"])
     return values, notes
 
 

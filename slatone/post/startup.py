@@ -11,7 +11,7 @@ from slatone.measure import MeasureError
 from slatone.measure.envelope import (FINAL_NS, LEVEL, SETTLED, from_rest, settle_time,
                                       startup_time, tone_envelope)
 from slatone.measure.rawfile import read_transient
-from slatone.measure.rectangle import CORNERS, corner_margin_mhz, setting, tone_figures
+from slatone.measure.rectangle import corner_figures, setting
 from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
 from slatone.measure.stimulus import edge_time
 from slatone.measure.stress import (BANK_NODES, CORE_PAIRS, lowest_bank_voltage, peak_stress,
@@ -19,11 +19,11 @@ from slatone.measure.stress import (BANK_NODES, CORE_PAIRS, lowest_bank_voltage,
 from slatone.measure.window import missing_reason, strongest_bin
 from slatone.post import report
 
-RECORD_NS   = 70.0
 REST_NS     = 5.0
 LINE_NS     = 10.0
 TOGETHER_NS = 0.2
-SPAN_NS     = 25.0
+SPAN_NS     = 22.0
+TONES_NS    = 40.0
 
 PAIRS   = ("mid", "hard")
 HARD    = "lo5p3_hi6p6"
@@ -36,6 +36,7 @@ OUTPUTS = tuple(f"v(load_{band}_{side})" for band in BANDS for side in SIDES)
 
 # sequence -> order of the enable edges, None when both rise together
 SEQUENCES  = {"lo_then_hi": ("lo", "hi"), "hi_then_lo": ("hi", "lo"), "both": None}
+RECORD_NS  = {"lo_then_hi": 47.0, "hi_then_lo": 47.0, "both": 24.0}
 CONCURRENT = ("both_lo", "both_hi", "hi_added_lo", "hi_added_hi", "lo_added_lo", "lo_added_hi")
 
 
@@ -110,8 +111,9 @@ def tone_timing(time, vectors, band, edge, stop, running):
 def measure_record(time, vectors, sequence):
     """Timing of every tone after every edge of one record, by case name."""
     span = time[-1] - time[0]
-    if span < RECORD_NS * 1e-9 * (1 - 1e-6):
-        raise MeasureError(f"{sequence} record spans {span * 1e9:.4g} ns, needs {RECORD_NS} ns")
+    if span < RECORD_NS[sequence] * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"{sequence} record spans {span * 1e9:.4g} ns, "
+                           f"needs {RECORD_NS[sequence]:g} ns")
     edges = {band: edge_time(time, vectors[ENABLES[band]]) for band in BANDS}
     end = time[-1]
 
@@ -169,23 +171,23 @@ def figures(run_dir):
                     notes.append(f"{path.name}: {case} tone not settled ({timing.reason}), "
                                  f"timed as the {timing.ns:.4g} ns left after its edge")
 
-            # setting and tones of the concurrent record from off
+            # setting of each record from off, and the tones at the hardest corner
             if sequence != "both":
                 continue
             for band in BANDS:
                 code, tune = setting(vectors, band)
                 values[f"{pair}_code_{band}"] = code
                 values[f"{pair}_tune_{band}_v"] = tune
-            tones = tone_figures(time, vectors)
-            values[f"{pair}_f_lo_ghz"] = tones.f_lo / 1e9
-            values[f"{pair}_f_hi_ghz"] = tones.f_hi / 1e9
-            values[f"{pair}_weaker_tone_dbm"] = tones.weaker_dbm
-            values[f"{pair}_tone_diff_db"] = tones.diff_db
-            values[f"{pair}_imd_rejection_db"] = tones.imd_db
-            if pair == "hard":
-                for band, freq in (("lo", tones.f_lo), ("hi", tones.f_hi)):
-                    values[f"hard_{band}_margin_mhz"] = corner_margin_mhz(
-                        freq, *CORNERS[HARD][band])
+            if pair != "hard":
+                continue
+            span = time[-1] - time[0]
+            if span < TONES_NS * 1e-9 * (1 - 1e-6):
+                raise MeasureError(f"{path.name} spans {span * 1e9:.4g} ns, needs {TONES_NS:g} ns "
+                                   f"for the tones")
+            found, reason = corner_figures(time, vectors, HARD)
+            if reason:
+                notes.append(f"{path.name}: {reason}")
+            values.update({f"hard_{name}": value for name, value in found.items()})
 
     stress, device, where = max(stresses)
     notes.append(f"peak stress {stress:.4g} V on the {device}, {where}")
