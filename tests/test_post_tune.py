@@ -14,10 +14,11 @@ from slatone.measure import MeasureError
 from slatone.measure.rawfile import RawFileError, read_transient
 from slatone.measure.stress import CORE_PAIRS, vectors_of
 from slatone.post import tune
-from slatone.post.tune import KINDS, segments, tones
+from slatone.post.tune import segments, tones
 
 NS  = 1e-9
 GHZ = 1e9
+VDD = 1.2
 
 FREQ_GHZ = 2e-4
 POWER_DB = 0.05
@@ -29,40 +30,107 @@ def dbm(amplitude):
 
 
 # ============================================================================
-# Stimulus
+# Runs
 # ============================================================================
-# Corners of the tune bench sources in ns, with vdd and vtune_max at 1.2 V,
-# for a single-band run and a concurrent run. Each segment ends with the
-# 3 ns window that is measured.
+# A run is a list of segments, each (end in ns, state). Every segment ends
+# with the 3 ns window that is measured. As in the bench, a band alone steps
+# through its codes at tune 0 and back at tune max, and a concurrent run
+# takes one or two pairs through the four tune corners.
 
-SOURCE_CORNERS = {
-    "single": {"v(en_lo_s)":    [(0, 0.0), (1, 0.0), (1.1, 1.2), (31, 1.2), (31.1, 0.0)],
-               "v(en_hi_s)":    [(0, 0.0), (31, 0.0), (31.1, 1.2)],
-               "v(vtune_lo_s)": [(0, 0.0), (18, 0.0), (18.1, 1.2)],
-               "v(vtune_hi_s)": [(0, 0.0), (48, 0.0), (48.1, 1.2)]},
-    "con":    {"v(en_lo_s)":    [(0, 0.0), (1, 0.0), (1.1, 1.2)],
-               "v(en_hi_s)":    [(0, 0.0), (1, 0.0), (1.1, 1.2)],
-               "v(vtune_lo_s)": [(0, 0.0), (31, 0.0), (31.1, 1.2)],
-               "v(vtune_hi_s)": [(0, 0.0), (18, 0.0), (18.1, 1.2), (44, 1.2), (44.1, 0.0)]},
-}
-
-# segment -> end in ns
-SEGMENT_END = {
-    "single": {"lo_min": 18, "lo_max": 31, "hi_min": 48, "hi_max": 61},
-    "con":    {"con_min_min": 18, "con_min_max": 31, "con_max_max": 44, "con_max_min": 69},
-}
-
-TIME = 2e-12 * np.arange(34501)
-TIMES = {"single": TIME[:30501], "con": TIME}
+T_EN = 1.0
 
 
-def pwl(points, time=TIME):
+def state(lo_on, hi_on, lo_end, hi_end, pair):
+    return {"lo_on": lo_on, "hi_on": hi_on, "lo_end": lo_end, "hi_end": hi_end, "pair": pair}
+
+
+def single_run(band, codes, partner):
+    ends, end = [], 18.0
+    for slot in range(2 * len(codes)):
+        if slot:
+            end += 13.0 if slot == len(codes) else 7.0
+        ends.append(end)
+    run = []
+    for slot, end in enumerate(ends):
+        code = (codes + codes[::-1])[slot]
+        tune_end = "min" if slot < len(codes) else "max"
+        pair = (code, partner) if band == "lo" else (partner, code)
+        run.append((end, state(band == "lo", band == "hi",
+                               tune_end if band == "lo" else "min",
+                               tune_end if band == "hi" else "min", pair)))
+    return run
+
+
+CORNERS = (("min", "min"), ("min", "max"), ("max", "max"), ("max", "min"))
+SETTLE  = (0.0, 13.0, 13.0, 25.0)
+
+
+def con_run(pairs):
+    run, end = [], 11.0
+    for corner, ((lo_end, hi_end), settle) in enumerate(zip(CORNERS, SETTLE)):
+        order = pairs if corner % 2 == 0 else pairs[::-1]
+        for index, pair in enumerate(order):
+            end += 7.0 if corner == 0 or index else settle
+            run.append((end, state(True, True, lo_end, hi_end, pair)))
+    return run
+
+
+RUNS = {"single_lo": single_run("lo", [0, 1, 2, 3], 2),
+        "single_hi": single_run("hi", [0, 1, 2, 3], 2),
+        "con_1":     con_run([(2, 2), (1, 2)]),
+        "con_2":     con_run([(2, 1)])}
+
+PAIRS = [(2, 2), (1, 2), (2, 1)]
+
+
+def segment_name(found):
+    if found["lo_on"] and found["hi_on"]:
+        return f"con_{found['lo_end']}_{found['hi_end']}"
+    band = "lo" if found["lo_on"] else "hi"
+    return f"{band}_{found[band + '_end']}"
+
+
+def segment_key(found):
+    return ("con" if found["lo_on"] and found["hi_on"] else "single"), found["pair"]
+
+
+def time_of(run):
+    return 2e-12 * np.arange(int(round(run[-1][0] * NS / 2e-12)) + 1)
+
+
+def levels(found):
+    lo_code, hi_code = found["pair"]
+    return {"v(en_lo_s)":    VDD * found["lo_on"],
+            "v(en_hi_s)":    VDD * found["hi_on"],
+            "v(vtune_lo_s)": VDD * (found["lo_end"] == "max"),
+            "v(vtune_hi_s)": VDD * (found["hi_end"] == "max"),
+            "v(cb_lo0_s)":   VDD * (lo_code % 2),
+            "v(cb_lo1_s)":   VDD * (lo_code // 2),
+            "v(cb_hi0_s)":   VDD * (hi_code % 2),
+            "v(cb_hi1_s)":   VDD * (hi_code // 2)}
+
+
+def source_corners(run):
+    """PWL corners (ns, V) of every source, 0.1 ns edges at the segment ends."""
+    corners = {}
+    first = levels(run[0][1])
+    for name, level in first.items():
+        corners[name] = ([(0, 0.0), (T_EN, 0.0), (T_EN + 0.1, level)]
+                         if name.startswith("v(en") else [(0, level)])
+    for (end, found), (_, following) in zip(run, run[1:]):
+        for name, level in levels(following).items():
+            corners[name] += [(end, levels(found)[name]), (end + 0.1, level)]
+    return corners
+
+
+def pwl(points, time):
     corners, values = zip(*points)
     return np.interp(time, np.array(corners) * NS, values)
 
 
-SOURCES = {kind: {name: pwl(points, TIMES[kind]) for name, points in corners.items()}
-           for kind, corners in SOURCE_CORNERS.items()}
+def sources(run, time=None):
+    time = time_of(run) if time is None else time
+    return {name: pwl(points, time) for name, points in source_corners(run).items()}
 
 
 # ============================================================================
@@ -89,24 +157,19 @@ HI = {
 PULL_GHZ = 0.01
 
 # Worked by hand as min(high end - 5.3, 4.9 - low end) and min(high end - 7.2,
-# 6.6 - low end) of the common range, each pair's pull added.
+# 6.6 - low end) of the common range, each pair's pull added. A pair counts
+# for a band only where that band ran alone beside the pair's other code.
 PAIR_MARGIN = {
-    "lo": {(2, 2): 20.0, (2, 1): 10.0, (1, 2): -80.0},
-    "hi": {(2, 2): -50.0, (1, 2): -40.0, (2, 1): -100.0},
+    "lo": {(2, 2): 20.0, (1, 2): -80.0},
+    "hi": {(2, 2): -50.0, (2, 1): -100.0},
 }
 
-# each code alone in its run (k, k)
-ALONE_MARGIN = {"lo": {0: -190.0, 1: -50.0, 2: 50.0, 3: -50.0},
-                "hi": {0: -250.0, 1: -70.0, 2: -50.0, 3: -220.0}}
+# each code alone beside code 2 of the other band, which pulls nothing
+ALONE_MARGIN = {"lo": {0: -210.0, 1: -60.0, 2: 50.0, 3: -60.0},
+                "hi": {0: -230.0, 1: -60.0, 2: -50.0, 3: -210.0}}
 
-# low tone alone from 4.65 GHz (code 0 at tune 0, pulled up 20 MHz) to
-# 5.46 GHz (code 3 at tune max, pulled down 10 MHz)
-LO_RANGE_PCT = (5.46 - 4.65) / ((5.46 + 4.65) / 2) * 100
-
-SINGLES = [("single", (code, code)) for code in range(4)]
-PAIRS = [(2, 2), (1, 2), (2, 1)]
-RUNS = SINGLES + [(kind, pair) for pair in PAIRS for kind in ("con", "single")
-                  if (kind, pair) not in SINGLES]
+# low tone alone from 4.63 GHz (code 0 at tune 0) to 5.47 GHz (code 3 at tune max)
+LO_RANGE_PCT = (5.47 - 4.63) / ((5.47 + 4.63) / 2) * 100
 
 AMPLITUDE = {"lo_p": 0.20, "lo_n": 0.21, "hi_p": 0.16, "hi_n": 0.15}
 
@@ -114,63 +177,60 @@ AMPLITUDE = {"lo_p": 0.20, "lo_n": 0.21, "hi_p": 0.16, "hi_n": 0.15}
 LEAK = 0.05
 
 
-def run_name(run):
-    kind, (lo_code, hi_code) = run
-    return f"{kind}_lo{lo_code}_hi{hi_code}"
-
-
-def segment_tones(run, segment, lo_table=LO, hi_table=HI):
+def segment_tones(found, lo_table=LO, hi_table=HI):
     """Frequency in Hz of each running band in a segment."""
-    _, (lo_code, hi_code) = run
+    lo_code, hi_code = found["pair"]
     lo_pull = PULL_GHZ * (2 - hi_code)
     hi_pull = PULL_GHZ * (lo_code - 2)
-    kind, *ends = segment.split("_")
-    if kind == "con":
-        lo_end, hi_end = ends
-        return {"lo": (lo_table[lo_code][f"hi_{hi_end}"][lo_end == "max"] + lo_pull) * GHZ,
-                "hi": (hi_table[hi_code][f"lo_{lo_end}"][hi_end == "max"] + hi_pull) * GHZ}
-    if kind == "lo":
-        return {"lo": (lo_table[lo_code]["hi_off"][ends[0] == "max"] + lo_pull) * GHZ}
-    return {"hi": (hi_table[hi_code]["lo_off"][ends[0] == "max"] + hi_pull) * GHZ}
+    lo_max, hi_max = found["lo_end"] == "max", found["hi_end"] == "max"
+    freqs = {}
+    if found["lo_on"]:
+        condition = f"hi_{found['hi_end']}" if found["hi_on"] else "hi_off"
+        freqs["lo"] = (lo_table[lo_code][condition][lo_max] + lo_pull) * GHZ
+    if found["hi_on"]:
+        condition = f"lo_{found['lo_end']}" if found["lo_on"] else "lo_off"
+        freqs["hi"] = (hi_table[hi_code][condition][hi_max] + hi_pull) * GHZ
+    return freqs
 
 
-def record(run, lo_table=LO, hi_table=HI, amplitudes=None, stress=None, time=None):
+def record(name, lo_table=LO, hi_table=HI, amplitudes=None, stress=None, time=None, run=None):
     """Sources, outputs and core nodes of one run.
 
-    amplitudes: (segment, output) -> V, in place of the usual amplitude,
-    which also scales its leak to the other band's output on the same side.
-    stress: core node -> V, a DC level against 0.6 V on every other node.
+    amplitudes: (pair, segment, output) -> V, in place of the usual
+    amplitude, which also scales its leak to the other band's output on the
+    same side. stress: core node -> V, a DC level against 0.6 V on every
+    other node.
     """
-    kind = run[0]
-    time = TIMES[kind] if time is None else time
+    run = run or RUNS[name]
+    time = time_of(run) if time is None else time
     amplitudes = amplitudes or {}
-    vectors = {name: np.interp(time, TIMES[kind], wave) for name, wave in SOURCES[kind].items()}
+    vectors = sources(run, time)
     for output in AMPLITUDE:
         vectors[f"v(load_{output})"] = np.full(len(time), 0.9)
 
     # Each segment's tones start 1 ns after the edge that ends the previous
-    # segment, well ahead of the next measure window.
+    # segment, well ahead of its measure window.
     start = 0.0
-    for segment, end in SEGMENT_END[kind].items():
+    for end, found in run:
         inside = (time >= start * NS) & (time < (end + 1) * NS)
-        found = segment_tones(run, segment, lo_table, hi_table)
-        level = {output: amplitudes.get((segment, output), amplitude)
+        freqs = segment_tones(found, lo_table, hi_table)
+        level = {output: amplitudes.get((found["pair"], segment_name(found), output), amplitude)
                  for output, amplitude in AMPLITUDE.items()}
         for output in AMPLITUDE:
             band, side = output.split("_")
             other = "hi" if band == "lo" else "lo"
             wave = vectors[f"v(load_{output})"]
-            if band in found:
-                wave[inside] += level[output] * np.cos(2 * np.pi * found[band] * time[inside])
-            if band in found and other in found:
+            if band in freqs:
+                wave[inside] += level[output] * np.cos(2 * np.pi * freqs[band] * time[inside])
+            if band in freqs and other in freqs:
                 wave[inside] += (LEAK * level[f"{other}_{side}"]
-                                 * np.cos(2 * np.pi * found[other] * time[inside] + 1.0))
+                                 * np.cos(2 * np.pi * freqs[other] * time[inside] + 1.0))
         start = end + 1
 
-    for name in vectors_of(CORE_PAIRS):
-        vectors[name] = np.full(len(time), 0.6)
-    for name, level in (stress or {}).items():
-        vectors[name] = np.full(len(time), level)
+    for node in vectors_of(CORE_PAIRS):
+        vectors[node] = np.full(len(time), 0.6)
+    for node, level in (stress or {}).items():
+        vectors[node] = np.full(len(time), level)
     return vectors
 
 
@@ -184,11 +244,11 @@ class FakeFolder:
         return [Path(f"tune_{name}.raw") for name in self.records]
 
 
-def run_main(monkeypatch, capsys, records):
+def run_main(monkeypatch, capsys, records, runs=RUNS):
     def read(path, names):
         name = path.stem.removeprefix("tune_")
         vectors = records[name]
-        return TIMES[name.split("_")[0]], {name: vectors[name] for name in names}
+        return time_of(runs[name]), {node: vectors[node] for node in names}
 
     monkeypatch.setattr(tune, "read_transient", read)
     monkeypatch.setattr(tune, "Path", lambda folder: FakeFolder(records))
@@ -203,47 +263,64 @@ def run_main(monkeypatch, capsys, records):
 # Segments
 # ============================================================================
 
-@pytest.mark.parametrize("kind", ["single", "con"])
-def test_segment_windows(kind):
-    found = segments(TIMES[kind], SOURCES[kind], KINDS[kind])
-    assert set(found) == set(SEGMENT_END[kind])
-    for name, end in SEGMENT_END[kind].items():
-        assert np.array(found[name]) / NS == pytest.approx([end - 3, end], abs=1e-9)
+@pytest.mark.parametrize("name", RUNS)
+def test_segment_windows(name):
+    run = RUNS[name]
+    found = segments(time_of(run), sources(run))
+    expected = {}
+    for end, segment in run:
+        expected.setdefault(segment_key(segment), {})[segment_name(segment)] = end
+    assert {key: set(windows) for key, windows in found.items()} == \
+        {key: set(ends) for key, ends in expected.items()}
+    for key, ends in expected.items():
+        for name, end in ends.items():
+            assert np.array(found[key][name]) / NS == pytest.approx([end - 3, end], abs=1e-9)
+
+
+def test_stepped_codes_of_a_band_alone():
+    found = segments(time_of(RUNS["single_lo"]), sources(RUNS["single_lo"]))
+    assert set(found) == {("single", (code, 2)) for code in range(4)}
+    assert found["single", (1, 2)]["lo_min"][1] / NS == pytest.approx(25.0)
+    assert found["single", (1, 2)]["lo_max"][1] / NS == pytest.approx(66.0)
 
 
 def bad_sources(kind):
-    sources = dict(SOURCES["con"])
-    corners = SOURCE_CORNERS["con"]
+    run = RUNS["con_2"]
+    time = time_of(run)
+    found = sources(run)
+    corners = source_corners(run)
     if kind == "enable_stuck":
-        sources["v(en_lo_s)"] = np.full(len(TIME), 1.2)
+        found["v(en_lo_s)"] = np.full(len(time), VDD)
     elif kind == "tune_off_ground":
-        sources["v(vtune_hi_s)"] = sources["v(vtune_hi_s)"] + 0.1
+        found["v(vtune_hi_s)"] = found["v(vtune_hi_s)"] + 0.1
     elif kind == "tune_midway":
-        sources["v(vtune_lo_s)"] = pwl(corners["v(vtune_lo_s)"] + [(50, 1.2), (50.1, 0.6)])
+        found["v(vtune_lo_s)"] = pwl(corners["v(vtune_lo_s)"] + [(50, 1.2), (50.1, 0.6)], time)
     elif kind == "no_last_edge":
-        sources["v(vtune_hi_s)"] = pwl(corners["v(vtune_hi_s)"][:-1])
+        found["v(vtune_hi_s)"] = pwl(corners["v(vtune_hi_s)"][:-1], time)
     elif kind == "nan":
-        sources["v(en_hi_s)"] = np.where(TIME > 50 * NS, np.nan, sources["v(en_hi_s)"])
-    return sources
+        found["v(en_hi_s)"] = np.where(time > 50 * NS, np.nan, found["v(en_hi_s)"])
+    return time, found
 
 
 @pytest.mark.parametrize("kind, message", [
-    ("enable_stuck", "never switches"),
+    ("enable_stuck", "high from the start"),
     ("tune_off_ground", "never reaches 0 V"),
     ("tune_midway", "at neither end"),
-    ("no_last_edge", "no segment con_max_min"),
+    ("no_last_edge", "has no segment con_max_min"),
     ("nan", None),
 ])
 def test_bad_sources(kind, message):
     with pytest.raises(MeasureError, match=message):
-        segments(TIME, bad_sources(kind), KINDS["con"])
+        segments(*bad_sources(kind))
 
 
 def test_segment_repeated():
-    sources = dict(SOURCES["con"])
-    sources["v(vtune_lo_s)"] = pwl([(0, 0.0), (31, 0.0), (31.1, 1.2), (44, 1.2), (44.1, 0.0)])
+    run = RUNS["con_2"]
+    time = time_of(run)
+    found = sources(run)
+    found["v(vtune_lo_s)"] = pwl([(0, 0.0), (31, 0.0), (31.1, 1.2), (44, 1.2), (44.1, 0.0)], time)
     with pytest.raises(MeasureError, match="occurs twice"):
-        segments(TIME, sources, KINDS["con"])
+        segments(time, found)
 
 
 # ============================================================================
@@ -252,22 +329,26 @@ def test_segment_repeated():
 
 @pytest.fixture(scope="module")
 def nominal():
-    return record(("con", (2, 2)))
+    return record("con_2")
 
 
+LAST = (66 * NS, time_of(RUNS["con_2"])[-1])
+
+
+# pair (2, 1) at vtune_lo max, vtune_hi 0, the low tone pulled up by 10 MHz
 def test_concurrent_window(nominal):
-    found = tones(TIME, nominal, (66 * NS, TIME[-1]), ["lo", "hi"])
-    assert found["lo"].freq / GHZ == pytest.approx(5.37, abs=FREQ_GHZ)
-    assert found["hi"].freq / GHZ == pytest.approx(7.28, abs=FREQ_GHZ)
+    found = tones(time_of(RUNS["con_2"]), nominal, LAST, ["lo", "hi"])
+    assert found["lo"].freq / GHZ == pytest.approx(5.38, abs=FREQ_GHZ)
+    assert found["hi"].freq / GHZ == pytest.approx(7.10, abs=FREQ_GHZ)
     assert found["lo"].power_dbm == pytest.approx(dbm(0.20), abs=POWER_DB)
     assert found["hi"].power_dbm == pytest.approx(dbm(0.15), abs=POWER_DB)
     assert found["lo"].reason is None and found["hi"].reason is None
 
 
 def test_single_band_window():
-    found = tones(TIMES["single"], record(("single", (2, 2))), (45 * NS, 48 * NS), ["hi"])
+    found = tones(time_of(RUNS["single_hi"]), record("single_hi"), (22 * NS, 25 * NS), ["hi"])
     assert set(found) == {"hi"}
-    assert found["hi"].freq / GHZ == pytest.approx(7.33, abs=FREQ_GHZ)
+    assert found["hi"].freq / GHZ == pytest.approx(7.14, abs=FREQ_GHZ)
 
 
 # The weaker high output decides, and a dead band leaks nothing.
@@ -278,30 +359,35 @@ def test_single_band_window():
     (0.3, 1e-2, None),
 ], ids=["dead", "suppressed", "weak"])
 def test_weak_tone_beside_strong_one(stronger, amplitude, reason):
-    vectors = record(("con", (2, 2)), amplitudes={("con_max_min", "hi_p"): stronger,
-                                                  ("con_max_min", "hi_n"): amplitude})
-    found = tones(TIME, vectors, (66 * NS, TIME[-1]), ["lo", "hi"])
+    vectors = record("con_2", amplitudes={((2, 1), "con_max_min", "hi_p"): stronger,
+                                          ((2, 1), "con_max_min", "hi_n"): amplitude})
+    found = tones(time_of(RUNS["con_2"]), vectors, LAST, ["lo", "hi"])
     assert found["hi"].reason == reason
     if reason is None:
-        assert found["hi"].freq / GHZ == pytest.approx(7.28, abs=FREQ_GHZ)
+        assert found["hi"].freq / GHZ == pytest.approx(7.10, abs=FREQ_GHZ)
         assert found["hi"].power_dbm == pytest.approx(dbm(1e-2), abs=POWER_DB)
     else:
         assert found["hi"].freq is None
-    assert found["lo"].freq / GHZ == pytest.approx(5.37, abs=FREQ_GHZ)
+    assert found["lo"].freq / GHZ == pytest.approx(5.38, abs=FREQ_GHZ)
     assert found["lo"].reason is None
 
 
 def test_tone_under_floor():
-    vectors = record(("single", (2, 2)), amplitudes={("lo_max", "lo_n"): 1e-4})
-    found = tones(TIMES["single"], vectors, (28 * NS, 31 * NS), ["lo"])
+    vectors = record("single_lo", amplitudes={((1, 2), "lo_max", "lo_n"): 1e-4})
+    found = tones(time_of(RUNS["single_lo"]), vectors, (63 * NS, 66 * NS), ["lo"])
     assert found["lo"].freq is None
     assert found["lo"].reason == "line at -70.0 dBm is under the -60 dBm floor"
     assert found["lo"].power_dbm == pytest.approx(dbm(1e-4), abs=POWER_DB)
 
 
 def test_flat_output():
-    # the low outputs sit at DC while the low band is off
-    found = tones(TIMES["single"], record(("single", (2, 2))), (58 * NS, TIMES["single"][-1]), ["lo", "hi"])
+    # the low outputs sit at DC with 1 uV of noise while the low band is off
+    time = time_of(RUNS["single_hi"])
+    vectors = record("single_hi")
+    noise = np.random.default_rng(5).normal(0, 1e-6, (2, len(time)))
+    for side, wave in zip(("p", "n"), noise):
+        vectors[f"v(load_lo_{side})"] = vectors[f"v(load_lo_{side})"] + wave
+    found = tones(time, vectors, (70 * NS, 72.9 * NS), ["lo", "hi"])
     assert found["lo"].freq is None
     assert "floor" in found["lo"].reason
     assert found["hi"].freq is not None
@@ -310,21 +396,23 @@ def test_flat_output():
 def test_common_mode_line_leaves_the_tone(nominal):
     # A common-mode line 250 MHz away beats with the tone in opposite senses at
     # p and n, which moves a single output's reading by megahertz.
+    time = time_of(RUNS["con_2"])
     vectors = dict(nominal)
-    common = 0.06 * np.cos(2 * np.pi * 5.62 * GHZ * TIME)
+    common = 0.06 * np.cos(2 * np.pi * 5.62 * GHZ * time)
     for side in ("p", "n"):
         vectors[f"v(load_lo_{side})"] = nominal[f"v(load_lo_{side})"] + common
-    found = tones(TIME, vectors, (66 * NS, TIME[-1]), ["lo", "hi"])
-    assert found["lo"].freq / GHZ == pytest.approx(5.37, abs=FREQ_GHZ)
+    found = tones(time, vectors, LAST, ["lo", "hi"])
+    assert found["lo"].freq / GHZ == pytest.approx(5.38, abs=FREQ_GHZ)
 
 
 def test_noise_window_is_a_missing_tone(nominal):
     # 10 uV of noise on the low outputs, whose phase slope is meaningless
+    time = time_of(RUNS["con_2"])
     vectors = dict(nominal)
-    noise = np.random.default_rng(7).normal(0, 1e-5, (2, len(TIME)))
+    noise = np.random.default_rng(7).normal(0, 1e-5, (2, len(time)))
     vectors["v(load_lo_p)"] = 0.9 + noise[0]
     vectors["v(load_lo_n)"] = 0.9 + noise[1]
-    found = tones(TIME, vectors, (66 * NS, TIME[-1]), ["lo", "hi"])
+    found = tones(time, vectors, LAST, ["lo", "hi"])
     assert found["lo"].freq is None
     assert "floor" in found["lo"].reason
     assert found["hi"].freq is not None
@@ -333,41 +421,50 @@ def test_noise_window_is_a_missing_tone(nominal):
 # ============================================================================
 # Figures
 # ============================================================================
-# The low band's best pair is (2, 2), the high band's (1, 2), so each band
-# takes its own pair. The peak stress and the lowest bank node sit in
-# different runs, swapped between the two cases.
+# Both bands take the pair (2, 2). The peak stress and the lowest bank node
+# sit in different runs, swapped between the two cases.
 
 LOW_NODE = "v(xdut.xhi.b1_n)"
 
 CASES = {
     "stress_in_pair": dict(
-        stress={("con", (1, 2)): {"v(xdut.glo_p)": 2.05},
-                ("single", (3, 3)): {LOW_NODE: 0.43}},
+        stress={"con_1": {"v(xdut.glo_p)": 2.05}, "single_hi": {LOW_NODE: 0.43}},
         stress_v=1.45, bank_v=0.43),
     "stress_alone": dict(
-        stress={("single", (3, 3)): {"v(xdut.glo_p)": 2.22},
-                ("con", (1, 2)): {LOW_NODE: -0.31}},
+        stress={"single_hi": {"v(xdut.glo_p)": 2.22}, "con_1": {LOW_NODE: -0.31}},
         stress_v=1.62, bank_v=-0.31),
 }
 
 
 def records_of(runs=RUNS, amplitudes=None, stress=None):
     amplitudes, stress = amplitudes or {}, stress or {}
-    return {run_name(run): record(run, amplitudes=amplitudes.get(run), stress=stress.get(run))
-            for run in runs}
+    return {name: record(name, amplitudes=amplitudes.get(name), stress=stress.get(name),
+                         run=run)
+            for name, run in runs.items()}
+
+
+def expected_table(runs=RUNS):
+    table = {}
+    for run in runs.values():
+        for _, found in run:
+            kind, pair = segment_key(found)
+            for band, freq in segment_tones(found).items():
+                name = f"{kind}_lo{pair[0]}_hi{pair[1]}_{segment_name(found)}_f_{band}_ghz"
+                table[name] = freq / GHZ
+    return table
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_figures(monkeypatch, capsys, name):
     case = CASES[name]
-    weak = {("con", (2, 1)): {("con_max_min", "lo_n"): 0.05}}
+    weak = {"con_2": {((2, 1), "con_max_min", "lo_n"): 0.05}}
     values, notes = run_main(monkeypatch, capsys,
                              records_of(amplitudes=weak, stress=case["stress"]))
 
     assert values.pop("lo_cover_mhz") == pytest.approx(20.0, abs=MHZ)
     assert (values.pop("lo_cover_lo_code"), values.pop("lo_cover_hi_code")) == (2, 2)
-    assert values.pop("hi_cover_mhz") == pytest.approx(-40.0, abs=MHZ)
-    assert (values.pop("hi_cover_lo_code"), values.pop("hi_cover_hi_code")) == (1, 2)
+    assert values.pop("hi_cover_mhz") == pytest.approx(-50.0, abs=MHZ)
+    assert (values.pop("hi_cover_lo_code"), values.pop("hi_cover_hi_code")) == (2, 2)
     for band, margins in PAIR_MARGIN.items():
         for pair, margin in margins.items():
             name = f"{band}_pair_lo{pair[0]}_hi{pair[1]}_margin_mhz"
@@ -384,11 +481,7 @@ def test_figures(monkeypatch, capsys, name):
     assert values.pop("tune_weaker_tone_dbm") == pytest.approx(dbm(0.05), abs=POWER_DB)
     assert values.pop("tune_tone_diff_db") == pytest.approx(dbm(0.15) - dbm(0.05),
                                                             abs=POWER_DB)
-
-    expected = {f"{run_name(run)}_{segment}_f_{band}_ghz": freq / GHZ
-                for run in RUNS for segment in SEGMENT_END[run[0]]
-                for band, freq in segment_tones(run, segment).items()}
-    assert values == pytest.approx(expected, abs=FREQ_GHZ)
+    assert values == pytest.approx(expected_table(), abs=FREQ_GHZ)
 
     coexistence = [note for note in notes if "coexistence" in note]
     assert len(coexistence) == 4 * len(PAIRS)
@@ -397,9 +490,21 @@ def test_figures(monkeypatch, capsys, name):
     assert not [note for note in notes if "missing" in note or "undecided" in note]
 
 
+def test_low_codes_alone_beside_their_high_code(monkeypatch, capsys):
+    # the low codes of the pairs with high code 1 run alone beside it
+    runs = dict(RUNS, single_pairs=single_run("lo", [2], 1))
+    values, _ = run_main(monkeypatch, capsys, records_of(runs=runs), runs=runs)
+    assert values["lo_pair_lo2_hi1_margin_mhz"] == pytest.approx(10.0, abs=MHZ)
+    assert values["lo_cover_mhz"] == pytest.approx(20.0, abs=MHZ)
+    assert values["single_lo2_hi1_lo_max_f_lo_ghz"] == pytest.approx(5.39, abs=FREQ_GHZ)
+
+
 def test_missing_tone_fails_its_pair(monkeypatch, capsys):
-    weak = {("con", (2, 2)): {("con_min_max", "lo_p"): 1e-4, ("con_min_max", "lo_n"): 1e-4}}
-    values, notes = run_main(monkeypatch, capsys, records_of(amplitudes=weak))
+    runs = dict(RUNS, single_pairs=single_run("lo", [2], 1))
+    weak = {"con_1": {((2, 2), "con_min_max", "lo_p"): 1e-4,
+                      ((2, 2), "con_min_max", "lo_n"): 1e-4}}
+    values, notes = run_main(monkeypatch, capsys, records_of(runs=runs, amplitudes=weak),
+                             runs=runs)
 
     # the pair with the high code 1 now serves the low code 2
     assert values["lo_pair_lo2_hi2_margin_mhz"] == tune.MISSING_MHZ
@@ -408,24 +513,25 @@ def test_missing_tone_fails_its_pair(monkeypatch, capsys):
     assert "con_lo2_hi2_con_min_max_f_lo_ghz" not in values
     assert ("slatone.post.tune: pair lo 2 hi 2: lo tone missing with hi_max, "
             "counted as -1000 MHz") in notes
-    assert ("slatone.post.tune: run con_lo2_hi2, window con_min_max (28.0 to 31.0 ns): "
+    assert ("slatone.post.tune: pair lo 2 hi 2, window con_min_max (42.0 to 45.0 ns): "
             "lo tone missing, no line inside the band") in notes
 
 
 def test_code_not_run_concurrently_leaves_cover_undecided(monkeypatch, capsys):
-    runs = [run for run in RUNS if run[1] != (2, 2) or run[0] == "single"]
-    runs = [run for run in runs if run != ("con", (2, 1))]
-    values, notes = run_main(monkeypatch, capsys, records_of(runs=runs))
+    runs = dict(RUNS, con_1=con_run([(1, 2)]))
+    values, notes = run_main(monkeypatch, capsys, records_of(runs=runs), runs=runs)
 
-    # only pair (1, 2) is concurrent, and low code 2 covers by 50 MHz alone
-    assert "lo_cover_mhz" not in values
+    # Pair (1, 2) alone counts for the low band and pair (2, 1) for the high
+    # band, and the code 2 of each band covers better alone.
+    assert "lo_cover_mhz" not in values and "hi_cover_mhz" not in values
     assert "slatone.post.tune: lo code 2 was not run concurrently and covers by 50.0 MHz " \
            "alone, more than the -80.0 MHz found, so lo_cover_mhz is undecided" in notes
-    assert values["hi_cover_mhz"] == pytest.approx(-40.0, abs=MHZ)
+    assert "slatone.post.tune: hi code 2 was not run concurrently and covers by -50.0 MHz " \
+           "alone, more than the -100.0 MHz found, so hi_cover_mhz is undecided" in notes
 
 
 def test_missing_tone_alone_leaves_range_out(monkeypatch, capsys):
-    weak = {("single", (0, 0)): {("lo_min", "lo_p"): 1e-4, ("lo_min", "lo_n"): 1e-4}}
+    weak = {"single_lo": {((0, 2), "lo_min", "lo_p"): 1e-4, ((0, 2), "lo_min", "lo_n"): 1e-4}}
     values, notes = run_main(monkeypatch, capsys, records_of(amplitudes=weak))
     assert "lo_range_pct" not in values
     assert "slatone.post.tune: lo code 0 has no tone alone, so lo_range_pct is not measured" \
@@ -454,15 +560,33 @@ def test_no_run_folder(monkeypatch, capsys):
 
 def test_no_raw_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="no single-band run single_lo0_hi0"):
+    with pytest.raises(SystemExit, match="no single-band run tune_single_lo.raw"):
         tune.main()
     assert capsys.readouterr().out == ""
 
 
 def test_missing_single_run(monkeypatch, capsys):
-    runs = [run for run in RUNS if run != ("single", (2, 1))]
-    with pytest.raises(SystemExit, match="con_lo2_hi1 has no single-band run"):
-        run_main(monkeypatch, capsys, records_of(runs=runs))
+    runs = {name: run for name, run in RUNS.items() if name != "single_hi"}
+    with pytest.raises(SystemExit, match="no single-band run tune_single_hi.raw"):
+        run_main(monkeypatch, capsys, records_of(runs=runs), runs=runs)
+
+
+def test_code_never_alone(monkeypatch, capsys):
+    runs = dict(RUNS, single_lo=single_run("lo", [0, 1, 2], 2))
+    with pytest.raises(SystemExit, match=r"lo codes \[3\] never run alone"):
+        run_main(monkeypatch, capsys, records_of(runs=runs), runs=runs)
+
+
+def test_no_concurrent_run(monkeypatch, capsys):
+    runs = {name: run for name, run in RUNS.items() if not name.startswith("con")}
+    with pytest.raises(SystemExit, match="no concurrent run"):
+        run_main(monkeypatch, capsys, records_of(runs=runs), runs=runs)
+
+
+def test_segment_in_two_runs(monkeypatch, capsys):
+    runs = dict(RUNS, con_2=con_run([(1, 2)]))
+    with pytest.raises(SystemExit, match="occurs in two runs"):
+        run_main(monkeypatch, capsys, records_of(runs=runs), runs=runs)
 
 
 def test_unknown_raw_file(tmp_path):
@@ -474,9 +598,9 @@ def test_unknown_raw_file(tmp_path):
 @pytest.fixture
 def short_run(tmp_path):
     """First run as a raw file of its first 0.4 ns, every vector present."""
-    time = TIME[:201]
-    path = tmp_path / "tune_single_lo0_hi0.raw"
-    write_raw(path, record(("single", (0, 0)), time=time), time)
+    time = time_of(RUNS["single_lo"])[:201]
+    path = tmp_path / "tune_single_lo.raw"
+    write_raw(path, record("single_lo", time=time), time)
     return path
 
 
@@ -491,15 +615,15 @@ def test_truncated_raw_file(short_run, monkeypatch, capsys):
     with pytest.raises(RawFileError):
         tune.figures(short_run.parent)
     monkeypatch.setenv("SIGNOFF_DIR", str(short_run.parent))
-    with pytest.raises(SystemExit, match="tune_single_lo0_hi0.raw"):
+    with pytest.raises(SystemExit, match="tune_single_lo.raw"):
         tune.main()
     assert capsys.readouterr().out == ""
 
 
 def test_missing_vector(tmp_path):
-    time = TIME[:201]
-    vectors = record(("single", (0, 0)), time=time)
-    del vectors["v(vtune_hi_s)"]
-    write_raw(tmp_path / "tune_single_lo0_hi0.raw", vectors, time)
-    with pytest.raises(RawFileError, match=r"v\(vtune_hi_s\)"):
+    time = time_of(RUNS["single_lo"])[:201]
+    vectors = record("single_lo", time=time)
+    del vectors["v(cb_hi1_s)"]
+    write_raw(tmp_path / "tune_single_lo.raw", vectors, time)
+    with pytest.raises(RawFileError, match=r"v\(cb_hi1_s\)"):
         tune.figures(tmp_path)

@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from slatone.measure import MeasureError
 from slatone.measure.cover import (HI_COVER, LO_COVER, check_table, common_range,
                                    cover_margin_mhz, tuning_range_pct)
@@ -19,7 +21,7 @@ from slatone.post import report
 
 CODES       = (0, 1, 2, 3)
 WINDOW_NS   = 3.0
-SHORTEST_NS = 8.0
+SHORTEST_NS = 5.0
 LEVEL_V     = 1e-3
 MISSING_MHZ = -1000.0
 
@@ -28,6 +30,7 @@ BANDS   = {"lo": LO_BAND, "hi": HI_BAND}
 COVERS  = {"lo": LO_COVER, "hi": HI_COVER}
 OTHER   = {"lo": "hi", "hi": "lo"}
 SOURCES = ("v(en_lo_s)", "v(en_hi_s)", "v(vtune_lo_s)", "v(vtune_hi_s)")
+BITS    = tuple(f"v(cb_{band}{bit}_s)" for band in BANDS for bit in (0, 1))
 OUTPUTS = tuple(f"v(load_{band}_{side})" for band in BANDS for side in SIDES)
 
 KINDS = {"single": ("lo_min", "lo_max", "hi_min", "hi_max"),
@@ -43,7 +46,10 @@ CONDITIONS = {
            "lo_off": ("single", "hi_min", "hi_max")},
 }
 
-RUN_FILE = re.compile(r"tune_(single|con)_lo([0-3])_hi([0-3])\.raw")
+# runs of the bench: each band alone through every code, the best pairs
+# concurrent, and the low codes of the pairs alone beside the best high code
+RUN_FILE   = re.compile(r"tune_(single_lo|single_hi|single_pairs|con_[1-9])\.raw")
+SCREENS    = ("single_lo", "single_hi")
 
 
 def run_name(kind, pair):
@@ -68,12 +74,23 @@ def levels(wave, name):
     return low, high
 
 
-def segments(time, vectors, expected):
-    """Measure window (start, stop) of every segment, by name."""
+def code_at(vectors, band, index, high):
+    bit0, bit1 = (vectors[f"v(cb_{band}{bit}_s)"][index] for bit in (0, 1))
+    return 2 * int(bit1 > high / 2) + int(bit0 > high / 2)
+
+
+def segments(time, vectors):
+    """Measure window (start, stop) of every segment, by (kind, pair) and name."""
     en_lo, en_hi, tune_lo, tune_hi = (vectors[name] for name in SOURCES)
-    thresholds = [sum(levels(wave, name)) / 2 for wave, name in zip((en_lo, en_hi), SOURCES)]
-    tune_levels = [levels(wave, name) for wave, name in zip((tune_lo, tune_hi), SOURCES[2:])]
-    if any(abs(low) > LEVEL_V for low, _ in tune_levels):
+
+    # A band alone leaves the other enable low, so both share one threshold.
+    low, high = levels(np.concatenate([en_lo, en_hi]), "v(en_lo_s) or v(en_hi_s)")
+    threshold = (low + high) / 2
+    for wave, name in zip((en_lo, en_hi), SOURCES):
+        if wave[0] > threshold:
+            raise MeasureError(f"{name} is high from the start")
+    tune_ends = levels(np.concatenate([tune_lo, tune_hi]), "v(vtune_lo_s) or v(vtune_hi_s)")
+    if any(abs(wave.min()) > LEVEL_V for wave in (tune_lo, tune_hi)):
         raise MeasureError("a tune source never reaches 0 V")
 
     def tune_end(wave, ends, index):
@@ -84,26 +101,35 @@ def segments(time, vectors, expected):
         raise MeasureError(f"tune source holds {value:.4g} V, at neither end")
 
     found = {}
-    spans = plateaus(time, [vectors[name] for name in SOURCES], SHORTEST_NS * 1e-9)
+    spans = plateaus(time, [vectors[name] for name in SOURCES + BITS], SHORTEST_NS * 1e-9)
     for start, stop in spans:
         index = (time.searchsorted(start) + time.searchsorted(stop)) // 2
-        lo_on = en_lo[index] > thresholds[0]
-        hi_on = en_hi[index] > thresholds[1]
-        lo_end = tune_end(tune_lo, tune_levels[0], index)
-        hi_end = tune_end(tune_hi, tune_levels[1], index)
+        lo_on = en_lo[index] > threshold
+        hi_on = en_hi[index] > threshold
+        lo_end = tune_end(tune_lo, tune_ends, index)
+        hi_end = tune_end(tune_hi, tune_ends, index)
         if lo_on and hi_on:
-            name = f"con_{lo_end}_{hi_end}"
+            kind, name = "con", f"con_{lo_end}_{hi_end}"
         elif lo_on or hi_on:
-            name = f"lo_{lo_end}" if lo_on else f"hi_{hi_end}"
+            kind, name = "single", f"lo_{lo_end}" if lo_on else f"hi_{hi_end}"
         else:
             continue
-        if name in found:
-            raise MeasureError(f"segment {name} occurs twice")
-        found[name] = (stop - WINDOW_NS * 1e-9, stop)
+        pair = (code_at(vectors, "lo", index, high), code_at(vectors, "hi", index, high))
+        if name in found.setdefault((kind, pair), {}):
+            raise MeasureError(f"segment {name} of pair lo {pair[0]} hi {pair[1]} occurs twice")
+        found[kind, pair][name] = (stop - WINDOW_NS * 1e-9, stop)
 
-    absent = [name for name in expected if name not in found]
-    if absent:
-        raise MeasureError(f"no segment {', '.join(absent)} of at least {SHORTEST_NS} ns")
+    if not found:
+        raise MeasureError(f"no segment of at least {SHORTEST_NS} ns")
+    for (kind, pair), names in found.items():
+        expected = KINDS[kind]
+        if kind == "single":
+            bands = {name.split("_")[0] for name in names}
+            expected = [name for name in expected if name.split("_")[0] in bands]
+        absent = [name for name in expected if name not in names]
+        if absent:
+            raise MeasureError(f"pair lo {pair[0]} hi {pair[1]} has no segment "
+                               f"{', '.join(absent)} of at least {SHORTEST_NS} ns")
     return found
 
 
@@ -162,20 +188,20 @@ def tones(time, vectors, window, bands):
     return result
 
 
-def measure_run(path, kind):
-    """Tones of every segment, peak stress and lowest bank node of one run."""
-    names = sorted(set(OUTPUTS + SOURCES) | set(vectors_of(CORE_PAIRS)) | set(BANK_NODES))
+def measure_run(path):
+    """Tones of every segment by (kind, pair), peak stress and lowest bank node of one run."""
+    names = sorted(set(OUTPUTS + SOURCES + BITS) | set(vectors_of(CORE_PAIRS)) | set(BANK_NODES))
     time, vectors = read_transient(path, names)
     stress = peak_stress(vectors)
     bank = lowest_bank_voltage(vectors)
 
-    table = {}
-    for name, window in segments(time, vectors, KINDS[kind]).items():
-        if name not in KINDS[kind]:
-            raise MeasureError(f"{path.name}: segment {name} does not belong in a {kind} run")
-        bands = [band for band in BANDS if name.startswith(("con", band))]
-        table[name] = (window, tones(time, vectors, window, bands))
-    return table, stress, bank
+    tables = {}
+    for (kind, pair), windows in segments(time, vectors).items():
+        tables[kind, pair] = {}
+        for name, window in windows.items():
+            bands = [band for band in BANDS if name.startswith(("con", band))]
+            tables[kind, pair][name] = (window, tones(time, vectors, window, bands))
+    return tables, stress, bank
 
 
 # ============================================================================
@@ -183,27 +209,39 @@ def measure_run(path, kind):
 # ============================================================================
 
 def read_runs(run_dir):
-    """Every run of the folder, as (kind, pair) -> (table, stress, bank)."""
-    runs = {}
+    """Every segment of the folder's runs, as (kind, pair) -> segment -> (window, tones),
+    with the peak stress and lowest bank node of each run."""
+    runs, stresses, banks, files = {}, [], [], set()
     for path in sorted(Path(run_dir).glob("tune_*.raw")):
         found = RUN_FILE.fullmatch(path.name)
         if not found:
             raise MeasureError(f"{path.name} is no run of the tune bench")
-        kind, pair = found[1], (int(found[2]), int(found[3]))
-        runs[kind, pair] = measure_run(path, kind)
+        files.add(found[1])
+        tables, stress, bank = measure_run(path)
+        stresses.append(stress)
+        banks.append(bank)
+        for key, table in tables.items():
+            repeated = set(table) & set(runs.get(key, {}))
+            if repeated:
+                raise MeasureError(f"{path.name}: segment {', '.join(sorted(repeated))} of pair "
+                                   f"lo {key[1][0]} hi {key[1][1]} occurs in two runs")
+            runs.setdefault(key, {}).update(table)
 
-    absent = [run_name("single", (code, code)) for code in CODES
-              if ("single", (code, code)) not in runs]
+    absent = [f"tune_{name}.raw" for name in SCREENS if name not in files]
     if absent:
         raise MeasureError(f"no single-band run {', '.join(absent)}")
-    for kind, pair in runs:
-        if kind == "con" and ("single", pair) not in runs:
-            raise MeasureError(f"{run_name('con', pair)} has no single-band run of its pair")
-    return runs
+    if not any(kind == "con" for kind, _ in runs):
+        raise MeasureError("no concurrent run")
+    for band in BANDS:
+        codes = {code_of(pair, band) for kind, pair in runs if kind == "single"
+                 and f"{band}_min" in runs[kind, pair]}
+        if set(CODES) - codes:
+            raise MeasureError(f"{band} codes {sorted(set(CODES) - codes)} never run alone")
+    return runs, stresses, banks
 
 
 def tone_of(runs, kind, pair, segment, band):
-    return runs[kind, pair][0][segment][1][band]
+    return runs[kind, pair][segment][1][band]
 
 
 # ============================================================================
@@ -214,8 +252,19 @@ def code_of(pair, band):
     return pair[0] if band == "lo" else pair[1]
 
 
+def alone_of(runs, band):
+    """Pairs run with the band alone, the band's two tune ends present."""
+    return [pair for kind, pair in runs if kind == "single" and f"{band}_min" in runs[kind, pair]]
+
+
 def pair_margin(runs, pair, band, notes):
-    """Cover margin of one band's code in a pair, worst over the conditions."""
+    """Cover margin of one band's code in a pair, worst over the conditions.
+
+    None when the band never ran alone beside the pair's other code, so the
+    pair takes no part in the band's cover.
+    """
+    if pair not in alone_of(runs, band):
+        return None
     freqs = {}
     for condition, (kind, *ends) in CONDITIONS[band].items():
         found = [tone_of(runs, kind, pair, segment, band) for segment in ends]
@@ -229,13 +278,19 @@ def pair_margin(runs, pair, band, notes):
 
 
 def alone_margin(runs, code, band):
-    """Margin of a code in its own single-band run, an upper bound of its cover."""
+    """Largest margin of a code alone beside any other code, an upper bound of its cover."""
     ends = CONDITIONS[band][f"{OTHER[band]}_off"][1:]
-    found = [tone_of(runs, "single", (code, code), segment, band) for segment in ends]
-    if any(tone.freq is None for tone in found):
-        return MISSING_MHZ
-    return cover_margin_mhz((min(tone.freq for tone in found),
-                             max(tone.freq for tone in found)), COVERS[band])
+    margins = []
+    for pair in alone_of(runs, band):
+        if code_of(pair, band) != code:
+            continue
+        found = [tone_of(runs, "single", pair, segment, band) for segment in ends]
+        if any(tone.freq is None for tone in found):
+            margins.append(MISSING_MHZ)
+            continue
+        margins.append(cover_margin_mhz((min(tone.freq for tone in found),
+                                         max(tone.freq for tone in found)), COVERS[band]))
+    return max(margins)
 
 
 def band_cover(runs, band, values, notes):
@@ -249,11 +304,13 @@ def band_cover(runs, band, values, notes):
     for pair in pairs:
         code = code_of(pair, band)
         margin = pair_margin(runs, pair, band, notes)
+        if margin is None:
+            continue
         values[f"{band}_pair_lo{pair[0]}_hi{pair[1]}_margin_mhz"] = margin
         if code not in best or margin > best[code][0]:
             best[code] = (margin, pair)
     if not best:
-        raise MeasureError("no concurrent run to take a cover from")
+        raise MeasureError(f"no concurrent pair whose {band} code also ran alone beside it")
 
     code = max(sorted(best), key=lambda code: best[code][0])
     margin, pair = best[code]
@@ -271,15 +328,17 @@ def band_cover(runs, band, values, notes):
 
 
 def range_pct(runs, notes):
-    """Low-band range over every code and vtune_lo, single-band runs."""
+    """Low-band range over every code and vtune_lo, single-band runs beside any high code."""
     table = {}
     for code in CODES:
-        found = [tone_of(runs, "single", (code, code), segment, "lo")
+        found = [tone_of(runs, "single", pair, segment, "lo")
+                 for pair in alone_of(runs, "lo") if pair[0] == code
                  for segment in ("lo_min", "lo_max")]
         if any(tone.freq is None for tone in found):
             notes.append(f"lo code {code} has no tone alone, so lo_range_pct is not measured")
             return None
-        table[code] = {"lo_alone": tuple(tone.freq for tone in found)}
+        freqs = [tone.freq for tone in found]
+        table[code] = {"lo_alone": (min(freqs), max(freqs))}
     return tuning_range_pct(table)
 
 
@@ -290,7 +349,7 @@ def range_pct(runs, notes):
 def coexistence(runs, values, notes):
     """Concurrent segments of every pair, with the weaker tone and balance."""
     weaker, difference = [], []
-    for (kind, pair), (table, _, _) in runs.items():
+    for (kind, pair), table in runs.items():
         if kind != "con":
             continue
         for segment in KINDS["con"]:
@@ -315,12 +374,12 @@ def coexistence(runs, values, notes):
 
 
 def figures(run_dir):
-    runs, notes = read_runs(run_dir), []
-    for (kind, pair), (table, _, _) in runs.items():
+    (runs, stresses, banks), notes = read_runs(run_dir), []
+    for (kind, pair), table in runs.items():
         for segment, ((start, stop), found) in table.items():
             for band, tone in found.items():
                 if tone.reason:
-                    notes.append(f"run {run_name(kind, pair)}, window {segment} "
+                    notes.append(f"pair lo {pair[0]} hi {pair[1]}, window {segment} "
                                  f"({start * 1e9:.1f} to {stop * 1e9:.1f} ns): "
                                  f"{band} tone missing, {tone.reason}")
 
@@ -331,15 +390,15 @@ def figures(run_dir):
     if lo_range is not None:
         values["lo_range_pct"] = lo_range
 
-    stress, device = max(stress for _, stress, _ in runs.values())
-    bank, node = min(bank for _, _, bank in runs.values())
+    stress, device = max(stresses)
+    bank, node = min(banks)
     values["vgd_peak_v"] = stress
     values["bank_node_low_v"] = bank
     notes.append(f"peak stress {stress:.3f} V at {device}, lowest bank node {bank:.3f} V "
                  f"at {node}")
 
     # single-band frequency table
-    for (kind, pair), (table, _, _) in runs.items():
+    for (kind, pair), table in runs.items():
         if kind == "single":
             for segment, (_, found) in table.items():
                 for band, tone in found.items():
