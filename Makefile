@@ -14,7 +14,7 @@ PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
 PORTS_aac     := d_p d_n ntail vamp en vdd vss
 
-.PHONY: all netlists crossings clean FORCE
+.PHONY: all netlists crossings bank-q clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -50,6 +50,17 @@ $(BUILD)/%.spice: cells/%.sch FORCE
 
 crossings: netlists
 	python3 -m slatone.crossings
+
+# Coarse bank admittance and Q at tt, each bit off and on, outside CI. The
+# deck runs through a configuration of its own under build/.
+bank-q: netlists
+	@printf '%s\n' 'include = "signoff/slatone.limits.toml"' '[library]' \
+	    'cells = ["core_lo", "core_hi", "bias", "buf", "aac"]' \
+	    'schematic = "build/cells/{cell}.spice"' 'bench = "bank_q"' \
+	    'reason = "bank admittance run outside CI"' '[[bench]]' \
+	    'name = "bank_q"' 'deck = "benches/bank_q.sp"' > build/bank_q.toml
+	signoff sim build/bank_q.toml bank_q --corner tt --schematic --samples 0
+	grep -h 'bank code' build/signoff/bank_q.sim.bank_q/spec/bank_q/tt/run.log
 
 clean:
 	rm -rf build
