@@ -15,9 +15,12 @@
 * ============================================================================
 * The gate windings end on replica cores, whose drains sit on vdd, so each
 * winding sees a pair's gate load. The real pairs' gates are driven instead.
-* Both bias enables stay high. The starting tone's amplitude loop has its en
-* pin held low through a CMOS driver, which resets its integrator and leaves
-* that core at its start-up current, while the running tone's loop regulates.
+* Both bias enables stay high and both amplitude loops run, as they do once
+* a band is enabled. The starting tone is small on its own drains, so its
+* loop drives that core's tail trim to its top, the current with which an
+* added tone starts, while the running tone's loop regulates. Holding the
+* starting loop's en low would cut its trim, a state the macro never has
+* with its band enabled.
 vsup  vreg 0 {vdd}
 rsup  vreg vdd 0.2
 iref  0 ibias 100u
@@ -100,8 +103,8 @@ foreach state 0 1
   write gate_{$state}_hi.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n)
   destroy all
 end
-alterparam aac_lo=0
-alterparam aac_hi=0
+alterparam aac_lo=1
+alterparam aac_hi=1
 alterparam ac_hi=0
 
 * tone frequencies where each small-signal loop has zero phase
@@ -135,12 +138,8 @@ echo "f_hi_loop_hz = $f_hi_found"
 * two 4 ns windows that the post script compares.
 foreach mode 0 1
   alterparam mode=$mode
-  alterparam aac_lo=$mode
-  if $mode = 0
-    alterparam aac_hi=1
-  else
-    alterparam aac_hi=0
-  end
+  alterparam aac_lo=1
+  alterparam aac_hi=1
   foreach big 0.3 0.6 0.9 1.2 1.5 1.8
     alterparam b_big=$big
     reset

@@ -819,8 +819,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 620 220 620 200 {lab=vdd}
-C {lab_pin.sym} 620 200 0 1 {name=l137 sig_type=std_logic lab=vdd}
+N 620 220 620 200 {lab=s29}
+C {lab_pin.sym} 620 200 0 1 {name=l137 sig_type=std_logic lab=s29}
 N 620 280 620 300 {lab=s23}
 C {lab_pin.sym} 620 300 0 1 {name=l138 sig_type=std_logic lab=s23}
 N 580 250 560 250 {lab=en_b}
@@ -828,6 +828,30 @@ C {lab_pin.sym} 560 250 0 0 {name=l139 sig_type=std_logic lab=en_b}
 N 620 250 700 250 {lab=vdd}
 C {lab_pin.sym} 700 250 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {no trim while off} 560 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 250 0 0 {name=M29
+l=0.5u
+w=48u
+ng=8
+m=1
+as=10.92p
+ad=9.12p
+ps=63.64u
+pd=51.04u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2420 220 2420 200 {lab=vdd}
+C {lab_pin.sym} 2420 200 0 1 {name=l141 sig_type=std_logic lab=vdd}
+N 2420 280 2420 300 {lab=s29}
+C {lab_pin.sym} 2420 300 0 1 {name=l142 sig_type=std_logic lab=s29}
+N 2380 250 2360 250 {lab=rep}
+C {lab_pin.sym} 2360 250 0 0 {name=l143 sig_type=std_logic lab=rep}
+N 2420 250 2500 250 {lab=vdd}
+C {lab_pin.sym} 2500 250 0 1 {name=l144 sig_type=std_logic lab=vdd}
+T {trim limit, eight times
+the replica current, the
+top that ss_hot needs} 2360 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=M25
 l=0.13u
 w=1u
@@ -842,13 +866,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 920 220 920 200 {lab=vdd}
-C {lab_pin.sym} 920 200 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 200 0 1 {name=l145 sig_type=std_logic lab=vdd}
 N 920 280 920 300 {lab=fab}
-C {lab_pin.sym} 920 300 0 1 {name=l142 sig_type=std_logic lab=fab}
+C {lab_pin.sym} 920 300 0 1 {name=l146 sig_type=std_logic lab=fab}
 N 880 250 860 250 {lab=fa}
-C {lab_pin.sym} 860 250 0 0 {name=l143 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 860 250 0 0 {name=l147 sig_type=std_logic lab=fa}
 N 920 250 1000 250 {lab=vdd}
-C {lab_pin.sym} 1000 250 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 250 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {fast-attack inverter} 860 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=M26
 l=0.13u
@@ -864,13 +888,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1220 220 1220 200 {lab=fab}
-C {lab_pin.sym} 1220 200 0 1 {name=l145 sig_type=std_logic lab=fab}
+C {lab_pin.sym} 1220 200 0 1 {name=l149 sig_type=std_logic lab=fab}
 N 1220 280 1220 300 {lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 300 0 1 {name=l150 sig_type=std_logic lab=vss}
 N 1180 250 1160 250 {lab=fa}
-C {lab_pin.sym} 1160 250 0 0 {name=l147 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1160 250 0 0 {name=l151 sig_type=std_logic lab=fa}
 N 1220 250 1300 250 {lab=vss}
-C {lab_pin.sym} 1300 250 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 250 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {fast-attack inverter} 1160 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M19
 l=1u
@@ -886,13 +910,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1520 220 1520 200 {lab=vdd}
-C {lab_pin.sym} 1520 200 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 200 0 1 {name=l153 sig_type=std_logic lab=vdd}
 N 1520 280 1520 300 {lab=x}
-C {lab_pin.sym} 1520 300 0 1 {name=l150 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1520 300 0 1 {name=l154 sig_type=std_logic lab=x}
 N 1480 250 1460 250 {lab=fab}
-C {lab_pin.sym} 1460 250 0 0 {name=l151 sig_type=std_logic lab=fab}
+C {lab_pin.sym} 1460 250 0 0 {name=l155 sig_type=std_logic lab=fab}
 N 1520 250 1600 250 {lab=vdd}
-C {lab_pin.sym} 1600 250 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1600 250 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {pulls x up on
 fast attack} 1460 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=M21
@@ -909,13 +933,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1820 220 1820 200 {lab=vdd}
-C {lab_pin.sym} 1820 200 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 200 0 1 {name=l157 sig_type=std_logic lab=vdd}
 N 1820 280 1820 300 {lab=en_b}
-C {lab_pin.sym} 1820 300 0 1 {name=l154 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1820 300 0 1 {name=l158 sig_type=std_logic lab=en_b}
 N 1780 250 1760 250 {lab=en}
-C {lab_pin.sym} 1760 250 0 0 {name=l155 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1760 250 0 0 {name=l159 sig_type=std_logic lab=en}
 N 1820 250 1900 250 {lab=vdd}
-C {lab_pin.sym} 1900 250 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 250 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {enable inverter} 1760 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 250 0 0 {name=M22
 l=0.13u
@@ -931,11 +955,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 2120 220 2120 200 {lab=en_b}
-C {lab_pin.sym} 2120 200 0 1 {name=l157 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2120 200 0 1 {name=l161 sig_type=std_logic lab=en_b}
 N 2120 280 2120 300 {lab=vss}
-C {lab_pin.sym} 2120 300 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 300 0 1 {name=l162 sig_type=std_logic lab=vss}
 N 2080 250 2060 250 {lab=en}
-C {lab_pin.sym} 2060 250 0 0 {name=l159 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2060 250 0 0 {name=l163 sig_type=std_logic lab=en}
 N 2120 250 2200 250 {lab=vss}
-C {lab_pin.sym} 2200 250 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 250 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {enable inverter} 2060 320 0 0 0.25 0.25 {}

@@ -118,6 +118,92 @@ M (minor).
        mode (tune bench, tt, schematic), short of the 15.2% that the case
        asks at most codes.
      - Rows lo_band and hi_band at every corner, listed as unmet.
+   * - R4
+     - The amplitude is unregulated, 0.15 V at ss_hot to 0.76 V at ff_cold,
+       so the weaker tone is marginal hot and the pairs are overstressed cold.
+     - S
+     - An amplitude loop a band (cell aac) with a mean-square detector and a
+       replica at zero swing, acting both ways on the tail line through a
+       trim current over a 25 uA floor, with a fast attack that cuts the
+       trim. Its references run whether or not the band is enabled.
+     - Rows tone_power, vgd_peak and vgd_peak_startup at every corner; aac
+       bench; start-up envelopes of the startup bench.
+   * - R5
+     - Off bank switches rest at vss and turn on at the negative swing.
+     - S
+     - An off switch's nodes rest at vbank (about 0.7 V from the bias block)
+       through an inverter a bit supplied from vbank. The bank's admittance
+       was run in both states once (``make bank-q``, tt, schematic) and is
+       given in the README.
+     - Own rows bank_node_tune, bank_node_startup and bank_node_rect.
+   * - R6
+     - A line near 22.6 GHz reaches 4 dB under the tone at ff_cold.
+     - S
+     - The line was the drains' common-mode resonance, now damped by 15 ohm
+       in each drain centre tap. The tail node carries 1 pF with 50 ohm to
+       vss against the common-mode gate loop. Both are failure notes.
+     - Own rows spur_rejection (main bench) and gate_loop_gain (loop bench);
+       the rectangle corners' spectra of the rect and startup benches.
+   * - R7
+     - A start from off ends with one tone where two running tones hold.
+     - S
+     - The loops oppose competition, each detector seeing its own tone.
+       The sequenced start was not built.
+     - Startup bench sequences at mid-tune and at the hardest rectangle
+       corner; rect bench at the other three corners.
+   * - R8
+     - The benches judge pairs outside the bands.
+     - S
+     - Concurrent rows hold over the in-band rectangle, each reached by a
+       tune search inside the deck, and each band's cover takes the other
+       band's best code and prints the pair.
+     - Rows lo_band, hi_band and startup_con; own rect and tune rows.
+   * - R9
+     - Each output carries the other tone; some codes never start; the tune
+       bench is the longest path; tank noise from the resonance script.
+     - M
+     - The README states the isolation and the codes that start. The tune
+       bench now steps codes inside shorter runs. Tank noise from .noise
+       comes with the model bench.
+     - README; run times in the README.
+   * - S1
+     - A peak detector on both tones starves the high tone.
+     - S
+     - Square-law detection of the own core's drains, a reference a band.
+     - Rows balance and tone_power; aac bench with the other tone running.
+   * - S2
+     - A cut-only loop of 3 to 1 cannot span the corners.
+     - S
+     - The trim adds to a 25 uA line floor up to about 200 uA, over 5 to 1
+       of tail current.
+     - Rows tone_power, vgd_peak and vgd_peak_startup at every corner.
+   * - S3
+     - Start-up overshoots before the loop acts.
+     - S
+     - A fast attack cuts the trim within the detector's settling, and the
+       start current is a mirror of the threshold line. Overshoot remains and
+       is listed.
+     - Rows vgd_peak_startup and startup_lo, startup_hi, startup_con.
+   * - S4
+     - An off-switch level from an inverter on vdd overstresses at 1.32 V.
+     - S
+     - The inverters run from vbank, which does not follow vdd.
+     - vgd_peak and the bank-node rows at 1.08 and 1.32 V.
+   * - S5
+     - A larger start-up tail could pull loop_gain under one.
+     - S
+     - The loop bench runs with both loops on and 30 ns to settle. The
+       starting tone's loop sees little of its own tone and drives its trim
+       to the top, which is the current an added band starts with.
+     - Row loop_gain at every corner.
+   * - S6
+     - Rectangle corners, reference step, code changes while running,
+       spur sweep, per-tone window, CI estimate.
+     - M
+     - Searches inside the decks, an ibias step at its pin, codes changed
+       with the band off, spur rows at the rectangle corners, CI run time
+       in the README. A code change while running was not simulated.
+     - Startup, rect and aac benches; README run times.
 
 2. Impedance levels after the first run
 =======================================

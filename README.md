@@ -18,6 +18,10 @@ The signal path is shown below.
           +---+-------+-----+---+   ntail_lo vg_lo nbuf_lo vvar
           |         bias        |----------------------------+
           +---------------------+   ntail_hi vg_hi nbuf_hi   |
+            vamp_lo, vamp_hi |      vbank                    |
+          +------------------+--+                            |
+          |  aac (lo), aac (hi) |-- tail trim into ntail_lo/hi
+          +---------------------+   (senses each core's drains)
                                                              |
  vtune_lo cb_lo[1:0]                    vtune_hi cb_hi[1:0]  |
         |                                      |             |
@@ -38,11 +42,12 @@ The blocks are listed below.
 
 | Block | Source | Contents |
 | --- | --- | --- |
-| core_lo, core_hi | `cells/core_lo.sch`, `cells/core_hi.sch` | NMOS pair, NMOS tail, AC-coupled PMOS varactor pair, 2-bit cap_cmim bank with NMOS switches |
-| bias | `cells/bias.sch` | reference diode, one mirror reference a band, gated tail and follower-sink lines, gate-bias replicas, varactor bias |
+| core_lo, core_hi | `cells/core_lo.sch`, `cells/core_hi.sch` | NMOS pair, NMOS tail with 1 pF and 50 ohm of damping, AC-coupled PMOS varactor pair, 2-bit cap_cmim bank with NMOS switches whose off nodes rest at vbank |
+| bias | `cells/bias.sch` | reference diode, one mirror reference a band, gated tail (25 uA floor) and follower-sink lines, gate-bias replicas, varactor bias, bank rest rail vbank (0.7 V), 25 uA amplitude references |
+| aac | `cells/aac.sch` | amplitude loop, one instance a band: square-law detector on the own drains, replica at zero swing, cascoded comparison, integrator, tail trim, fast attack and start current |
 | buf | `cells/buf.sch` | two NMOS source followers with their sinks, one instance a band |
 | xfmr | `spice/xfmr.sp` | lumped four-winding transformer model (Q = 12 at 6 GHz) |
-| slatone | `spice/slatone.sp` | assembly and wire-load estimates of the undrawn cells |
+| slatone | `spice/slatone.sp` | assembly, 15 ohm in each drain centre tap, and wire-load estimates of the undrawn cells |
 
 The kit has no thin-oxide varactor model. Each varactor is an sg13_lv_pmos
 whose n-well is on the tune pin and whose source and drain are on vss. Its
