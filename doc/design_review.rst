@@ -221,28 +221,24 @@ is dropped. The note on mode competition in the failure notes gives the runs.
 3. Status at typical
 ====================
 
-The figures below are from the whole sign-off run of CI at tt, on the
-schematic, after the changes of section 2 and of the mode-competition note.
-The README gives the other corners.
+The figures below are from the whole sign-off run at tt, on the schematic,
+with the amplitude loops in place. The README gives the other corners.
 
-D1. The peak gate-drain voltage of the startup bench is 1.47 V at mid-tune
-(high pair, while the high band starts beside the running low band). The tune
-bench reaches 1.67 V on the low pair at the lowest low code with vtune_lo at
-1.2 V, concurrent, which is over the 1.55 V budget and the 1.65 V rating, so
-row vgd_peak is unmet at tt. The swing grows with the tank's parallel
-resistance at the top of each band, and nothing limits the amplitude there.
+D1. The peak gate-drain voltage is 1.67 V in the startup bench and 1.59 V in
+the tune bench at tt, and 2.23 V and 2.08 V at ff_cold. The regulated swing
+keeps it under the rating once the loops settle, and the excess comes from
+the start-up overshoot before the fast attack acts, so rows vgd_peak and
+vgd_peak_startup are unmet and listed.
 
-D3. Each band starts when added to the running other band at mid-tune. The
-low tone reaches 90% of its final amplitude 17.8 ns after its enable edge
-with the high band running, and the high tone 6.6 ns after its edge with the
-low band running. The loop bench gives the low tone a gain of 1.39 against
-the high tone at its running gate swing of 1.01 V, and the high tone 1.64
-against the low tone at 1.08 V. Three attempts are recorded. The plan's
-levels failed in every order (section 2). New impedance levels and gate loads
-started both tones in every order, but left the low tone with a gain of 1.08
-against the running high tone, and a mismatch run lost it. A low pair of
-higher overdrive with a 2.0 mA tail and restored gate load gave the figures
-above. The enable-edge restart was not needed at mid-tune and was not built.
-At the closest tune pair (vtune_lo 1.2 V, vtune_hi 0 V) neither added band
-starts and the low tone dies when both start from off, so row startup_con is
-unmet at tt.
+D3. With both loops running, the loop bench gives the starting tone a gain
+of 3.21 at tt and 1.79 at ss_hot against the other tone at its running
+swing, because the starting tone's loop drives its trim to the top while its
+tone is small. Each band added to the running other starts at mid-tune, but
+the start-up rows miss their 20 ns at most corners because the envelopes
+overshoot and ring before they settle.
+
+R6. The drains' common-mode line is gone, and the strongest other line sits
+25.1 dB or more under the weaker tone at every corner (main bench). The
+differential gate-loop return ratio never reaches zero phase in 12 to
+30 GHz, with a largest value of 0.81 at tt near -169 degrees, so row
+gate_loop_gain prints no figure and is listed.

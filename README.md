@@ -72,44 +72,73 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The table below gives every row of the specification from the whole
-sign-off run of CI on a fresh clone (`signoff run signoff/slatone.toml`,
-verdict SIGNOFF OPEN). Every figure is from the schematic, because no cell
-is drawn yet. The worst column is the worst of the four corners, or of the
-ten mismatch samples. Rows marked unmet stand in `signoff/pending` with
-their reasons.
+The table below gives every row of the specification and the project's own
+rows from one whole sign-off run (`signoff run signoff/slatone.toml`) of the
+design as committed here, made before the CI run on a fresh clone. Every
+figure is from the schematic, because no cell is drawn yet. The worst column
+is the worst of the four corners, or of the ten mismatch samples. Rows
+marked unmet stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | Worst (corner) | Status |
 | --- | --- | --- | --- | --- |
-| concurrent_typ, weaker tone | at least -15 dBm | -8.75 dBm | tt only | met |
-| tone_power | at least -15 dBm | -8.75 dBm | -14.34 dBm (ss_hot) | met |
-| balance | at most 6 dB | 0.28 dB | 2.63 dB (ff_cold) | met |
-| balance_mismatch, 10 samples | at most 6 dB | | 1.17 dB (sample 3) | met |
-| imd | at least 20 dB | 34.1 dB | 26.4 dB (ff_cold) | met |
-| power | at most 36 mW | 24.5 mW | tt only | met |
-| loop_gain | at least 1 | 1.39 | 1.39 (tt) | met |
-| startup_lo | at most 20 ns | 6.6 ns | 9.0 ns (ss_hot) | met |
-| startup_hi | at most 20 ns | 6.5 ns | 11.9 ns (ss_hot) | met |
-| startup_con | at most 20 ns | 78.95 ns | 78.95 ns (every corner) | unmet |
-| vgd_peak_startup | at most 1.65 V | 1.47 V | 2.25 V (ff_cold) | unmet |
-| vgd_peak | at most 1.65 V | 1.67 V | 2.20 V (ff_cold) | unmet |
-| lo_band | at least 0 MHz | -50.6 MHz | -50.6 MHz (tt) | unmet |
-| hi_band | at least 0 MHz | 37.1 MHz | -101.8 MHz (ff_cold) | unmet |
-| lo_range (stretch) | at least 15% | 29.0% | 24.9% (ff_cold) | met |
-| tune_tone_power (own row) | at least -15 dBm | -69.7 dBm | -83.9 dBm (ss_hot) | unmet |
-| tune_balance (own row) | at most 6 dB | 64.9 dB | 76.9 dB (ss_hot) | unmet |
+| concurrent_typ, weaker tone | at least -15 dBm | -10.33 dBm | tt only | met |
+| tone_power | at least -15 dBm | -10.33 dBm | -13.72 dBm (ss_hot) | met |
+| balance | at most 6 dB | 1.37 dB | 1.38 dB (ss_cold) | met |
+| balance_mismatch, 10 samples | at most 6 dB | | 3.10 dB (sample 3) | met |
+| imd | at least 20 dB | 37.2 dB | 33.4 dB (ff_cold) | met |
+| power | at most 36 mW | 24.67 mW | tt only | met |
+| loop_gain | at least 1 | 3.21 | 1.79 (ss_hot) | met |
+| lo_band | at least 0 MHz | 69.4 MHz | 18.0 MHz (ff_cold) | met |
+| hi_band | at least 0 MHz | undecided | -140.0 MHz (ss_hot) | unmet |
+| lo_range (stretch) | at least 15% | 28.1% | 24.6% (ff_cold) | met |
+| startup_lo | at most 20 ns | 23.0 ns (window end) | 23.0 ns (tt, ss_cold, ff_cold) | unmet |
+| startup_hi | at most 20 ns | 10.8 ns | 23.0 ns (ss_cold, ff_cold) | unmet |
+| startup_con | at most 20 ns | 22.95 ns | 46.95 ns (ss_cold) | unmet |
+| vgd_peak | at most 1.65 V | 1.59 V | 2.08 V (ff_cold) | unmet |
+| vgd_peak_startup | at most 1.65 V | 1.67 V | 2.23 V (ff_cold) | unmet |
+| tune_tone_power (own) | at least -15 dBm | -16.6 dBm | -31.1 dBm (ss_cold) | unmet |
+| tune_balance (own) | at most 6 dB | 7.5 dB | 20.3 dB (ss_cold) | unmet |
+| spur_rejection (own) | at least 20 dB | 25.7 dB | 25.1 dB (ss_hot) | met |
+| gate_loop_gain (own) | at most 0.5 | no zero-phase crossing | largest return ratio 1.37 at -169 degrees (ff_cold) | unmet |
+| bank_node_startup (own) | at least -0.2 V | -0.097 V | -0.105 V (ff_cold) | met |
+| bank_node_rect (own) | at least -0.2 V | -0.097 V | -0.097 V (tt) | met |
+| bank_node_tune (own) | at least -0.2 V | -0.47 V | -0.47 V (tt) | unmet |
+| rect_corner_hard (own) | at least 0 MHz | 20.0 MHz | -68.1 MHz (ff_cold) | unmet |
+| rect_tone_power_hard (own) | at least -15 dBm | -11.9 dBm | -15.31 dBm (ss_hot) | unmet |
+| rect_balance_hard (own) | at most 6 dB | | 4.13 dB (ss_hot) | met |
+| rect_imd_hard (own) | at least 20 dB | | 33.1 dB (ss_cold) | met |
+| rect_con (own) | at most 20 ns | 18.3 ns | 38.95 ns (ss_cold) | unmet |
+| rect_corner (own) | at least 0 MHz | 25.7 MHz | 19.3 MHz (ff_cold) | met |
+| rect_tone_power (own) | at least -15 dBm | -10.5 dBm | -15.76 dBm (ss_hot) | unmet |
+| rect_balance (own) | at most 6 dB | 1.53 dB | 3.04 dB (ss_hot) | met |
+| rect_imd (own) | at least 20 dB | 26.2 dB | 26.2 dB (tt) | met |
+| vgd_peak_rect (own) | at most 1.65 V | 1.73 V | 2.25 V (ff_cold) | unmet |
+| aac_settle_ns (own) | at most 5 ns | no figure | 15.3 ns (ss_cold) | unmet |
+| aac_overshoot_pct (own) | at most 10% | no figure | 436% (ss_cold) | unmet |
 | pn_lo, pn_hi, pn_lo_stretch, model_agree | model | | | not built |
 
-At mid-tune and nominal codes the main bench puts the low tone at 5.117 GHz
-and the high tone at 6.988 GHz at tt, and the ten mismatch samples spread
-them over 5.098 to 5.135 GHz and 6.975 to 7.016 GHz. Every sequence starts
-both tones at mid-tune. The low tone added to the running high band is the
-slowest (17.8 ns at tt, startup bench). Where the tanks come closest
-(vtune_lo at 1.2 V with vtune_hi at 0 V, and the neighbouring tune corners of
-the tune bench) the two tones do not coexist: one of them never starts or
-dies, which fails startup_con, the band covers and the own tune rows. The
-gate-drain peak follows the amplitude, which nothing limits, and exceeds the
-rating at the top of a band and at ff_cold.
+At mid-tune and nominal codes the main bench puts the low tone at 5.028 GHz
+and the high tone at 6.833 GHz at tt. Both bands started from off at every
+corner of the in-band rectangle at every process corner, except that the
+tune search did not reach the hardest corner (5.3 with 6.6 GHz) at ss_hot
+and ff_cold, so that corner was started from off only at tt and ss_cold.
+No sequenced start was built. The drain common-mode line near 21.5 GHz is
+gone, and the strongest other line at any output sits 25.1 to 25.9 dB under
+the weaker tone, at 11.86 GHz (f_lo + f_hi) at tt. The gate-drain peak follows
+the amplitude loops' start-up overshoot, which exceeds the rating at ff_cold.
+
+The coarse bank's differential admittance was run once with each bit off
+and on (`make bank-q`, tt, schematic). The capacitance and Q seen between
+each core's drains are listed below.
+
+| Code | core_lo at 5.1 GHz | core_hi at 6.9 GHz |
+| --- | --- | --- |
+| 0 (both bits off) | 366 fF, Q 142 | 157 fF, Q 50 |
+| 1 (bit 0 on) | 483 fF, Q 27 | 212 fF, Q 17 |
+| 2 (bit 1 on) | 601 fF, Q 18 | 268 fF, Q 12 |
+
+An on bit adds its capacitance at a branch Q near 8 (low core, bit 0), so
+its switch, not the winding, sets the tank's loss at the lower codes.
 
 The start-up envelopes at mid-tune are plotted below (startup bench, tt,
 schematic, from the same run).
@@ -143,6 +172,41 @@ side, which moved the low tone up by 300 MHz (loop bench at tt, schematic) and
 changed the mode shapes, so
 a 75 fF MIM capacitor on each low gate restores that load.
 
+Each band's amplitude loop (cell aac) compares a square-law detector on its
+own core's drains with a replica held at vmid plus and minus a threshold
+from a 25 uA line through rppd, so the detector's threshold drops out and
+the balance lies where the gate swing is sqrt(2) times the threshold. The
+drains reach the detector through a cap_cmim divider of one half, so the
+other tone's share on the drains enters squared. The difference current
+charges an integrator that sets a PMOS trim current into the band's tail
+line on top of a 25 uA floor (0.3 mA of tail). The trim is limited to eight
+times the replica current, is cut while the fast-attack comparator sees the
+detector 2% over the replica, and starts from a mirror of the threshold
+line when the band is enabled. The references run whether or not the band
+is enabled, so the detector is settled at the enable edge. Each loop draws
+0.31 mA from vdd at tt besides the trim, over the plan's 0.3 mA, and 0.38 mA
+while its band is off, because the references and the start mirror stay on
+(operating point of the cell with the bias block and the trim held off, tt,
+schematic).
+
+The regulated drain amplitudes at mid-tune with both bands started from
+off are listed below (scratch copy of the main bench with the drains saved,
+40 ns, schematic; single-ended, mean over the last 4 ns).
+
+| Corner | Low core | High core | First circuit open loop, low and high (startup bench) |
+| --- | --- | --- | --- |
+| tt | 0.232 V | 0.206 V | 0.28 and 0.38 V |
+| ss_hot | 0.165 V | 0.153 V | 0.15 and 0.20 V |
+| ss_cold | 0.14 to 0.25 V, ringing | 0.17 to 0.21 V | not recorded |
+| ff_cold | 0.261 V | 0.236 V | 0.51 and 0.76 V |
+
+At ss_cold the low core's envelope rings with a period near 8 ns and had
+not settled at 40 ns, so the loop's phase margin is short at that corner.
+At ss_hot the trim reaches its limit and the integrator node leaves the
+cascodes' range, so both tones sit under the 0.20 V floor of the plan's
+window. The high tone sits under the low one at every corner because the
+low tone's share on the high drains adds to the high detector's reading.
+
 ## 5. Verification
 
 Each bench is a plain ngspice deck in `benches/`, fed through real source
@@ -158,10 +222,12 @@ The benches are listed below.
 
 | Bench | Runs | Figures |
 | --- | --- | --- |
-| main | concurrent from off, both tunes 0.6 V, nominal codes, 50 ns | weaker_tone_dbm, tone_diff_db, imd_rejection_db, power_mw, f_lo_ghz, f_hi_ghz |
-| tune | each low code with the high code nominal and each high code with the low code nominal, concurrent at the four tune corners, then each band alone at both tune ends, 133 ns a run | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, per-code margins, frequency table |
-| startup | low then high added, high then low added, both from off, at mid-tune and at the closest tune pair, 80 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, per-case times |
-| loop | each pair's gates driven with the loop opened, each tone at 50 mV against the other tone swept to past its running swing | gain_min, gain against swing |
+| main | concurrent from off, both tunes 0.6 V, nominal codes, 50 ns | weaker_tone_dbm, tone_diff_db, imd_rejection_db, spur_rejection_db, power_mw, f_lo_ghz, f_hi_ghz |
+| tune | each band alone stepping its four codes in one 73 ns run, then each band's best code pairs concurrent, two pairs a 97 ns run | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, bank_node_low_v, pairs used, coexistence table |
+| startup | mid-tune: low then high added at 24 ns, high then low added, both from off; the hardest rectangle corner (5.3 with 6.6 GHz) reached by a tune search in short looks, then the same three sequences, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v, corner_margin_mhz, hard-corner tone power, balance and intermodulation |
+| rect | the other three rectangle corners, each searched and started from off | t90_con_ns, corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, vgd_peak_v, bank_low_v |
+| aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 26 ns and back at 42 ns, 58 ns | settle_ns, overshoot_pct, per-edge figures |
+| loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing, 30 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
 
 The sign-off command `signoff` is a tool that the project needs. It runs
 every bench at the four corners of the specification (tt, ss_hot, ss_cold,
@@ -186,7 +252,10 @@ pytest), and needs ngspice, xschem and `signoff` on the PATH. `make` builds the 
 netlists from the xschem schematics into `build/cells` and fails on a
 missing symbol, a wrong port order, a device outside the kit or stale
 junction areas. Raw files are read with spicelib. One bench at one corner
-runs with `signoff sim signoff/slatone.toml BENCH --corner tt`.
+runs with `signoff sim signoff/slatone.toml BENCH --corner tt`. Two runs
+outside CI have make targets: `make crossings` runs the main and loop
+benches at four crossing corners and writes `doc/crossings.rst`, and
+`make bank-q` prints the coarse bank's admittance with each bit off and on.
 
 The datasheet plots are made from a sign-off run folder:
 
@@ -197,29 +266,32 @@ python3 -m slatone.plots loop build/signoff/slatone/spec/loop/tt doc/loop_tt.png
 
 ## 7. Run time
 
-The seconds per transient below come from the same CI run, with the four
-corners of each bench running side by side on 8 cores (one ngspice thread a
-run).
+The seconds for each bench and corner below come from the whole sign-off run
+of section 3 on 8 cores, one ngspice thread a run, with every bench and
+corner in one pool of runs.
 
-| Bench | Transients a corner | Length | Seconds each |
-| --- | --- | --- | --- |
-| main | 1, and 10 mismatch samples at tt | 50 ns | 36 to 54 |
-| tune | 7 | 133 ns | 92 to 119 |
-| startup | 6 | 80 ns | 53 to 94 |
-| loop | 20 | 8 ns | 4 to 9 |
+| Bench | Transient at one corner | Seconds a corner |
+| --- | --- | --- |
+| main | one 50 ns run, and 10 mismatch samples at tt | 115 to 126, samples 86 to 106 |
+| loop | AC sweeps and twelve 30 ns runs | 548 to 594 |
+| tune | two 73 ns single-band runs and 97 ns concurrent runs | 504 to 586 |
+| startup | search looks and six sequences of 47 ns | 616 to 762 |
+| rect | three corners, each searched and started | 371 to 512 |
+| aac | two searched points with an ibias step, 58 ns each | 399 to 464 |
 
-CI counts 67 transients of 50 to 133 ns (the main bench at 4 corners, its
-10 samples and one fault rerun, and tune and startup at 4 corners) and 80
-short loop runs. The plan's budget of 70 transients holds, but the tune
-runs are longer than its 80 ns. The whole `.ci/run` took 14 min 17 s
-(sign-off 826 s), within the 30 minutes planned. The tune bench is the
-longest path, because its seven runs share one deck.
+The spec check took 1630 s and the planted fault's rerun 105 s. The startup
+bench passes 10 minutes at ss_hot, ss_cold and ff_cold, so it should be split
+into its mid-tune and hardest-corner parts, and the loop bench is close to
+the limit. The CI job's own time is given in its log (`signoff run took`).
 
 ## 8. Open items
 
 `signoff/pending` lists what is not met or not built: the rows above marked
 unmet, the model bench and its rows, the drawn and extracted cores with their
 configurations of kind analog, the model and layout faults, intermodulation
-at the tune corners, and the crossing runs outside CI. The tank-noise
-sources are sized from the tanks' parallel resistance in the resonance
-script, not from a .noise run, which has not been made yet.
+at the tune corners, the amplitude window at ss_hot and ss_cold, the startup
+bench's split, and the crossing runs' misses. The tank-noise sources are
+sized from the tanks' parallel resistance in the resonance script, not from a
+.noise run, which has not been made yet. A coarse code changed while its band
+runs has not been simulated on its own; the tune bench's code steps show its
+bank-node excursion.
