@@ -15,8 +15,8 @@ class RawFileError(MeasureError):
     """The raw file is missing, cut short or holds unusable data."""
 
 
-def read_transient(path, names):
-    """Return the time axis and a dict of the named vectors of a transient."""
+def single_plot(path, kind, label):
+    """The one plot of a raw file whose name starts with kind."""
     path = Path(path)
     if not path.is_file():
         raise RawFileError(f"{path}: no such raw file")
@@ -31,11 +31,15 @@ def read_transient(path, names):
         raise RawFileError(f"{path}: unreadable raw file ({error})") from error
 
     # A file cut inside its header reads as holding no plot at all.
-    plots = [plot for plot in raw.plots
-             if plot.get_plot_name().lower().startswith("transient")]
+    plots = [plot for plot in raw.plots if plot.get_plot_name().lower().startswith(kind)]
     if len(plots) != 1:
-        raise RawFileError(f"{path}: expected one transient plot, found {len(plots)}")
-    plot = plots[0]
+        raise RawFileError(f"{path}: expected one {label} plot, found {len(plots)}")
+    return path, plots[0]
+
+
+def read_transient(path, names):
+    """Return the time axis and a dict of the named vectors of a transient."""
+    path, plot = single_plot(path, "transient", "transient")
 
     # An ascii file cut inside its last value still parses, as a wrong number.
     if plot.raw_type == "values:" and not path.read_bytes().endswith(b"\n"):
@@ -70,23 +74,7 @@ def read_transient(path, names):
 
 def read_ac(path, names):
     """Return the frequency axis and a dict of the named complex vectors of an AC run."""
-    path = Path(path)
-    if not path.is_file():
-        raise RawFileError(f"{path}: no such raw file")
-    if path.stat().st_size == 0:
-        raise RawFileError(f"{path}: raw file is empty")
-
-    logging.getLogger("spicelib").setLevel(logging.ERROR)
-    try:
-        raw = RawRead(path, traces_to_read="*", verbose=False)
-    except Exception as error:
-        raise RawFileError(f"{path}: unreadable raw file ({error})") from error
-
-    plots = [plot for plot in raw.plots
-             if plot.get_plot_name().lower().startswith("ac")]
-    if len(plots) != 1:
-        raise RawFileError(f"{path}: expected one AC plot, found {len(plots)}")
-    plot = plots[0]
+    path, plot = single_plot(path, "ac", "AC")
 
     points = int(plot.get_raw_property("No. Points"))
     freqs = np.abs(np.asarray(plot.get_axis()))
