@@ -282,7 +282,9 @@ corner in one pool of runs.
 The spec check took 1630 s and the planted fault's rerun 105 s. The startup
 bench passes 10 minutes at ss_hot, ss_cold and ff_cold, so it should be split
 into its mid-tune and hardest-corner parts, and the loop bench is close to
-the limit. The CI job's own time is given in its log (`signoff run took`).
+the limit. The whole `.ci/run` on a fresh clone with an empty HOME took
+27 min 12 s on 8 cores (sign-off 1564 s, of which the spec check 1482 s and
+the fault's rerun 81 s), and gave the same figures as section 3.
 
 ## 8. Open items
 
