@@ -133,13 +133,12 @@ alterparam f_hi=$f_hi_found
 echo "f_lo_loop_hz = $f_lo_found"
 echo "f_hi_loop_hz = $f_hi_found"
 
-* swept tone through its running swing. Its amplitude loop settles within
-* about 20 ns of the start (amplitude loop start-up at tt, schematic), ahead of the last
-* two 4 ns windows that the post script compares.
+* swept tone through its running swing, both amplitude loops still on. The
+* loops settle within about 20 ns of the start (scratch start of the main
+* bench at tt, schematic), ahead of the last two 4 ns windows that the post
+* script compares.
 foreach mode 0 1
   alterparam mode=$mode
-  alterparam aac_lo=1
-  alterparam aac_hi=1
   foreach big 0.3 0.6 0.9 1.2 1.5 1.8
     alterparam b_big=$big
     reset
