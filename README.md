@@ -284,7 +284,11 @@ bench passes 10 minutes at ss_hot, ss_cold and ff_cold, so it should be split
 into its mid-tune and hardest-corner parts, and the loop bench is close to
 the limit. The whole `.ci/run` on a fresh clone with an empty HOME took
 27 min 12 s on 8 cores (sign-off 1564 s, of which the spec check 1482 s and
-the fault's rerun 81 s), and gave the same figures as section 3.
+the fault's rerun 81 s), and gave the same figures as section 3. Its last sign-off line was:
+
+```
+SIGNOFF OPEN slatone (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
 
 ## 8. Open items
 
