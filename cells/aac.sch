@@ -598,18 +598,19 @@ while off} 1460 -380 0 0 0.25 0.25 {}
 T {Integrator and trim} 0 -230 0 0 0.4 0.4 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C3
 model=cap_cmim
-w=1e-05
-l=1e-05
+w=2.6e-05
+l=2.6e-05
 m=1
 spiceprefix=X}
 N 0 -130 0 -150 {lab=vdd}
 C {lab_pin.sym} 0 -150 0 1 {name=l101 sig_type=std_logic lab=vdd}
 N 0 -70 0 -50 {lab=xc}
 C {lab_pin.sym} 0 -50 0 1 {name=l102 sig_type=std_logic lab=xc}
-T {integrator} -40 -30 0 0 0.25 0.25 {}
+T {integrator, large next
+to the gate of M8} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R5
 w=1e-06
-l=8e-05
+l=3e-04
 model=rppd
 body=vss
 spiceprefix=X
@@ -620,16 +621,17 @@ N 300 -130 300 -150 {lab=xc}
 C {lab_pin.sym} 300 -150 0 1 {name=l103 sig_type=std_logic lab=xc}
 N 300 -70 300 -50 {lab=x}
 C {lab_pin.sym} 300 -50 0 1 {name=l104 sig_type=std_logic lab=x}
-T {loop zero} 260 -30 0 0 0.25 0.25 {}
+T {loop zero, damps the
+envelope ring at ss_cold} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M24
 l=0.13u
-w=16u
-ng=4
+w=72u
+ng=18
 m=1
-as=4.24p
-ad=3.04p
-ps=26.12u
-pd=17.52u
+as=14.88p
+ad=13.68p
+ps=87.44u
+pd=78.84u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -646,13 +648,13 @@ T {cuts the trim on
 fast attack} 560 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M8
 l=0.5u
-w=72u
-ng=18
+w=216u
+ng=54
 m=1
-as=14.88p
-ad=13.68p
-ps=87.44u
-pd=78.84u
+as=42.24p
+ad=41.04p
+ps=245.12u
+pd=236.52u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -665,9 +667,8 @@ N 880 -100 860 -100 {lab=x}
 C {lab_pin.sym} 860 -100 0 0 {name=l111 sig_type=std_logic lab=x}
 N 920 -100 1000 -100 {lab=vdd}
 C {lab_pin.sym} 1000 -100 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {tail trim, wide so x
-stays in the cascodes
-range at ss_hot} 860 -30 0 0 0.25 0.25 {}
+T {tail trim, sized with
+the tail line diode} 860 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M9
 l=0.13u
 w=1u
@@ -711,18 +712,16 @@ N 1480 -100 1460 -100 {lab=x}
 C {lab_pin.sym} 1460 -100 0 0 {name=l119 sig_type=std_logic lab=x}
 N 1520 -100 1600 -100 {lab=vdd}
 C {lab_pin.sym} 1600 -100 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {start diode, M8 over 3.6,
-sets the start tail
-near 1.4 mA for loop gain} 1460 -30 0 0 0.25 0.25 {}
+T {start diode, M8 over 10.8} 1460 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=M20
 l=0.5u
-w=6u
-ng=1
+w=24u
+ng=4
 m=1
-as=2.04p
-ad=2.04p
-ps=12.68u
-pd=12.68u
+as=6.36p
+ad=4.56p
+ps=38.12u
+pd=25.52u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -735,7 +734,7 @@ N 1780 -100 1760 -100 {lab=vminus}
 C {lab_pin.sym} 1760 -100 0 0 {name=l123 sig_type=std_logic lab=vminus}
 N 1820 -100 1900 -100 {lab=vss}
 C {lab_pin.sym} 1900 -100 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {start current, 25 uA
+T {start current, 100 uA
 from the threshold line} 1760 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=M28
 l=0.13u
@@ -808,13 +807,13 @@ T {1.02 times the replica,
 trips 1% over target} 260 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M23
 l=0.13u
-w=16u
-ng=4
+w=72u
+ng=18
 m=1
-as=4.24p
-ad=3.04p
-ps=26.12u
-pd=17.52u
+as=14.88p
+ad=13.68p
+ps=87.44u
+pd=78.84u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -830,13 +829,13 @@ C {lab_pin.sym} 700 250 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {no trim while off} 560 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 250 0 0 {name=M29
 l=0.5u
-w=48u
-ng=8
+w=216u
+ng=36
 m=1
-as=10.92p
-ad=9.12p
-ps=63.64u
-pd=51.04u
+as=42.84p
+ad=41.04p
+ps=242.28u
+pd=229.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -849,55 +848,35 @@ N 2380 250 2360 250 {lab=rep}
 C {lab_pin.sym} 2360 250 0 0 {name=l143 sig_type=std_logic lab=rep}
 N 2420 250 2500 250 {lab=vdd}
 C {lab_pin.sym} 2500 250 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {trim limit, eight times
+T {trim limit, 36 times
 the replica current, the
 top that ss_hot needs} 2360 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=M25
-l=0.13u
-w=1u
-ng=1
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=M58
+l=1u
+w=17u
+ng=3
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=4.08p
+ad=4.08p
+ps=24.1067u
+pd=24.1067u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 920 220 920 200 {lab=vdd}
 C {lab_pin.sym} 920 200 0 1 {name=l145 sig_type=std_logic lab=vdd}
-N 920 280 920 300 {lab=fab}
-C {lab_pin.sym} 920 300 0 1 {name=l146 sig_type=std_logic lab=fab}
-N 880 250 860 250 {lab=fa}
-C {lab_pin.sym} 860 250 0 0 {name=l147 sig_type=std_logic lab=fa}
+N 920 280 920 300 {lab=s58}
+C {lab_pin.sym} 920 300 0 1 {name=l146 sig_type=std_logic lab=s58}
+N 880 250 860 250 {lab=vamp}
+C {lab_pin.sym} 860 250 0 0 {name=l147 sig_type=std_logic lab=vamp}
 N 920 250 1000 250 {lab=vdd}
 C {lab_pin.sym} 1000 250 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {fast-attack inverter} 860 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=M26
+T {start relief, off at
+1.08 V and about a third
+of M20 at 1.32 V} 860 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=M59
 l=0.13u
-w=0.5u
-ng=1
-m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-N 1220 220 1220 200 {lab=fab}
-C {lab_pin.sym} 1220 200 0 1 {name=l149 sig_type=std_logic lab=fab}
-N 1220 280 1220 300 {lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l150 sig_type=std_logic lab=vss}
-N 1180 250 1160 250 {lab=fa}
-C {lab_pin.sym} 1160 250 0 0 {name=l151 sig_type=std_logic lab=fa}
-N 1220 250 1300 250 {lab=vss}
-C {lab_pin.sym} 1300 250 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {fast-attack inverter} 1160 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M19
-l=1u
 w=1u
 ng=1
 m=1
@@ -909,16 +888,15 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1520 220 1520 200 {lab=vdd}
-C {lab_pin.sym} 1520 200 0 1 {name=l153 sig_type=std_logic lab=vdd}
-N 1520 280 1520 300 {lab=x}
-C {lab_pin.sym} 1520 300 0 1 {name=l154 sig_type=std_logic lab=x}
-N 1480 250 1460 250 {lab=fab}
-C {lab_pin.sym} 1460 250 0 0 {name=l155 sig_type=std_logic lab=fab}
-N 1520 250 1600 250 {lab=vdd}
-C {lab_pin.sym} 1600 250 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {pulls x up on
-fast attack} 1460 320 0 0 0.25 0.25 {}
+N 1220 220 1220 200 {lab=s58}
+C {lab_pin.sym} 1220 200 0 1 {name=l149 sig_type=std_logic lab=s58}
+N 1220 280 1220 300 {lab=x}
+C {lab_pin.sym} 1220 300 0 1 {name=l150 sig_type=std_logic lab=x}
+N 1180 250 1160 250 {lab=en}
+C {lab_pin.sym} 1160 250 0 0 {name=l151 sig_type=std_logic lab=en}
+N 1220 250 1300 250 {lab=vdd}
+C {lab_pin.sym} 1300 250 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {start relief switch} 1160 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=M21
 l=0.13u
 w=1u
@@ -933,13 +911,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1820 220 1820 200 {lab=vdd}
-C {lab_pin.sym} 1820 200 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 200 0 1 {name=l153 sig_type=std_logic lab=vdd}
 N 1820 280 1820 300 {lab=en_b}
-C {lab_pin.sym} 1820 300 0 1 {name=l158 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1820 300 0 1 {name=l154 sig_type=std_logic lab=en_b}
 N 1780 250 1760 250 {lab=en}
-C {lab_pin.sym} 1760 250 0 0 {name=l159 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1760 250 0 0 {name=l155 sig_type=std_logic lab=en}
 N 1820 250 1900 250 {lab=vdd}
-C {lab_pin.sym} 1900 250 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 250 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {enable inverter} 1760 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 250 0 0 {name=M22
 l=0.13u
@@ -955,11 +933,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 2120 220 2120 200 {lab=en_b}
-C {lab_pin.sym} 2120 200 0 1 {name=l161 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2120 200 0 1 {name=l157 sig_type=std_logic lab=en_b}
 N 2120 280 2120 300 {lab=vss}
-C {lab_pin.sym} 2120 300 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 300 0 1 {name=l158 sig_type=std_logic lab=vss}
 N 2080 250 2060 250 {lab=en}
-C {lab_pin.sym} 2060 250 0 0 {name=l163 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2060 250 0 0 {name=l159 sig_type=std_logic lab=en}
 N 2120 250 2200 250 {lab=vss}
-C {lab_pin.sym} 2200 250 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 250 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {enable inverter} 2060 320 0 0 0.25 0.25 {}

@@ -143,13 +143,13 @@ T {Gated lines} 900 -1160 0 0 0.4 0.4 {layer=4}
 L 4 900 -1130 1300 -1130 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -1000 0 0 {name=M6
 l=0.5u
-w=4u
-ng=1
+w=12u
+ng=3
 m=1
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -162,8 +162,8 @@ N 940 -1000 920 -1000 {lab=pref_lo}
 C {lab_pin.sym} 920 -1000 0 0 {name=l23 sig_type=std_logic lab=pref_lo}
 N 980 -1000 1060 -1000 {lab=vdd}
 C {lab_pin.sym} 1060 -1000 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {tail floor, one 4u unit,
-25 uA, aac adds the rest} 920 -930 0 0 0.25 0.25 {}
+T {tail floor, three 4u units,
+75 uA, aac adds the rest} 920 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -720 0 0 {name=M7
 l=0.13u
 w=12u
@@ -212,13 +212,13 @@ T {switch, NMOS half,
 same size} 1220 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -440 0 0 {name=M29
 l=0.5u
-w=13.2u
-ng=3
+w=39.6u
+ng=9
 m=1
-as=3.168p
-ad=3.168p
-ps=19.04u
-pd=19.04u
+as=8.184p
+ad=8.184p
+ps=47.72u
+pd=47.72u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -231,11 +231,11 @@ N 940 -440 920 -440 {lab=ntail_lo}
 C {lab_pin.sym} 920 -440 0 0 {name=l35 sig_type=std_logic lab=ntail_lo}
 N 980 -440 1060 -440 {lab=vss}
 C {lab_pin.sym} 1060 -440 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {line diode, 3 x 4.4u, 150 uA,
-wider fingers trim out the
-mirror chain's Vds errors
-(full-circuit run at tt,
-schematic)} 920 -370 0 0 0.25 0.25 {}
+T {line diode, 9 x 4.4u, three
+times the current of the
+first line, so the line
+settles in about 1 ns with
+no decoupling capacitor} 920 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -440 0 0 {name=M8
 l=0.13u
 w=2u
@@ -259,19 +259,6 @@ N 1280 -440 1360 -440 {lab=vss}
 C {lab_pin.sym} 1360 -440 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {pull-down, grounds
 the line when off} 1220 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 -1000 0 0 {name=C1
-model=cap_cmim
-w=18.26e-6
-l=18.26e-6
-m=1
-spiceprefix=X}
-N 1260 -1030 1260 -1050 {lab=ntail_lo}
-C {lab_pin.sym} 1260 -1050 0 1 {name=l41 sig_type=std_logic lab=ntail_lo}
-N 1260 -970 1260 -950 {lab=vss}
-C {lab_pin.sym} 1260 -950 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {line decoupling, 0.5 pF,
-against the core ripple,
-sized to the 5 ns budget} 1220 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=M9
 l=0.5u
 w=48u
@@ -392,13 +379,13 @@ T {pull-down, grounds
 the line when off} 1860 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1000 0 0 {name=M12
 l=0.5u
-w=4u
-ng=1
+w=12u
+ng=3
 m=1
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -411,8 +398,8 @@ N 2220 -1000 2200 -1000 {lab=pref_hi}
 C {lab_pin.sym} 2200 -1000 0 0 {name=l65 sig_type=std_logic lab=pref_hi}
 N 2260 -1000 2340 -1000 {lab=vdd}
 C {lab_pin.sym} 2340 -1000 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {tail floor, one 4u unit,
-25 uA, aac adds the rest} 2200 -930 0 0 0.25 0.25 {}
+T {tail floor, three 4u units,
+75 uA, aac adds the rest} 2200 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -720 0 0 {name=M13
 l=0.13u
 w=12u
@@ -461,13 +448,13 @@ T {switch, NMOS half,
 same size} 2500 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -440 0 0 {name=M33
 l=0.5u
-w=13.2u
-ng=3
+w=39.6u
+ng=9
 m=1
-as=3.168p
-ad=3.168p
-ps=19.04u
-pd=19.04u
+as=8.184p
+ad=8.184p
+ps=47.72u
+pd=47.72u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -480,11 +467,11 @@ N 2220 -440 2200 -440 {lab=ntail_hi}
 C {lab_pin.sym} 2200 -440 0 0 {name=l77 sig_type=std_logic lab=ntail_hi}
 N 2260 -440 2340 -440 {lab=vss}
 C {lab_pin.sym} 2340 -440 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {line diode, 3 x 4.4u, 150 uA,
-wider fingers trim out the
-mirror chain's Vds errors
-(full-circuit run at tt,
-schematic)} 2200 -370 0 0 0.25 0.25 {}
+T {line diode, 9 x 4.4u, three
+times the current of the
+first line, so the line
+settles in about 1 ns with
+no decoupling capacitor} 2200 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -440 0 0 {name=M14
 l=0.13u
 w=2u
@@ -508,19 +495,6 @@ N 2560 -440 2640 -440 {lab=vss}
 C {lab_pin.sym} 2640 -440 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {pull-down, grounds
 the line when off} 2500 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2540 -1000 0 0 {name=C2
-model=cap_cmim
-w=18.26e-6
-l=18.26e-6
-m=1
-spiceprefix=X}
-N 2540 -1030 2540 -1050 {lab=ntail_hi}
-C {lab_pin.sym} 2540 -1050 0 1 {name=l83 sig_type=std_logic lab=ntail_hi}
-N 2540 -970 2540 -950 {lab=vss}
-C {lab_pin.sym} 2540 -950 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {line decoupling, 0.5 pF,
-against the core ripple,
-sized to the 5 ns budget} 2500 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -1000 0 0 {name=M15
 l=0.5u
 w=48u
