@@ -9,9 +9,10 @@ from tests.signals import parse
 from spicelib.raw.raw_write import RawWrite, Trace
 
 from slatone.measure import MeasureError
-from slatone.measure.rawfile import RawFileError
+from slatone.measure.gateloop import zero_phase_gain
+from slatone.measure.rawfile import RawFileError, read_ac
 from slatone.post import loop
-from slatone.post.loop import crossing, gain, settled_gain
+from slatone.post.loop import crossing, gain, largest_real_part, settled_gain
 
 F_LO    = 5.0712e9
 F_HI    = 6.9345e9
@@ -174,40 +175,63 @@ def write_run(folder, mode, swing_text, other):
 # ============================================================================
 # Gate-loop runs
 # ============================================================================
-# Each state's return matrix has one locus through zero phase, of gain 0.31
-# with the amplitude loops at start-up and 0.44 at their top current, and
-# one through 180 degrees, which is no crossing.
+# Each state's return matrix has one locus of constant gain through zero
+# phase, 0.31 with the amplitude loops at start-up and 0.44 at their top
+# current, and one of 0.8 turning about 180 degrees, which never reaches
+# the positive real axis.
 
 GATE_FREQS = np.linspace(12e9, 30e9, 721)
 GATE = {0: (0.31, 20.5e9), 1: (0.44, 21.4e9)}
+BASIS = np.array([[1.0, 0.3j], [0.2, 1.0]])
+
+
+def turning(gain, freq, slope_deg_per_ghz=-12.0, growth=0.0):
+    """Locus whose phase falls through zero at freq, where its size is gain."""
+    offset = (GATE_FREQS - freq) / 1e9
+    return gain * np.exp(growth * offset + 1j * np.radians(slope_deg_per_ghz * offset))
+
+
+def mixed(first, second):
+    diagonal = np.zeros((len(GATE_FREQS), 2, 2), dtype=complex)
+    diagonal[:, 0, 0], diagonal[:, 1, 1] = first, second
+    return BASIS @ diagonal @ np.linalg.inv(BASIS)
 
 
 def gate_matrices(state):
-    gain, freq = GATE[state]
-    phase = np.radians(-12.0 * (GATE_FREQS - freq) / 1e9)
-    first = gain * np.exp(0.02 * (GATE_FREQS - freq) / 1e9 + 1j * phase)
-    second = -0.8 * np.exp(1j * np.radians(-9.0 * (GATE_FREQS - 22e9) / 1e9))
-    basis = np.array([[1.0, 0.3j], [0.2, 1.0]])
-    diagonal = np.zeros((len(GATE_FREQS), 2, 2), dtype=complex)
-    diagonal[:, 0, 0], diagonal[:, 1, 1] = first, second
-    return basis @ diagonal @ np.linalg.inv(basis)
+    return mixed(turning(*GATE[state]), -turning(0.8, 22e9, slope_deg_per_ghz=-9.0))
+
+
+def gate_vectors(matrices, driven):
+    column = ("lo", "hi").index(driven)
+    vectors = {}
+    for core, row in (("lo", 0), ("hi", 1)):
+        drive = np.full(len(GATE_FREQS), 0.5 if core == driven else 0.0, dtype=complex)
+        vectors[f"v(drv{core}_p)"], vectors[f"v(drv{core}_n)"] = drive / 2 + 1, 1 - drive / 2
+        winding = matrices[:, row, column] * 0.5
+        vectors[f"v(g{core}_p)"], vectors[f"v(g{core}_n)"] = winding / 2, -winding / 2
+    return vectors
 
 
 def fake_ac(states=GATE):
     def read(path, names):
         state, driven = path.stem.split("_")[1:]
-        column = ("lo", "hi").index(driven)
-        matrices = gate_matrices(int(state)) if int(state) in states else None
-        if matrices is None:
+        if int(state) not in states:
             raise RawFileError(f"{path}: no such raw file")
-        vectors = {}
-        for core, row in (("lo", 0), ("hi", 1)):
-            drive = np.full(len(GATE_FREQS), 0.5 if core == driven else 0.0, dtype=complex)
-            vectors[f"v(drv{core}_p)"], vectors[f"v(drv{core}_n)"] = drive / 2 + 1, 1 - drive / 2
-            winding = matrices[:, row, column] * 0.5
-            vectors[f"v(g{core}_p)"], vectors[f"v(g{core}_n)"] = winding / 2, -winding / 2
+        vectors = gate_vectors(gate_matrices(int(state)), driven)
         return GATE_FREQS, {name: vectors[name] for name in names}
     return read
+
+
+def write_gate_runs(folder):
+    for state in GATE:
+        for driven in ("lo", "hi"):
+            raw = RawWrite(plot_name="AC Analysis", fastacces=False)
+            raw.add_trace(Trace("frequency", GATE_FREQS.astype(complex), whattype="frequency",
+                                numerical_type="complex"))
+            vectors = gate_vectors(gate_matrices(state), driven)
+            for name in loop.VECTORS:
+                raw.add_trace(Trace(name, vectors[name], numerical_type="complex"))
+            raw.save(folder / f"gate_{state}_{driven}.raw")
 
 
 @pytest.fixture(autouse=True)
@@ -268,21 +292,23 @@ def test_figures(tmp_path, monkeypatch, capsys, other, weaker):
         assert values[f"gain_hi_against_lo_{tag}"] == pytest.approx(
             running_gain(1, swing, other), rel=1e-3)
     assert values["gate_loop_gain"] == pytest.approx(0.44, rel=2e-3)
-    assert values["gate_loop_ghz"] == pytest.approx(21.4, abs=0.01)
-    assert values["gate_loop_peak"] >= values["gate_loop_gain"]
-    assert len(values) == 4 * len(SWINGS) + 10
+    assert values["gate_loop_ghz"] == pytest.approx(21.4, abs=0.02)
+    assert values["gate_loop_deg"] == pytest.approx(0.0, abs=0.2)
+    assert values["gate_loop_peak"] == pytest.approx(0.8, rel=1e-6)
+    assert len(values) == 4 * len(SWINGS) + 12
 
 
-def test_gate_loop_without_crossing(tmp_path, monkeypatch, capsys):
-    # In state 1 each winding returns half its drive at 40 degrees, which
-    # never crosses zero phase, so the gate-loop gain is left out and its
-    # row fails.
+@pytest.mark.parametrize("rotated_state", [0, 1])
+def test_gate_loop_without_crossing(tmp_path, monkeypatch, capsys, rotated_state):
+    # In one state each winding returns half its drive at 40 degrees, which
+    # never crosses zero phase, and its real part of 0.383 is the figure,
+    # over the other state's crossing of 0.31 or 0.44.
     write_sweep(tmp_path, OTHER)
     honest = fake_ac()
 
     def rotated(path, names):
         freqs, vectors = honest(path, names)
-        if path.stem.startswith("gate_1"):
+        if path.stem.startswith(f"gate_{rotated_state}"):
             for core in ("lo", "hi"):
                 for side in ("p", "n"):
                     vectors[f"v(g{core}_{side})"] = (0.5 * np.exp(1j * np.radians(40.0))
@@ -291,10 +317,29 @@ def test_gate_loop_without_crossing(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(loop, "read_ac", rotated)
     status, values, error = run_main(monkeypatch, capsys, tmp_path)
+    assert status == 0 and error == ""
+    other = GATE[1 - rotated_state][0]
+    assert values["gate_loop_gain"] == pytest.approx(max(0.5 * np.cos(np.radians(40.0)), other),
+                                                     rel=1e-3)
+
+
+def test_gate_loop_in_left_half_plane(tmp_path, monkeypatch, capsys):
+    # Both loci stay near 180 degrees, so the figure is negative.
+    write_sweep(tmp_path, OTHER)
+    left = mixed(-turning(1.37, 21e9, slope_deg_per_ghz=-3.0),
+                 -turning(0.4, 20e9, slope_deg_per_ghz=4.0))
+
+    def read(path, names):
+        vectors = gate_vectors(left, path.stem.split("_")[2])
+        return GATE_FREQS, {name: vectors[name] for name in names}
+
+    monkeypatch.setattr(loop, "read_ac", read)
+    status, values, _ = run_main(monkeypatch, capsys, tmp_path)
     assert status == 0
-    assert "gate_loop_gain" not in values
-    assert "gain_min" in values and "gate_loop_peak" in values
-    assert "no loop phase crosses zero" in error
+    assert values["gate_loop_gain"] == pytest.approx(-0.4 * np.cos(np.radians(4.0 * 10)),
+                                                     rel=1e-3)
+    assert values["gate_loop_peak"] == pytest.approx(1.37, rel=1e-3)
+    assert abs(values["gate_loop_peak_deg"]) > 170
 
 
 def test_gate_loop_run_missing(tmp_path, monkeypatch, capsys):
@@ -303,6 +348,99 @@ def test_gate_loop_run_missing(tmp_path, monkeypatch, capsys):
     status, values, error = run_main(monkeypatch, capsys, tmp_path)
     assert status != 0 and values == {}
     assert "gate_1_lo.raw" in error
+
+
+def test_gate_loop_from_raw_files(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, OTHER)
+    write_gate_runs(tmp_path)
+    monkeypatch.setattr(loop, "read_ac", read_ac)
+    status, values, _ = run_main(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert values["gate_loop_gain"] == pytest.approx(0.44, rel=2e-3)
+
+
+def test_gate_loop_raw_file_truncated(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, OTHER)
+    write_gate_runs(tmp_path)
+    path = tmp_path / "gate_0_hi.raw"
+    path.write_bytes(path.read_bytes()[:-700])
+    monkeypatch.setattr(loop, "read_ac", read_ac)
+    status, values, error = run_main(monkeypatch, capsys, tmp_path)
+    assert status != 0 and values == {}
+    assert "gate_0_hi.raw" in error
+
+
+def test_gate_loop_garbled_run(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, OTHER)
+    honest = fake_ac()
+
+    def garbled(path, names):
+        freqs, vectors = honest(path, names)
+        if path.stem == "gate_1_hi":
+            vectors["v(ghi_p)"][200] = np.nan
+        return freqs, vectors
+
+    monkeypatch.setattr(loop, "read_ac", garbled)
+    status, values, error = run_main(monkeypatch, capsys, tmp_path)
+    assert status != 0 and values == {}
+    assert "NaN" in error
+
+
+# ============================================================================
+# Largest real part
+# ============================================================================
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_real_part_at_crossing(swap):
+    loci = [turning(0.42, 21.3e9), turning(0.21, 15.5e9)]
+    if swap:
+        loci.reverse()
+    real, freq, size, phase = largest_real_part(GATE_FREQS, mixed(*loci))
+    assert real == pytest.approx(0.42, rel=1e-4)
+    assert freq == pytest.approx(21.3e9, abs=25e6)
+    assert size == pytest.approx(0.42, rel=1e-6)
+    assert phase == pytest.approx(0.0, abs=0.3)
+
+
+def test_real_part_bounds_the_crossing():
+    # A locus that grows with frequency peaks in real part past its crossing.
+    matrices = mixed(turning(0.44, 21.4e9, growth=0.05), turning(0.1, 40e9))
+    crossing_gain, _ = zero_phase_gain(GATE_FREQS, matrices)
+    real, _, _, _ = largest_real_part(GATE_FREQS, matrices)
+    assert crossing_gain == pytest.approx(0.44, rel=1e-3)
+    assert 0.44 < real < 0.46
+
+
+def test_real_part_at_180_degrees_is_negative():
+    real, _, _, phase = largest_real_part(GATE_FREQS, mixed(-turning(0.9, 21e9, -2.0),
+                                                            -turning(0.5, 18e9, -2.0)))
+    assert real == pytest.approx(-0.5 * np.cos(np.radians(2.0 * 12)), rel=1e-3)
+    assert abs(phase) > 150
+
+
+def test_real_part_outside_the_band_is_ignored():
+    # The crossing at 31 GHz lies beyond the band, whose top stays 5 degrees short.
+    matrices = mixed(turning(0.9, 31e9, slope_deg_per_ghz=-5.0), -turning(0.2, 20e9))
+    real, freq, _, _ = largest_real_part(GATE_FREQS, matrices)
+    assert freq == pytest.approx(30e9)
+    assert real == pytest.approx(0.9 * np.cos(np.radians(5.0)), rel=1e-4)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("nan", "NaN"),
+    ("short", "frequencies"),
+    ("band", "fewer than 3"),
+])
+def test_real_part_refuses(fault, message):
+    freqs, matrices = GATE_FREQS, gate_matrices(1)
+    if fault == "nan":
+        matrices[300, 1, 0] = np.nan
+    elif fault == "short":
+        matrices = matrices[:-1]
+    else:
+        freqs = freqs + 20e9
+    with pytest.raises(MeasureError, match=message):
+        largest_real_part(freqs, matrices)
 
 
 # ============================================================================

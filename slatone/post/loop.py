@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from slatone.measure import MeasureError
-from slatone.measure.gateloop import loop_matrices, peak_gain, zero_phase_gain
+from slatone.measure.gateloop import GATE_BAND, loop_matrices, peak_gain
 from slatone.measure.rawfile import read_ac, read_transient
 from slatone.measure.spectrum import line_phasor, uniform_window
 
@@ -72,13 +72,35 @@ def settled_gain(time, vectors, core, freq):
 # Gate-loop mode
 # ============================================================================
 
-def gate_loop(run_dir, values, notes):
-    """Worst zero-phase return ratio over both amplitude-loop states.
+def largest_real_part(freqs, matrices, band=GATE_BAND):
+    """Largest real part of any return-ratio eigenvalue inside band.
 
-    The largest return ratio in the band is printed too. Where no locus
-    crosses zero phase, gate_loop_gain is left out, so its row fails.
+    Returns (real part, frequency, magnitude, phase in degrees). The loop
+    closes where an eigenvalue reaches +1, so at a zero-phase crossing the
+    real part is the gain there, and elsewhere it bounds that gain from
+    above.
     """
-    crossings, peaks, axis = [], [], None
+    freqs = np.asarray(freqs, dtype=float)
+    matrices = np.asarray(matrices, dtype=complex)
+    if len(freqs) != len(matrices) or matrices.shape[1:] != (2, 2):
+        raise MeasureError(f"{len(freqs)} frequencies for loop matrices of shape "
+                           f"{matrices.shape}")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(matrices))):
+        raise MeasureError("loop matrices hold NaN or inf")
+    inside = (freqs >= band[0]) & (freqs <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 points inside {band[0] / 1e9:.3g} to "
+                           f"{band[1] / 1e9:.3g} GHz")
+
+    values = np.linalg.eigvals(matrices[inside])
+    index, column = np.unravel_index(np.argmax(values.real), values.shape)
+    value = values[index, column]
+    return value.real, freqs[inside][index], abs(value), np.degrees(np.angle(value))
+
+
+def gate_loop(run_dir, values):
+    """Worst gate-loop figures over both amplitude-loop states."""
+    worst, peaks, axis = [], [], None
     for state in STATES:
         runs = {}
         for driven in ("lo", "hi"):
@@ -91,19 +113,18 @@ def gate_loop(run_dir, values, notes):
                 raise MeasureError(f"gate_{state}_{driven}.raw has another frequency axis")
         matrices = loop_matrices(runs)
         peaks.append(peak_gain(axis, matrices))
-        try:
-            crossings.append(zero_phase_gain(axis, matrices))
-        except MeasureError as error:
-            notes.append(f"amplitude loops in state {state}: {error}")
+        worst.append(largest_real_part(axis, matrices))
+
+    gain, freq, size, phase = max(worst)
+    values["gate_loop_gain"] = gain
+    values["gate_loop_ghz"] = freq / 1e9
+    values["gate_loop_mag"] = size
+    values["gate_loop_deg"] = phase
 
     gain, freq, phase = max(peaks)
     values["gate_loop_peak"] = gain
     values["gate_loop_peak_ghz"] = freq / 1e9
     values["gate_loop_peak_deg"] = phase
-    if len(crossings) == len(STATES):
-        gain, freq = max(crossings)
-        values["gate_loop_gain"] = gain
-        values["gate_loop_ghz"] = freq / 1e9
 
 
 # ============================================================================
@@ -145,7 +166,7 @@ def figures(run_dir, log_text, notes):
 
     values["gain_min"] = min(values["gain_lo_running_hi"], values["gain_hi_running_lo"])
 
-    gate_loop(run_dir, values, notes)
+    gate_loop(run_dir, values)
     return values
 
 
