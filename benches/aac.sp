@@ -14,11 +14,13 @@
 * ============================================================================
 * Timing
 * ============================================================================
-* Both bands start at t_en and settle for 25 ns. The host's generator then
-* steps from 100 to 110 uA at t_up and back at t_down, with 200 ps edges,
-* and each step is judged over the 16 ns that follow it. The search looks
-* at the tones before t_up, so its runs are the records' first ns.
-.param t_en=1n t_edge=100p t_up=26n t_down=42n t_ramp=200p i_step=10u
+* Both bands start at t_en. After a start from off the amplitude loops ring
+* for up to 45 ns (hardest corner at tt, schematic), so the host's generator
+* steps from 100 to 110 uA only at t_up and back at t_down, with 200 ps
+* edges. Each step is judged up to the next edge or the record's end at
+* t_stop (.control). The search looks at the tones before t_up, so its runs
+* are the records' first ns.
+.param t_en=1n t_edge=100p t_up=50n t_down=71n t_ramp=200p i_step=10u
 
 * ============================================================================
 * Stimulus
@@ -49,6 +51,7 @@ vchi1 cb_hi1_s 0 {vdd*floor(code_hi/2)}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+set t_stop = 99n
 
 set outputs = ( v(load_lo_p) v(load_lo_n) v(load_hi_p) v(load_hi_n) )
 set sources = ( v(en_lo_s) v(en_hi_s) v(vtune_lo_s) v(vtune_hi_s) v(cb_lo0_s) v(cb_lo1_s)
@@ -62,7 +65,7 @@ destroy all
 * ----------------------------------------------------------------------------
 * Step at mid-tune
 * ----------------------------------------------------------------------------
-tran 2p 58n 0 2p
+tran 2p $t_stop 0 2p
 write aac_mid.raw $outputs $sources
 destroy all
 
@@ -136,7 +139,7 @@ foreach corner 1
     delete all
     set look = $look_first
     stop when time > $look
-    tran 2p 58n 0 2p
+    tran 2p $t_stop 0 2p
     set run = $curplot
 
     * ------------------------------------------------------------------
@@ -280,7 +283,7 @@ foreach corner 1
     echo search $corners[$corner] nearest code $&code tune $&tune
     reset
     delete all
-    tran 2p 58n 0 2p
+    tran 2p $t_stop 0 2p
   else
     echo search $corners[$corner] record code $&code tune $&tune near $&found
     setplot $run

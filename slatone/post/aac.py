@@ -2,6 +2,7 @@
 # aac.py  envelope response of both tones to an ibias step
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,73 +10,165 @@ import numpy as np
 from slatone.measure import MeasureError
 from slatone.measure.envelope import from_rest, tone_envelope
 from slatone.measure.rawfile import read_transient
-from slatone.measure.settle import step_response
 from slatone.post import report
 from slatone.post.startup import BANDS, OUTPUTS, REST_NS, SIDES
 
-POINTS    = ("mid", "hard")
-UP_NS     = 26.0
-DOWN_NS   = 42.0
-STOP_NS   = 58.0
-GUARD_NS  = 3.0
-MOVED_V   = 1e-4
-PIN       = "v(ibias)"
+POINTS   = ("mid", "hard")
+UP_NS    = 50.0
+DOWN_NS  = 71.0
+STOP_NS  = 99.0
+HOLD_NS  = 5.0
+BAND     = 0.02
+STILL    = 0.10
+SMALLEST = 2 * BAND
+LEAST_V  = 0.01
+MOVED_V  = 1e-3
+PIN      = "v(ibias)"
 
 
-def step_edges(time, pin):
-    """Check that the ibias pin moves at both steps, and return their instants."""
-    def level(start_ns, stop_ns):
-        keep = (time >= start_ns * 1e-9) & (time < stop_ns * 1e-9)
+@dataclass
+class Settling:
+    initial:       float
+    final:         float
+    step_pct:      float
+    reach_ns:      float
+    settle_ns:     float
+    overshoot_pct: float
+
+
+# ============================================================================
+# One step
+# ============================================================================
+
+def level(grid, envelope, start, stop):
+    """Mean and spread of the envelope from start to stop."""
+    span = envelope[(grid >= start) & (grid <= stop)]
+    if len(span) < 2:
+        raise MeasureError(f"no envelope between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+    return span.mean(), span.max() - span.min()
+
+
+def step_response(grid, envelope, edge, stop):
+    """Settling (ns) and overshoot (%) of an envelope after a step at edge, up to stop.
+
+    The initial and final values are the means over HOLD_NS ahead of the
+    edge and ahead of stop, and the envelope must hold within STILL of the
+    step in both. The envelope first reaches its target at the first instant
+    after the edge at which it lies within BAND of its final value, and
+    settling runs from there to the last instant before stop at which it
+    lies outside. Overshoot is the largest excursion past the final value in
+    the direction of the step, in percent of the step.
+    """
+    grid = np.asarray(grid, dtype=float)
+    envelope = np.asarray(envelope, dtype=float)
+    if len(grid) < 4 or len(envelope) != len(grid):
+        raise MeasureError("envelope is empty or differs in length from its time axis")
+    if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(envelope))):
+        raise MeasureError("envelope holds NaN or inf")
+    if np.any(np.diff(grid) <= 0):
+        raise MeasureError("envelope time axis does not rise")
+    hold = HOLD_NS * 1e-9
+    if not grid[0] <= edge - hold < edge < stop - hold < stop <= grid[-1]:
+        raise MeasureError(f"step at {edge * 1e9:.4g} ns to {stop * 1e9:.4g} ns does not fit "
+                           f"the envelope of {grid[0] * 1e9:.4g} to {grid[-1] * 1e9:.4g} ns")
+
+    initial, early_spread = level(grid, envelope, edge - hold, edge)
+    final, late_spread = level(grid, envelope, stop - hold, stop)
+    if not (initial >= LEAST_V and final >= LEAST_V):
+        raise MeasureError(f"envelope of {initial:.3g} V before and {final:.3g} V after the "
+                           f"step, no running tone")
+    step = final - initial
+    if abs(step) < SMALLEST * final:
+        raise MeasureError(f"envelope moves by {step / final:.2%} across the step, too little "
+                           f"to judge a {BAND:.0%} band")
+
+    # A level that still moves is no level to judge the step against.
+    for spread, where in ((early_spread, "before"), (late_spread, "at the end of")):
+        if spread > STILL * abs(step):
+            raise MeasureError(f"envelope moves by {spread / abs(step):.0%} of the step in "
+                               f"the {HOLD_NS} ns {where} its span, it has not settled")
+
+    after = (grid > edge) & (grid <= stop)
+    times, values = grid[after], envelope[after]
+    outside = np.abs(values - final) > BAND * final
+    if np.all(outside):
+        raise MeasureError(f"envelope never comes within {BAND:.0%} of its final value")
+    first = np.flatnonzero(~outside)[0]
+    late = np.flatnonzero(outside[first:])
+    settle = 0.0 if len(late) == 0 else times[first + late[-1]] - times[first]
+
+    beyond = np.sign(step) * (values - final)
+    overshoot = max(beyond.max(), 0.0) / abs(step)
+    return Settling(initial, final, 100 * step / initial, (times[first] - edge) * 1e9,
+                    settle * 1e9, 100 * overshoot)
+
+
+# ============================================================================
+# One record
+# ============================================================================
+
+def check_pin(time, pin):
+    """Check that the ibias pin rises at the step up and falls back at the step down."""
+    def mean_before(stop_ns):
+        keep = (time >= (stop_ns - HOLD_NS) * 1e-9) & (time < stop_ns * 1e-9)
         if not np.any(keep):
-            raise MeasureError(f"no samples between {start_ns} and {stop_ns} ns")
+            raise MeasureError(f"no samples in the {HOLD_NS} ns before {stop_ns} ns")
         return pin[keep].mean()
 
-    before = level(UP_NS - GUARD_NS, UP_NS)
-    high = level(DOWN_NS - GUARD_NS, DOWN_NS)
-    after = level(STOP_NS - GUARD_NS, STOP_NS)
+    before, high, after = mean_before(UP_NS), mean_before(DOWN_NS), mean_before(STOP_NS)
     if not (high - before > MOVED_V and high - after > MOVED_V):
         raise MeasureError(f"ibias pin holds {before:.5g}, {high:.5g} and {after:.5g} V, "
                            f"no step seen")
-    return UP_NS * 1e-9, DOWN_NS * 1e-9
 
 
 def measure_record(time, vectors):
-    """Settling (ns) and overshoot (%) of every output's envelope after both steps.
+    """Settling and overshoot of every output's envelope at both edges.
 
-    Each output's envelope is demodulated at its own band's tone. The step up
-    is judged from its edge to the step down, the step down from its edge to
-    the end of the record, both by step_response (2% band, from first entry
-    into it).
+    Each output is demodulated at its own band's tone. The step up is judged
+    up to the step down, and the step down up to the end of the envelope.
     """
     if time[-1] < STOP_NS * 1e-9 * (1 - 1e-6):
         raise MeasureError(f"record ends at {time[-1] * 1e9:.4g} ns, needs {STOP_NS} ns")
-    up, down = step_edges(time, vectors[PIN])
+    check_pin(time, vectors[PIN])
+
     results = {}
     for band, limits in BANDS.items():
         for side in SIDES:
-            grid, envelope = tone_envelope(*from_rest(time, vectors[f"v(load_{band}_{side})"],
-                                                      REST_NS), limits)
-            results[band, side, "up"] = step_response(grid, envelope, up, down)
-            results[band, side, "down"] = step_response(grid, envelope, down, grid[-1])
+            wave = vectors[f"v(load_{band}_{side})"]
+            grid, envelope = tone_envelope(*from_rest(time, wave, REST_NS), limits)
+            for edge, start, stop in (("up", UP_NS * 1e-9, DOWN_NS * 1e-9),
+                                      ("down", DOWN_NS * 1e-9, grid[-1])):
+                try:
+                    results[band, side, edge] = step_response(grid, envelope, start, stop)
+                except MeasureError as error:
+                    raise MeasureError(f"{band}_{side} step {edge}: {error}") from error
     return results
 
 
+# ============================================================================
+# Figures
+# ============================================================================
+
 def figures(run_dir):
     names = list(OUTPUTS) + [PIN]
-    values, notes = {}, []
-    settle, overshoot = [], []
+    values, settle, overshoot = {}, [], []
     for point in POINTS:
         path = Path(run_dir) / f"aac_{point}.raw"
         time, vectors = read_transient(path, names)
-        for (band, side, edge), result in measure_record(time, vectors).items():
+        try:
+            results = measure_record(time, vectors)
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from error
+        for (band, side, edge), result in results.items():
             settle.append(result.settle_ns)
             overshoot.append(result.overshoot_pct)
             stem = f"{point}_{band}_{side}_{edge}"
             values[f"{stem}_settle_ns"] = result.settle_ns
             values[f"{stem}_overshoot_pct"] = result.overshoot_pct
             values[f"{stem}_step_pct"] = result.step_pct
+            values[f"{stem}_reach_ns"] = result.reach_ns
 
-    return {"settle_ns": max(settle), "overshoot_pct": max(overshoot), **values}, notes
+    return {"settle_ns": max(settle), "overshoot_pct": max(overshoot), **values}, []
 
 
 def main():
