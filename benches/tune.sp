@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* tune.sp  coarse codes against the tune range, best code pairs
+* tune.sp  coarse codes against the tune range, best code pair
 * ----------------------------------------------------------------------------
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -9,61 +9,46 @@
 .include harness.sp
 
 .param vdd=1.2 vtune_max=1.2
-.param lo_on=1 hi_on=0
-
-* ============================================================================
-* Segment timing
-* ============================================================================
-* A run holds up to eight segments, each still for one measure window at its
-* end. The codes step at the boundaries b1 to b7, and each tune pin rises or
-* falls at its own instant. An instant past the end of the run never comes.
-.param t_en=1n t_edge=100p
-.param b1=1.001 b2=1.002 b3=1.003 b4=1.004 b5=1.005 b6=1.006 b7=1.007
-.param lo_rise=1 hi_rise=1 hi_fall=2
-.param lo1=0 lo2=0 lo3=0 lo4=0 lo5=0 lo6=0 lo7=0 lo8=0
-.param hi1=0 hi2=0 hi3=0 hi4=0 hi5=0 hi6=0 hi7=0 hi8=0
-
-* coarse code k is cb1 cb0 in binary
-.func bit0(k) {vdd*(k-2*floor(k/2))}
-.func bit1(k) {vdd*floor(k/2)}
 
 * ============================================================================
 * Stimulus
 * ============================================================================
-ven_lo en_lo_s 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd*lo_on})
-ven_hi en_hi_s 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd*hi_on})
+* Every source is rewritten as a PWL list before each run.
+ven_lo en_lo_s 0 pwl(0 0 1 0)
+ven_hi en_hi_s 0 pwl(0 0 1 0)
+vtlo vtune_lo_s 0 pwl(0 0 1 0)
+vthi vtune_hi_s 0 pwl(0 0 1 0)
+vclo0 cb_lo0_s 0 pwl(0 0 1 0)
+vclo1 cb_lo1_s 0 pwl(0 0 1 0)
+vchi0 cb_hi0_s 0 pwl(0 0 1 0)
+vchi1 cb_hi1_s 0 pwl(0 0 1 0)
 
-vtlo vtune_lo_s 0 pwl(0 0 {lo_rise} 0 {lo_rise+t_edge} {vtune_max})
-vthi vtune_hi_s 0 pwl(0 0 {hi_rise} 0 {hi_rise+t_edge} {vtune_max}
-+                     {hi_fall} {vtune_max} {hi_fall+t_edge} 0)
-
-vclo0 cb_lo0_s 0 pwl(0 {bit0(lo1)} {b1} {bit0(lo1)} {b1+t_edge} {bit0(lo2)} {b2} {bit0(lo2)}
-+ {b2+t_edge} {bit0(lo3)} {b3} {bit0(lo3)} {b3+t_edge} {bit0(lo4)} {b4} {bit0(lo4)}
-+ {b4+t_edge} {bit0(lo5)} {b5} {bit0(lo5)} {b5+t_edge} {bit0(lo6)} {b6} {bit0(lo6)}
-+ {b6+t_edge} {bit0(lo7)} {b7} {bit0(lo7)} {b7+t_edge} {bit0(lo8)})
-vclo1 cb_lo1_s 0 pwl(0 {bit1(lo1)} {b1} {bit1(lo1)} {b1+t_edge} {bit1(lo2)} {b2} {bit1(lo2)}
-+ {b2+t_edge} {bit1(lo3)} {b3} {bit1(lo3)} {b3+t_edge} {bit1(lo4)} {b4} {bit1(lo4)}
-+ {b4+t_edge} {bit1(lo5)} {b5} {bit1(lo5)} {b5+t_edge} {bit1(lo6)} {b6} {bit1(lo6)}
-+ {b6+t_edge} {bit1(lo7)} {b7} {bit1(lo7)} {b7+t_edge} {bit1(lo8)})
-vchi0 cb_hi0_s 0 pwl(0 {bit0(hi1)} {b1} {bit0(hi1)} {b1+t_edge} {bit0(hi2)} {b2} {bit0(hi2)}
-+ {b2+t_edge} {bit0(hi3)} {b3} {bit0(hi3)} {b3+t_edge} {bit0(hi4)} {b4} {bit0(hi4)}
-+ {b4+t_edge} {bit0(hi5)} {b5} {bit0(hi5)} {b5+t_edge} {bit0(hi6)} {b6} {bit0(hi6)}
-+ {b6+t_edge} {bit0(hi7)} {b7} {bit0(hi7)} {b7+t_edge} {bit0(hi8)})
-vchi1 cb_hi1_s 0 pwl(0 {bit1(hi1)} {b1} {bit1(hi1)} {b1+t_edge} {bit1(hi2)} {b2} {bit1(hi2)}
-+ {b2+t_edge} {bit1(hi3)} {b3} {bit1(hi3)} {b3+t_edge} {bit1(hi4)} {b4} {bit1(hi4)}
-+ {b4+t_edge} {bit1(hi5)} {b5} {bit1(hi5)} {b5+t_edge} {bit1(hi6)} {b6} {bit1(hi6)}
-+ {b6+t_edge} {bit1(hi7)} {b7} {bit1(hi7)} {b7+t_edge} {bit1(hi8)})
+* top of the tune DAC's range and the supply, read back by the runs
+vtmax tune_max 0 {vtune_max}
+rtmax tune_max 0 1meg
+vvdd  vdd_level 0 {vdd}
+rvdd  vdd_level 0 1meg
 
 * ============================================================================
 * Runs
 * ============================================================================
-* Each band alone steps through its four codes at tune 0 and back at tune
-* max, which gives every code's range. The low band runs with the high code
-* at 2, the high band with the best low code. The codes within 30 MHz of
-* covering their band alone, or else the best one, then run concurrently
-* with the other band's best code, two pairs a run, through the four tune
-* corners. Where the best high code is not 2, the low codes of those pairs
-* run alone once more beside it.
+* A coarse code is applied only while its band's enable is low, and every
+* run starts with both enables low and its codes in place. Tune pins move
+* while a band runs.
+*
+* Screens run each band alone at its tune ends, one code of each band a
+* screen. The first takes codes 1 (low) and 2 (high), and each band's next
+* code moves towards the edge with the smaller margin, until the code it
+* wants has been screened or lies outside 0 to 3. The low band's code 3 at
+* tune 0 and code 0 at tune max, the ends of its tuning range, are added
+* where a screen has not run them. The best pair then runs concurrently,
+* started from off with each tune at a set point inside its band and taken
+* to the four tune corners in one run of 100 ns.
+*
+* Within a run a code only ever turns bits on. A bit turned off leaves its
+* nodes near 0 V to recharge to vbank through the rest resistor for tens of
+* ns, and a band restarted sooner swings them under vss (-0.27 V at tt 8 ns
+* after the release, scratch run, schematic).
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -77,257 +62,475 @@ set stress = ( v(xdut.dlo_p) v(xdut.dlo_n) v(xdut.glo_p) v(xdut.glo_n) v(xdut.xl
 + v(xdut.dhi_p) v(xdut.dhi_n) v(xdut.ghi_p) v(xdut.ghi_n) v(xdut.xhi.tail)
 + v(xdut.xhi.vgate_p) v(xdut.xhi.vgate_n) v(vtune_hi) v(cb_hi0) v(cb_hi1)
 + v(xdut.xhi.b0_p) v(xdut.xhi.b0_n) v(xdut.xhi.b1_p) v(xdut.xhi.b1_n) v(xdut.ntail_hi) )
+
+* levels read back before the save list narrows what is kept
+op
+let value = v(tune_max)
+set vmax = "$&value"
+let value = v(vdd_level)
+set vsup = "$&value"
+destroy all
 save $outputs $sources $stress
 
-* A fall of a tune pin to 0 V gets the long settle, because the well's
-* capacitance behind the 1 kohm DAC and the steep end of the varactor leave
-* the tone tens of MHz high for the first 10 ns. A code step moves no tune
-* pin and gets the short one.
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+* Each window ends a still span of every source. A fall of a tune pin to
+* 0 V gets the long settle, because the well's capacitance behind the
+* 1 kohm DAC and the steep end of the varactor leave the tone tens of MHz
+* high for the first 20 ns. A band stopped for a code change or a tune fall
+* is restarted within t_gap where it can be, so that no single-band span of
+* the other band forms meanwhile.
 set t_en     = 1e-9
+set t_edge   = 100e-12
 set t_start  = 14e-9
-set t_code   = 4e-9
+set t_both   = 20e-9
 set t_up     = 10e-9
-set t_down   = 22e-9
+set t_down   = 21e-9
+set t_gap    = 4e-9
 set t_window = 3e-9
+set t_set    = 5e-9
+set t_last   = 100e-9
 
-set bottom_lo = 4.9e9
-set top_lo    = 5.3e9
-set bottom_hi = 6.6e9
-set top_hi    = 7.2e9
-set slots     = ( 1 2 3 4 5 6 7 8 )
+set bottom_1 = 4.9e9
+set top_1    = 5.3e9
+set bottom_2 = 6.6e9
+set top_2    = 7.2e9
 
 * ----------------------------------------------------------------------------
-* Each band alone
+* Screens
 * ----------------------------------------------------------------------------
-set best_lo = 2
-set best_hi = 2
-set bands = ( lo hi )
-foreach index 1 2
-  set band = $bands[$index]
-  if $index = 1
-    set other = hi
-    set partner = 2
-    set bottom = $bottom_lo
-    set top = $top_lo
-    alterparam lo_on = 1
-    alterparam hi_on = 0
-  else
-    set other = lo
-    set partner = $best_lo
-    set bottom = $bottom_hi
-    set top = $top_hi
-    alterparam lo_on = 0
-    alterparam hi_on = 1
+* Bands are numbered 1 (low) and 2 (high), and a window's kind is 0 at
+* tune 0 and 1 at tune max. A screen runs the high band alone from tune 0
+* up, then the low band alone: its code from tune 0 up, then code 3 at
+* tune 0 where the bottom of the low range is still missing. Code 0 at tune
+* max, the top of that range, goes first where it is missing and the bottom
+* is not, because later screens often reach code 0 anyway. Code 0 before
+* and code 3 after any other code turn bits on only. A visit that would
+* end past t_last waits for the next screen.
+set next_1 = 1
+set next_2 = 1
+set done_1 = 0
+set done_2 = 0
+set codes_1 = ( )
+set codes_2 = ( )
+set lows_1 = ( )
+set lows_2 = ( )
+set highs_1 = ( )
+set highs_2 = ( )
+set have_top = 0
+set have_bottom = 0
+set screen = 0
+
+while $screen lt 3
+  if ($done_1 = 1) and ($done_2 = 1) and ($have_top = 1) and ($have_bottom = 1)
+    break
   end
-  set codes = ( 0 1 2 3 3 2 1 0 )
-  let value = $t_en + $t_start + $t_window
-  set ends = ( "$&value" )
-  foreach slot 2 3 4 5 6 7 8
-    if $slot = 5
-      let value = value + $t_up + $t_window
+  let screen = $screen + 1
+  set screen = "$&screen"
+  set code_1 = $next_1
+  set code_2 = $next_2
+
+  set en_1 = ( 0 0 )
+  set en_2 = ( 0 0 )
+  set tune_1 = ( 0 0 )
+  set tune_2 = ( 0 0 )
+  set window_ends = ( )
+  set window_bands = ( )
+  set window_codes = ( )
+  set window_kinds = ( )
+  let now = $t_en
+
+  * high band alone
+  if $done_2 = 0
+    let on = now
+    let on_edge = on + $t_edge
+    let end_min = on + $t_start + $t_window
+    let rise_edge = end_min + $t_edge
+    let end_max = end_min + $t_up + $t_window
+    let stop_edge = end_max + $t_edge
+    set en_2 = ( 0 0 $&on 0 $&on_edge $vsup $&end_max $vsup $&stop_edge 0 )
+    set tune_2 = ( 0 0 $&end_min 0 $&rise_edge $vmax )
+    set window_ends = ( $window_ends $&end_min $&end_max )
+    set window_bands = ( $window_bands 2 2 )
+    set window_codes = ( $window_codes $code_2 $code_2 )
+    set window_kinds = ( $window_kinds 0 1 )
+    let now = end_max
+  end
+
+  * low band alone: which visits
+  set top = 0
+  set own = 0
+  set bottom = 0
+  if $done_1 = 0
+    set own = 1
+  end
+  if ($have_bottom = 0) and (($done_1 = 1) or ($code_1 <> 3))
+    set bottom = 1
+  end
+  if ($have_top = 0) and (($done_1 = 1) or ($code_1 <> 0)) and ($bottom = 0)
+    set top = 1
+  end
+  set first_code = $code_1
+  if $top = 1
+    set first_code = 0
+  end
+  if ($own = 0) and ($top = 0)
+    set first_code = 3
+  end
+
+  * low band alone: schedule, the tune at its level since the last fall
+  set tune_level = 0
+  if $top = 1
+    set tune_1 = ( 0 $vmax )
+    set tune_level = 1
+  end
+  let first_0 = $vsup*($first_code - 2*floor($first_code/2))
+  let first_1 = $vsup*floor($first_code/2)
+  set code_1_0 = ( 0 $&first_0 )
+  set code_1_1 = ( 0 $&first_1 )
+  set running = 0
+
+  if $top = 1
+    let on = now
+    let on_edge = on + $t_edge
+    let end_top = on + $t_start + $t_window
+    set en_1 = ( 0 0 $&on 0 $&on_edge $vsup )
+    set window_ends = ( $window_ends $&end_top )
+    set window_bands = ( $window_bands 1 )
+    set window_codes = ( $window_codes 0 )
+    set window_kinds = ( $window_kinds 1 )
+    let now = end_top
+    set running = 1
+  end
+
+  if $own = 1
+    if $running = 1
+      * stop, take the code, let the tune fall, start again at tune 0
+      let stop_edge = now + $t_edge
+      let fall = now
+      let fall_edge = fall + $t_edge
+      let change = now + 5*$t_edge
+      let change_edge = change + $t_edge
+      let was_0 = $vsup*($first_code - 2*floor($first_code/2))
+      let was_1 = $vsup*floor($first_code/2)
+      let new_0 = $vsup*($code_1 - 2*floor($code_1/2))
+      let new_1 = $vsup*floor($code_1/2)
+      set code_1_0 = ( $code_1_0 $&change $&was_0 $&change_edge $&new_0 )
+      set code_1_1 = ( $code_1_1 $&change $&was_1 $&change_edge $&new_1 )
+      let on = now + $t_gap
+      if on lt fall + $t_down - $t_start
+        let on = fall + $t_down - $t_start
+      end
+      set en_1 = ( $en_1 $&now $vsup $&stop_edge 0 )
+      set tune_1 = ( $tune_1 $&fall $vmax $&fall_edge 0 )
     else
-      let value = value + $t_code + $t_window
+      let on = now
     end
-    set ends = ( $ends "$&value" )
+    let on_edge = on + $t_edge
+    let end_min = on + $t_start + $t_window
+    let rise_edge = end_min + $t_edge
+    let end_max = end_min + $t_up + $t_window
+    if end_max le $t_last
+      if $running = 1
+        set en_1 = ( $en_1 $&on 0 $&on_edge $vsup )
+      else
+        set en_1 = ( 0 0 $&on 0 $&on_edge $vsup )
+      end
+      set tune_1 = ( $tune_1 $&end_min 0 $&rise_edge $vmax )
+      set window_ends = ( $window_ends $&end_min $&end_max )
+      set window_bands = ( $window_bands 1 1 )
+      set window_codes = ( $window_codes $code_1 $code_1 )
+      set window_kinds = ( $window_kinds 0 1 )
+      let now = end_max
+      set running = 1
+    else
+      echo tune screen $screen: low code $code_1 waits for the next screen
+      set own = 0
+      set bottom = 0
+    end
   end
-  foreach slot $slots
-    alterparam {$band}{$slot} = $codes[$slot]
-    alterparam {$other}{$slot} = $partner
-  end
-  foreach slot 1 2 3 4 5 6 7
-    alterparam b{$slot} = $ends[$slot]
-  end
-  alterparam {$band}_rise = $ends[4]
-  alterparam {$other}_rise = 1
-  alterparam hi_fall = 2
-  reset
-  tran 2p $ends[8] 0 2p
-  write tune_single_{$band}.raw $outputs $sources $stress
 
-  * zero crossings of the output over each window
+  if $bottom = 1
+    if $running = 1
+      let stop_edge = now + $t_edge
+      let fall = now
+      let fall_edge = fall + $t_edge
+      let change = now + 5*$t_edge
+      let on = now + $t_gap
+      if on lt fall + $t_down - $t_start
+        let on = fall + $t_down - $t_start
+      end
+    else
+      let fall = 0
+      let change = -1
+      let on = now
+    end
+    let on_edge = on + $t_edge
+    let end_bottom = on + $t_start + $t_window
+    if end_bottom le $t_last
+      if $running = 1
+        set en_1 = ( $en_1 $&now $vsup $&stop_edge 0 $&on 0 $&on_edge $vsup )
+        set tune_1 = ( $tune_1 $&fall $vmax $&fall_edge 0 )
+        let change_edge = change + $t_edge
+        let was_0 = $vsup*($code_1 - 2*floor($code_1/2))
+        let was_1 = $vsup*floor($code_1/2)
+        if $own = 0
+          let was_0 = $vsup*($first_code - 2*floor($first_code/2))
+          let was_1 = $vsup*floor($first_code/2)
+        end
+        set code_1_0 = ( $code_1_0 $&change $&was_0 $&change_edge $vsup )
+        set code_1_1 = ( $code_1_1 $&change $&was_1 $&change_edge $vsup )
+      else
+        set en_1 = ( 0 0 $&on 0 $&on_edge $vsup )
+      end
+      set window_ends = ( $window_ends $&end_bottom )
+      set window_bands = ( $window_bands 1 )
+      set window_codes = ( $window_codes 3 )
+      set window_kinds = ( $window_kinds 0 )
+      let now = end_bottom
+    else
+      echo tune screen $screen: low code 3 at tune 0 waits for the next screen
+    end
+  end
+
+  let level_0 = $vsup*($code_2 - 2*floor($code_2/2))
+  let level_1 = $vsup*floor($code_2/2)
+  let stop = now
+  set stop = "$&stop"
+
+  reset
+  alter @ven_lo[pwl] = [ $en_1 ]
+  alter @ven_hi[pwl] = [ $en_2 ]
+  alter @vtlo[pwl] = [ $tune_1 ]
+  alter @vthi[pwl] = [ $tune_2 ]
+  alter @vclo0[pwl] = [ $code_1_0 ]
+  alter @vclo1[pwl] = [ $code_1_1 ]
+  alter @vchi0[pwl] = [ 0 $&level_0 ]
+  alter @vchi1[pwl] = [ 0 $&level_1 ]
+  echo tune screen $screen: high code $code_2, window codes $window_codes, ends $window_ends
+  tran 2p $stop 0 2p
+  write tune_screen_{$screen}.raw $outputs $sources $stress
+
+  * --------------------------------------------------------------------------
+  * Frequency in each window, from rising zero crossings of the outputs
+  * --------------------------------------------------------------------------
   let times = time
   let last_index = length(times) - 1
   let early = times[0, last_index - 1]
   let late = times[1, last_index]
-  let output = v(load_{$band}_p) - v(load_{$band}_n)
-  let before = output[0, last_index - 1]
-  let after = output[1, last_index]
-  let change = after - before
-  let cross = early - before*(late - early)/(change + (change eq 0))
   set freqs = ( )
-  foreach slot $slots
-    let from = $ends[$slot] - $t_window
-    let rise = (before le 0) and (after gt 0) and (early ge from) and (late le $ends[$slot])
-    let count = mean(rise)*length(rise)
+  set count = 0
+  foreach end $window_ends
+    let count = $count + 1
+    set count = "$&count"
+    if $window_bands[$count] = 1
+      let output = v(load_lo_p) - v(load_lo_n)
+    else
+      let output = v(load_hi_p) - v(load_hi_n)
+    end
+    let before = output[0, last_index - 1]
+    let after = output[1, last_index]
+    let change = after - before
+    let cross = early - before*(late - early)/(change + (change eq 0))
+    let from = $end - $t_window
+    let rise = (before le 0) and (after gt 0) and (early ge from) and (late le $end)
+    let number = mean(rise)*length(rise)
     let span = vecmax(cross*rise) - vecmin(cross*rise + (1 - rise))
-    let freq = (count - 1)/(span + (count lt 2))*(count ge 8)
+    let freq = (number - 1)/(span + (number lt 2))*(number ge 8)
     set freqs = ( $freqs "$&freq" )
   end
+  destroy all
 
-  * margin of each code alone, a missing tone far short
-  set best = 0
-  set best_mhz = -1e9
-  set near = ( )
-  foreach code 0 1 2 3
-    let first = $code + 1
-    let second = 8 - $code
-    set low = $freqs[$&first]
-    set high = $freqs[$&second]
-    let margin = -1e9
-    if ($low gt 0) and ($high gt 0)
-      let lowest = $low*($low le $high) + $high*($low gt $high)
-      let highest = $low + $high - lowest
-      let margin = (highest - $top)/1e6
-      if ($bottom - lowest)/1e6 lt margin
-        let margin = ($bottom - lowest)/1e6
+  * --------------------------------------------------------------------------
+  * Margins and each band's next code
+  * --------------------------------------------------------------------------
+  * A missing tone misses both edges by far. A higher code adds capacitance
+  * and lowers both ends, so the code above helps a lower edge missed by
+  * more and the code below an upper one. A band is bracketed once the
+  * code it wants is screened or lies outside 0 to 3.
+  foreach band 1 2
+    if $band = 1
+      set code = $code_1
+      set done = $done_1
+      set codes = ( $codes_1 )
+      set lows = ( $lows_1 )
+      set highs = ( $highs_1 )
+      set edge_low = $bottom_1
+      set edge_high = $top_1
+    else
+      set code = $code_2
+      set done = $done_2
+      set codes = ( $codes_2 )
+      set lows = ( $lows_2 )
+      set highs = ( $highs_2 )
+      set edge_low = $bottom_2
+      set edge_high = $top_2
+    end
+    set low = 0
+    set high = 0
+    set count = 0
+    foreach end $window_ends
+      let count = $count + 1
+      set count = "$&count"
+      if ($window_bands[$count] = 1) and ($window_codes[$count] = 0) and ($window_kinds[$count] = 1) and ($freqs[$count] gt 0)
+        set have_top = 1
+      end
+      if ($window_bands[$count] = 1) and ($window_codes[$count] = 3) and ($window_kinds[$count] = 0) and ($freqs[$count] gt 0)
+        set have_bottom = 1
+      end
+      if ($window_bands[$count] = $band) and ($window_codes[$count] = $code)
+        if $window_kinds[$count] = 0
+          set low = $freqs[$count]
+        else
+          set high = $freqs[$count]
+        end
       end
     end
-    echo tune $band code $code alone: from $low to $high Hz, margin $&margin MHz
-    if margin gt $best_mhz
-      set best = $code
-      set best_mhz = "$&margin"
+    set screened = 1
+    if $done = 1
+      set screened = 0
     end
-    if margin ge -30
-      set near = ( $near $code )
+    if ($band = 1) and ($own = 0)
+      set screened = 0
+    end
+    if $screened = 1
+      let below = -1e12
+      let above = -1e12
+      if ($low gt 0) and ($high gt 0)
+        let lowest = $low*($low le $high) + $high*($low gt $high)
+        let highest = $low + $high - lowest
+        let below = ($edge_low - lowest)/1e6
+        let above = (highest - $edge_high)/1e6
+      end
+      echo tune screen $screen band $band code $code: $low to $high Hz, margins $&below MHz below and $&above MHz above
+      set codes = ( $codes $code )
+      set lows = ( $lows "$&below" )
+      set highs = ( $highs "$&above" )
+      let wanted = $code + 1 - 2*(above lt below)
+      set bracketed = 0
+      if (wanted lt 0) or (wanted gt 3)
+        set bracketed = 1
+      end
+      foreach other $codes
+        if $other = $&wanted
+          set bracketed = 1
+        end
+      end
+      set codes_{$band} = ( $codes )
+      set lows_{$band} = ( $lows )
+      set highs_{$band} = ( $highs )
+      if $bracketed = 1
+        set done_{$band} = 1
+      else
+        set next_{$band} = "$&wanted"
+      end
     end
   end
-  if $#near = 0
-    set near = ( $best )
+end
+
+* ----------------------------------------------------------------------------
+* Best pair
+* ----------------------------------------------------------------------------
+* Each band's best screened code, the smaller of its two margins the
+* largest, the lower code on a tie
+foreach band 1 2
+  if $band = 1
+    set codes = ( $codes_1 )
+    set lows = ( $lows_1 )
+    set highs = ( $highs_1 )
+    set edge_low = $bottom_1
+    set edge_high = $top_1
+  else
+    set codes = ( $codes_2 )
+    set lows = ( $lows_2 )
+    set highs = ( $highs_2 )
+    set edge_low = $bottom_2
+    set edge_high = $top_2
+  end
+  set best = $codes[1]
+  set best_low = $lows[1]
+  set best_high = $highs[1]
+  let best_margin = -1e13
+  set count = 0
+  foreach code $codes
+    let count = $count + 1
+    set count = "$&count"
+    let margin = $lows[$count]
+    if $highs[$count] lt margin
+      let margin = $highs[$count]
+    end
+    if (margin gt best_margin) or ((margin eq best_margin) and ($code lt $best))
+      let best_margin = margin
+      set best = $code
+      set best_low = $lows[$count]
+      set best_high = $highs[$count]
+    end
+  end
+
+  * In-band set point, aimed at the band's centre. Between the code's ends
+  * the tone is taken to follow 1 - exp(-v/0.35 V), the varactor's shape at
+  * tt, where 0.6 V put both tones of pair (1, 1) 85% of the way up and the
+  * low one 48 MHz over its band (tune bench, schematic). A code with a
+  * missing tone gets mid-range.
+  let set_point = $vmax/2
+  if $best_low gt -1e11
+    let start = $edge_low - $best_low*1e6
+    let range = $edge_high + $best_high*1e6 - start
+    let share = (($edge_low + $edge_high)/2 - start)/range
+    let share = share*(share gt 0.05) + 0.05*(share le 0.05)
+    let share = share*(share lt 0.95) + 0.95*(share ge 0.95)
+    let set_point = -0.35*ln(1 - share*(1 - exp(-$vmax/0.35)))
   end
   set best_{$band} = $best
-  set near_{$band} = ( $near )
-  destroy all
+  set point_{$band} = "$&set_point"
 end
-echo tune best lo $best_lo hi $best_hi, near lo $near_lo, near hi $near_hi
+echo tune best pair lo $best_1 hi $best_2, set points $point_1 and $point_2 V
+
+let lo0 = $vsup*($best_1 - 2*floor($best_1/2))
+let lo1 = $vsup*floor($best_1/2)
+let hi0 = $vsup*($best_2 - 2*floor($best_2/2))
+let hi1 = $vsup*floor($best_2/2)
 
 * ----------------------------------------------------------------------------
-* Best pairs, concurrent
+* Best pair, concurrent
 * ----------------------------------------------------------------------------
-set pairs_lo = ( )
-set pairs_hi = ( )
-foreach code $near_lo
-  set pairs_lo = ( $pairs_lo $code )
-  set pairs_hi = ( $pairs_hi $best_hi )
-end
-foreach code $near_hi
-  if $code <> $best_hi
-    set pairs_lo = ( $pairs_lo $best_lo )
-    set pairs_hi = ( $pairs_hi $code )
-  end
-end
+* Both enables from off at the set points, then both tunes up, then the high
+* tune down while the high band is stopped, then the low tune down while the
+* low band is stopped, then the high tune up.
+let on = $t_en
+let end_set = on + $t_both + $t_set
+let end_top = end_set + $t_up + $t_window
+let hi_restart = end_top + $t_gap
+let end_hi_down = end_top + $t_down + $t_window
+let lo_restart = end_hi_down + $t_gap
+let end_both_down = end_hi_down + $t_down + $t_window
+let end_cross = end_both_down + $t_up + $t_window
+let on_edge = on + $t_edge
+let set_edge = end_set + $t_edge
+let top_edge = end_top + $t_edge
+let hi_restart_edge = hi_restart + $t_edge
+let hi_down_edge = end_hi_down + $t_edge
+let lo_restart_edge = lo_restart + $t_edge
+let cross_edge = end_both_down + $t_edge
+set stop = "$&end_cross"
 
-* tune corners (0, 0), (0, max), (max, max) and (max, 0), the pairs of a run
-* forwards and backwards in turn so that each corner starts on the code of
-* the one before
-alterparam lo_on = 1
-alterparam hi_on = 1
-set run = 0
-set first = 1
-while $first le $#pairs_lo
-  let second = $first + 1
-  if second gt $#pairs_lo
-    let second = $first
-  end
-  set second = "$&second"
-  set codes_lo = ( $pairs_lo[$first] $pairs_lo[$second] $pairs_lo[$second] $pairs_lo[$first]
-+ $pairs_lo[$first] $pairs_lo[$second] $pairs_lo[$second] $pairs_lo[$first] )
-  set codes_hi = ( $pairs_hi[$first] $pairs_hi[$second] $pairs_hi[$second] $pairs_hi[$first]
-+ $pairs_hi[$first] $pairs_hi[$second] $pairs_hi[$second] $pairs_hi[$first] )
-  set corners = ( 1 1 2 2 3 3 4 4 )
-  set last = 8
-  if $second = $first
-    set corners = ( 1 2 3 4 4 4 4 4 )
-    set last = 4
-  end
-
-  let value = $t_en + $t_start + $t_window
-  set ends = ( "$&value" )
-  foreach slot 2 3 4 5 6 7 8
-    let previous = $slot - 1
-    set corner = $corners[$slot]
-    if $corner = $corners[$&previous]
-      let value = value + $t_code + $t_window
-    else
-      if $corner = 4
-        let value = value + $t_down + $t_window
-      else
-        let value = value + $t_up + $t_window
-      end
-      if $corner = 2
-        alterparam hi_rise = $ends[$&previous]
-      end
-      if $corner = 3
-        alterparam lo_rise = $ends[$&previous]
-      end
-      if $corner = 4
-        alterparam hi_fall = $ends[$&previous]
-      end
-    end
-    set ends = ( $ends "$&value" )
-  end
-  foreach slot $slots
-    alterparam lo{$slot} = $codes_lo[$slot]
-    alterparam hi{$slot} = $codes_hi[$slot]
-  end
-  foreach slot 1 2 3 4 5 6 7
-    alterparam b{$slot} = $ends[$slot]
-  end
-
-  let run = $run + 1
-  set run = "$&run"
-  echo tune concurrent run $run: lo codes $codes_lo, hi codes $codes_hi
-  reset
-  tran 2p $ends[$last] 0 2p
-  write tune_con_{$run}.raw $outputs $sources $stress
-  destroy all
-  let first = $second + 1
-  set first = "$&first"
-end
-
-* ----------------------------------------------------------------------------
-* Low codes of the pairs alone beside the best high code
-* ----------------------------------------------------------------------------
-if $best_hi <> 2
-  alterparam lo_on = 1
-  alterparam hi_on = 0
-  alterparam hi_rise = 1
-  alterparam hi_fall = 2
-  set codes = ( $near_lo )
-  set reverse = ( )
-  foreach code $near_lo
-    set reverse = ( $code $reverse )
-  end
-  set codes = ( $codes $reverse )
-  set half = $#near_lo
-  let last = 2*$half
-  set last = "$&last"
-  let value = $t_en + $t_start + $t_window
-  set ends = ( "$&value" )
-  foreach slot 2 3 4 5 6 7 8
-    if $slot = $half + 1
-      alterparam lo_rise = $ends[$half]
-      let value = value + $t_up + $t_window
-    else
-      let value = value + $t_code + $t_window
-    end
-    set ends = ( $ends "$&value" )
-  end
-  foreach slot $slots
-    if $slot le $last
-      alterparam lo{$slot} = $codes[$slot]
-    else
-      alterparam lo{$slot} = $codes[$last]
-    end
-    alterparam hi{$slot} = $best_hi
-  end
-  foreach slot 1 2 3 4 5 6 7
-    alterparam b{$slot} = $ends[$slot]
-  end
-  echo tune low codes $codes alone beside high code $best_hi
-  reset
-  tran 2p $ends[$last] 0 2p
-  write tune_single_pairs.raw $outputs $sources $stress
-  destroy all
-end
+reset
+alter @ven_lo[pwl] = [ 0 0 $&on 0 $&on_edge $vsup $&end_hi_down $vsup $&hi_down_edge 0
++ $&lo_restart 0 $&lo_restart_edge $vsup ]
+alter @ven_hi[pwl] = [ 0 0 $&on 0 $&on_edge $vsup $&end_top $vsup $&top_edge 0
++ $&hi_restart 0 $&hi_restart_edge $vsup ]
+alter @vtlo[pwl] = [ 0 $point_1 $&end_set $point_1 $&set_edge $vmax $&end_hi_down $vmax
++ $&hi_down_edge 0 ]
+alter @vthi[pwl] = [ 0 $point_2 $&end_set $point_2 $&set_edge $vmax $&end_top $vmax $&top_edge 0
++ $&end_both_down 0 $&cross_edge $vmax ]
+alter @vclo0[pwl] = [ 0 $&lo0 ]
+alter @vclo1[pwl] = [ 0 $&lo1 ]
+alter @vchi0[pwl] = [ 0 $&hi0 ]
+alter @vchi1[pwl] = [ 0 $&hi1 ]
+echo tune concurrent run: lo code $best_1, hi code $best_2, to $stop s
+tran 2p $stop 0 2p
+write tune_con_1.raw $outputs $sources $stress
+destroy all
 .endc
 .end

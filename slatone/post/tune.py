@@ -1,18 +1,18 @@
 # ----------------------------------------------------------------------------
-# tune.py  band cover, tuning range and stress of the tune bench
+# tune.py  band cover, tuning range and coexistence of the tune bench
 # ----------------------------------------------------------------------------
 
 import re
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 import numpy as np
 
 from slatone.measure import MeasureError
-from slatone.measure.cover import (HI_COVER, LO_COVER, check_table, common_range,
-                                   cover_margin_mhz, tuning_range_pct)
+from slatone.measure.cover import HI_COVER, LO_COVER, common_range, cover_margin_mhz
 from slatone.measure.rawfile import read_transient
-from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
+from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm, power_at
 from slatone.measure.stimulus import plateaus
 from slatone.measure.stress import (BANK_NODES, CORE_PAIRS, lowest_bank_voltage, peak_stress,
                                     vectors_of)
@@ -21,6 +21,7 @@ from slatone.post import report
 
 CODES       = (0, 1, 2, 3)
 WINDOW_NS   = 3.0
+SET_NS      = 5.0
 SHORTEST_NS = 5.0
 LEVEL_V     = 1e-3
 MISSING_MHZ = -1000.0
@@ -29,31 +30,13 @@ SIDES   = ("p", "n")
 BANDS   = {"lo": LO_BAND, "hi": HI_BAND}
 COVERS  = {"lo": LO_COVER, "hi": HI_COVER}
 OTHER   = {"lo": "hi", "hi": "lo"}
+ENDS    = ("min", "max")
 SOURCES = ("v(en_lo_s)", "v(en_hi_s)", "v(vtune_lo_s)", "v(vtune_hi_s)")
 BITS    = tuple(f"v(cb_{band}{bit}_s)" for band in BANDS for bit in (0, 1))
 OUTPUTS = tuple(f"v(load_{band}_{side})" for band in BANDS for side in SIDES)
 
-KINDS = {"single": ("lo_min", "lo_max", "hi_min", "hi_max"),
-         "con":    ("con_min_min", "con_min_max", "con_max_max", "con_max_min")}
-
-# condition of the other band -> (kind of run, segment at tune 0, at tune max)
-CONDITIONS = {
-    "lo": {"hi_min": ("con", "con_min_min", "con_max_min"),
-           "hi_max": ("con", "con_min_max", "con_max_max"),
-           "hi_off": ("single", "lo_min", "lo_max")},
-    "hi": {"lo_min": ("con", "con_min_min", "con_min_max"),
-           "lo_max": ("con", "con_max_min", "con_max_max"),
-           "lo_off": ("single", "hi_min", "hi_max")},
-}
-
-# runs of the bench: each band alone through every code, the best pairs
-# concurrent, and the low codes of the pairs alone beside the best high code
-RUN_FILE   = re.compile(r"tune_(single_lo|single_hi|single_pairs|con_[1-9])\.raw")
-SCREENS    = ("single_lo", "single_hi")
-
-
-def run_name(kind, pair):
-    return f"{kind}_lo{pair[0]}_hi{pair[1]}"
+# screens run each band alone, the best pair runs concurrently
+RUN_FILE = re.compile(r"tune_(screen_[1-9]|con_[1-9])\.raw")
 
 
 @dataclass
@@ -61,6 +44,28 @@ class Tone:
     freq:      float | None
     power_dbm: float
     reason:    str | None
+
+
+@dataclass
+class Segment:
+    run:    str
+    kind:   str
+    pair:   tuple
+    ends:   dict
+    window: tuple
+    tones:  dict
+    imd_db: float | None = None
+
+    @property
+    def name(self):
+        if self.kind == "con":
+            return f"con_{self.ends['lo']}_{self.ends['hi']}"
+        band = next(iter(self.ends))
+        return f"{band}_{self.ends[band]}"
+
+    def label(self):
+        return (f"{self.run}, lo {self.pair[0]} hi {self.pair[1]}, {self.name} "
+                f"({self.window[0] * 1e9:.1f} to {self.window[1] * 1e9:.1f} ns)")
 
 
 # ============================================================================
@@ -80,56 +85,43 @@ def code_at(vectors, band, index, high):
 
 
 def segments(time, vectors):
-    """Measure window (start, stop) of every segment, by (kind, pair) and name."""
+    """Still spans with a band running, as (kind, pair, tune ends, window)."""
     en_lo, en_hi, tune_lo, tune_hi = (vectors[name] for name in SOURCES)
 
-    # A band alone leaves the other enable low, so both share one threshold.
+    # Both enables share one threshold, because a run may keep one of them low.
     low, high = levels(np.concatenate([en_lo, en_hi]), "v(en_lo_s) or v(en_hi_s)")
     threshold = (low + high) / 2
     for wave, name in zip((en_lo, en_hi), SOURCES):
         if wave[0] > threshold:
             raise MeasureError(f"{name} is high from the start")
-    tune_ends = levels(np.concatenate([tune_lo, tune_hi]), "v(vtune_lo_s) or v(vtune_hi_s)")
-    if any(abs(wave.min()) > LEVEL_V for wave in (tune_lo, tune_hi)):
-        raise MeasureError("a tune source never reaches 0 V")
+    bottom, top = levels(np.concatenate([tune_lo, tune_hi]), "v(vtune_lo_s) or v(vtune_hi_s)")
+    if abs(bottom) > LEVEL_V:
+        raise MeasureError("no tune source reaches 0 V")
 
-    def tune_end(wave, ends, index):
+    # any level between the ends is a set point chosen by the bench
+    def tune_end(wave, index):
         value = wave[index]
-        for end, level in zip(("min", "max"), ends):
+        for end, level in (("min", bottom), ("max", top)):
             if abs(value - level) <= LEVEL_V:
                 return end
-        raise MeasureError(f"tune source holds {value:.4g} V, at neither end")
+        return "set"
 
-    found = {}
+    found = []
     spans = plateaus(time, [vectors[name] for name in SOURCES + BITS], SHORTEST_NS * 1e-9)
     for start, stop in spans:
         index = (time.searchsorted(start) + time.searchsorted(stop)) // 2
-        lo_on = en_lo[index] > threshold
-        hi_on = en_hi[index] > threshold
-        lo_end = tune_end(tune_lo, tune_ends, index)
-        hi_end = tune_end(tune_hi, tune_ends, index)
-        if lo_on and hi_on:
-            kind, name = "con", f"con_{lo_end}_{hi_end}"
-        elif lo_on or hi_on:
-            kind, name = "single", f"lo_{lo_end}" if lo_on else f"hi_{hi_end}"
-        else:
+        running = [band for band, wave in zip(BANDS, (en_lo, en_hi)) if wave[index] > threshold]
+        if not running:
             continue
+        ends = {band: tune_end(wave, index)
+                for band, wave in zip(BANDS, (tune_lo, tune_hi)) if band in running}
+        kind = "con" if len(running) == 2 else "single"
         pair = (code_at(vectors, "lo", index, high), code_at(vectors, "hi", index, high))
-        if name in found.setdefault((kind, pair), {}):
-            raise MeasureError(f"segment {name} of pair lo {pair[0]} hi {pair[1]} occurs twice")
-        found[kind, pair][name] = (stop - WINDOW_NS * 1e-9, stop)
+        length = SET_NS if kind == "con" and set(ends.values()) == {"set"} else WINDOW_NS
+        found.append((kind, pair, ends, (stop - length * 1e-9, stop)))
 
     if not found:
         raise MeasureError(f"no segment of at least {SHORTEST_NS} ns")
-    for (kind, pair), names in found.items():
-        expected = KINDS[kind]
-        if kind == "single":
-            bands = {name.split("_")[0] for name in names}
-            expected = [name for name in expected if name.split("_")[0] in bands]
-        absent = [name for name in expected if name not in names]
-        if absent:
-            raise MeasureError(f"pair lo {pair[0]} hi {pair[1]} has no segment "
-                               f"{', '.join(absent)} of at least {SHORTEST_NS} ns")
     return found
 
 
@@ -188,20 +180,37 @@ def tones(time, vectors, window, bands):
     return result
 
 
-def measure_run(path):
-    """Tones of every segment by (kind, pair), peak stress and lowest bank node of one run."""
+def imd_rejection_db(time, vectors, window, found):
+    """Weaker tone over the larger third-order product at any output, in one window."""
+    stop = time.searchsorted(window[1], side="right")
+    span_ns = (window[1] - window[0]) * 1e9
+    f_lo, f_hi = found["lo"].freq, found["hi"].freq
+
+    def power(name, freq):
+        return power_at(time[:stop], vectors[name][:stop], freq, span_ns)
+
+    weaker = min(power(f"v(load_{band}_{side})", found[band].freq)
+                 for band in BANDS for side in SIDES)
+    products = [power(name, freq) for name in OUTPUTS
+                for freq in (2 * f_lo - f_hi, 2 * f_hi - f_lo)]
+    return weaker - max(products)
+
+
+def measure_run(path, run):
+    """Segments with their tones, peak stress and lowest bank node of one run."""
     names = sorted(set(OUTPUTS + SOURCES + BITS) | set(vectors_of(CORE_PAIRS)) | set(BANK_NODES))
     time, vectors = read_transient(path, names)
     stress = peak_stress(vectors)
     bank = lowest_bank_voltage(vectors)
 
-    tables = {}
-    for (kind, pair), windows in segments(time, vectors).items():
-        tables[kind, pair] = {}
-        for name, window in windows.items():
-            bands = [band for band in BANDS if name.startswith(("con", band))]
-            tables[kind, pair][name] = (window, tones(time, vectors, window, bands))
-    return tables, stress, bank
+    found = []
+    for kind, pair, ends, window in segments(time, vectors):
+        segment = Segment(run, kind, pair, ends, window,
+                          tones(time, vectors, window, list(ends)))
+        if kind == "con" and all(tone.freq for tone in segment.tones.values()):
+            segment.imd_db = imd_rejection_db(time, vectors, window, segment.tones)
+        found.append(segment)
+    return found, stress, bank
 
 
 # ============================================================================
@@ -209,184 +218,289 @@ def measure_run(path):
 # ============================================================================
 
 def read_runs(run_dir):
-    """Every segment of the folder's runs, as (kind, pair) -> segment -> (window, tones),
-    with the peak stress and lowest bank node of each run."""
-    runs, stresses, banks, files = {}, [], [], set()
+    """Every segment of the folder's runs, with the peak stress and lowest bank
+    node of each run."""
+    found, stresses, banks, names = [], [], [], set()
     for path in sorted(Path(run_dir).glob("tune_*.raw")):
-        found = RUN_FILE.fullmatch(path.name)
-        if not found:
+        match = RUN_FILE.fullmatch(path.name)
+        if not match:
             raise MeasureError(f"{path.name} is no run of the tune bench")
-        files.add(found[1])
-        tables, stress, bank = measure_run(path)
+        names.add(match[1])
+        segments_of_run, stress, bank = measure_run(path, match[1])
+        found += segments_of_run
         stresses.append(stress)
         banks.append(bank)
-        for key, table in tables.items():
-            repeated = set(table) & set(runs.get(key, {}))
-            if repeated:
-                raise MeasureError(f"{path.name}: segment {', '.join(sorted(repeated))} of pair "
-                                   f"lo {key[1][0]} hi {key[1][1]} occurs in two runs")
-            runs.setdefault(key, {}).update(table)
 
-    absent = [f"tune_{name}.raw" for name in SCREENS if name not in files]
-    if absent:
-        raise MeasureError(f"no single-band run {', '.join(absent)}")
-    if not any(kind == "con" for kind, _ in runs):
+    if not any(name.startswith("screen") for name in names):
+        raise MeasureError("no screen run tune_screen_1.raw")
+    if not any(name.startswith("con") for name in names):
         raise MeasureError("no concurrent run")
-    for band in BANDS:
-        codes = {code_of(pair, band) for kind, pair in runs if kind == "single"
-                 and f"{band}_min" in runs[kind, pair]}
-        if set(CODES) - codes:
-            raise MeasureError(f"{band} codes {sorted(set(CODES) - codes)} never run alone")
-    return runs, stresses, banks
+    for name in sorted(names):
+        if name.startswith("con") and not any(segment.run == name and segment.kind == "con"
+                                              for segment in found):
+            raise MeasureError(f"tune_{name}.raw holds no concurrent segment")
+    return found, stresses, banks
 
-
-def tone_of(runs, kind, pair, segment, band):
-    return runs[kind, pair][segment][1][band]
-
-
-# ============================================================================
-# Cover and range
-# ============================================================================
 
 def code_of(pair, band):
     return pair[0] if band == "lo" else pair[1]
 
 
-def alone_of(runs, band):
-    """Pairs run with the band alone, the band's two tune ends present."""
-    return [pair for kind, pair in runs if kind == "single" and f"{band}_min" in runs[kind, pair]]
+# ============================================================================
+# Cover and range
+# ============================================================================
+# A higher code adds capacitance and lowers both ends of a band's range, so
+# every code above a screened code misses the upper edge by at least as much
+# as that code, and every code below it the lower edge. The best code is the
+# one with the largest single-band margin, as the screens choose it.
+
+def alone_ranges(found, band, code):
+    """(f at tune 0, f at tune max) of a code alone, keyed by run and pair,
+    for each that ran it at both ends, None where a tone is missing."""
+    ranges = {}
+    groups = {}
+    for segment in found:
+        if (segment.kind == "single" and band in segment.ends
+                and code_of(segment.pair, band) == code):
+            key = (segment.run, segment.pair)
+            groups.setdefault(key, {})[segment.ends[band]] = segment.tones[band].freq
+    for (run, pair), ends in groups.items():
+        if set(ENDS) <= set(ends):
+            freqs = tuple(ends[end] for end in ENDS)
+            ranges[run, pair] = None if None in freqs else freqs
+    return ranges
 
 
-def pair_margin(runs, pair, band, notes):
-    """Cover margin of one band's code in a pair, worst over the conditions.
+def side_margins(freqs, band):
+    """Margins beyond the lower and the upper edge of a range."""
+    low, high = min(freqs), max(freqs)
+    lower_edge, upper_edge = COVERS[band]
+    return (lower_edge - low) / 1e6, (high - upper_edge) / 1e6
 
-    None when the band never ran alone beside the pair's other code, so the
-    pair takes no part in the band's cover.
-    """
-    if pair not in alone_of(runs, band):
+
+def alone_margin(found, band, code):
+    """Best single-band margin of a code over the partners it ran beside, with
+    the partner, or None when it never ran alone at both ends."""
+    ranges = alone_ranges(found, band, code)
+    if not ranges:
         return None
-    freqs = {}
-    for condition, (kind, *ends) in CONDITIONS[band].items():
-        found = [tone_of(runs, kind, pair, segment, band) for segment in ends]
-        if any(tone.freq is None for tone in found):
+    margins = {key: MISSING_MHZ if freqs is None else min(side_margins(freqs, band))
+               for key, freqs in ranges.items()}
+    key = max(sorted(margins), key=lambda key: margins[key])
+    return margins[key], key
+
+
+def upper_bound(found, band, code):
+    """Largest single-band margin an unscreened code could have, from the
+    screened codes on either side of it, None without any."""
+    bounds = []
+    for other in CODES:
+        if other == code:
+            continue
+        for freqs in alone_ranges(found, band, other).values():
+            if freqs is not None:
+                below, above = side_margins(freqs, band)
+                bounds.append(above if other < code else below)
+    return min(bounds) if bounds else None
+
+
+def pair_cover(found, band, pair, notes):
+    """Margin of a band's code in a concurrent pair, worst over the other band's
+    tune ends and single-band mode, with the single-band partner."""
+    other = OTHER[band]
+    conditions = {}
+    for other_end in ENDS:
+        ends = {}
+        for segment in found:
+            if (segment.kind == "con" and segment.pair == pair
+                    and segment.ends[other] == other_end and segment.ends[band] in ENDS):
+                ends.setdefault(segment.ends[band], []).append(segment.tones[band].freq)
+        if set(ends) != set(ENDS):
+            return None
+        conditions[f"{other}_{other_end}"] = [tuple(choice) for choice in
+                                              product(ends["min"], ends["max"])]
+
+    alone = alone_margin(found, band, code_of(pair, band))
+    if alone is None:
+        notes.append(f"pair lo {pair[0]} hi {pair[1]}: {band} code {code_of(pair, band)} "
+                     f"never ran alone at both tune ends")
+        return None
+    _, (run, partner) = alone
+    conditions[f"{other}_off"] = [alone_ranges(found, band, code_of(pair, band))[run, partner]]
+
+    for condition, choices in conditions.items():
+        if any(freqs is None or None in freqs for freqs in choices):
             notes.append(f"pair lo {pair[0]} hi {pair[1]}: {band} tone missing with "
                          f"{condition}, counted as {MISSING_MHZ:g} MHz")
-            return MISSING_MHZ
-        freqs[condition] = tuple(tone.freq for tone in found)
-    check_table({code_of(pair, band): freqs})
-    return cover_margin_mhz(common_range(freqs), COVERS[band])
+            return MISSING_MHZ, partner
+
+    # every combination of repeated windows, worst first
+    margins = [cover_margin_mhz(common_range(dict(zip(conditions, combination))), COVERS[band])
+               for combination in product(*conditions.values())]
+    return min(margins), partner
 
 
-def alone_margin(runs, code, band):
-    """Largest margin of a code alone beside any other code, an upper bound of its cover."""
-    ends = CONDITIONS[band][f"{OTHER[band]}_off"][1:]
-    margins = []
-    for pair in alone_of(runs, band):
-        if code_of(pair, band) != code:
-            continue
-        found = [tone_of(runs, "single", pair, segment, band) for segment in ends]
-        if any(tone.freq is None for tone in found):
-            margins.append(MISSING_MHZ)
-            continue
-        margins.append(cover_margin_mhz((min(tone.freq for tone in found),
-                                         max(tone.freq for tone in found)), COVERS[band]))
-    return max(margins)
+def band_cover(found, band, values, notes):
+    """Cover of the band's best code, the one with the largest single-band
+    margin, in the concurrent pair that suits it best."""
+    alone = {}
+    for code in CODES:
+        result = alone_margin(found, band, code)
+        if result is not None:
+            alone[code] = result[0]
+            values[f"{band}_code{code}_alone_margin_mhz"] = result[0]
+    if not alone:
+        notes.append(f"no {band} code ran alone at both tune ends, "
+                     f"so {band}_cover_mhz is undecided")
+        return
+    code = max(sorted(alone), key=lambda code: alone[code])
 
-
-def band_cover(runs, band, values, notes):
-    """Best code's margin, each code with the other band's code that suits it.
-
-    A code never run concurrently stands at its single-band margin, which
-    no condition can raise, so the figure holds only if no such code beats it.
-    """
-    pairs = [pair for kind, pair in runs if kind == "con"]
-    best = {}
-    for pair in pairs:
-        code = code_of(pair, band)
-        margin = pair_margin(runs, pair, band, notes)
-        if margin is None:
-            continue
-        values[f"{band}_pair_lo{pair[0]}_hi{pair[1]}_margin_mhz"] = margin
-        if code not in best or margin > best[code][0]:
-            best[code] = (margin, pair)
-    if not best:
-        raise MeasureError(f"no concurrent pair whose {band} code also ran alone beside it")
-
-    code = max(sorted(best), key=lambda code: best[code][0])
-    margin, pair = best[code]
+    # A code that was not screened is bounded by its screened neighbours.
     for other in CODES:
-        bound = alone_margin(runs, other, band)
-        values[f"{band}_code{other}_alone_margin_mhz"] = bound
-        if other not in best and bound > margin:
-            notes.append(f"{band} code {other} was not run concurrently and covers by "
-                         f"{bound:.1f} MHz alone, more than the {margin:.1f} MHz found, "
+        if other in alone:
+            continue
+        bound = upper_bound(found, band, other)
+        if bound is None or bound > alone[code]:
+            text = "no bound" if bound is None else f"up to {bound:.1f} MHz"
+            notes.append(f"{band} code {other} was not screened and could cover by {text} "
+                         f"alone, more than the {alone[code]:.1f} MHz of code {code}, "
                          f"so {band}_cover_mhz is undecided")
             return
+
+    best = None
+    for pair in sorted({segment.pair for segment in found if segment.kind == "con"}):
+        if code_of(pair, band) != code:
+            continue
+        result = pair_cover(found, band, pair, notes)
+        if result is None:
+            continue
+        margin, partner = result
+        values[f"{band}_pair_lo{pair[0]}_hi{pair[1]}_margin_mhz"] = margin
+        if best is None or margin > best[0]:
+            best = (margin, pair, partner)
+    if best is None:
+        notes.append(f"no concurrent pair holds {band} code {code} at all four tune corners, "
+                     f"so {band}_cover_mhz is undecided")
+        return
+
+    margin, pair, partner = best
+    if margin == MISSING_MHZ:
+        notes.append(f"a {band} tone is missing in every pair with {band} code {code}, "
+                     f"so {band}_cover_mhz is undecided")
+        return
     values[f"{band}_cover_mhz"] = margin
     values[f"{band}_cover_lo_code"] = pair[0]
     values[f"{band}_cover_hi_code"] = pair[1]
+    values[f"{band}_cover_alone_partner"] = code_of(partner, OTHER[band])
 
 
-def range_pct(runs, notes):
-    """Low-band range over every code and vtune_lo, single-band runs beside any high code."""
-    table = {}
-    for code in CODES:
-        found = [tone_of(runs, "single", pair, segment, "lo")
-                 for pair in alone_of(runs, "lo") if pair[0] == code
-                 for segment in ("lo_min", "lo_max")]
-        if any(tone.freq is None for tone in found):
-            notes.append(f"lo code {code} has no tone alone, so lo_range_pct is not measured")
+def range_pct(found, notes):
+    """Low-band range over every code and vtune_lo, alone, of its centre. Code 3
+    at tune 0 and code 0 at tune max are its ends and must be present."""
+    alone = [segment for segment in found if segment.kind == "single" and "lo" in segment.ends]
+    ends = {(3, "min"): [], (0, "max"): []}
+    for segment in alone:
+        key = (segment.pair[0], segment.ends["lo"])
+        if key in ends:
+            ends[key].append(segment.tones["lo"].freq)
+    for (code, end), freqs in ends.items():
+        if not freqs or None in freqs:
+            notes.append(f"lo code {code} has no tone alone at tune {end}, "
+                         f"so lo_range_pct is not measured")
             return None
-        freqs = [tone.freq for tone in found]
-        table[code] = {"lo_alone": (min(freqs), max(freqs))}
-    return tuning_range_pct(table)
+    freqs = [segment.tones["lo"].freq for segment in alone if segment.tones["lo"].freq]
+    low, high = min(freqs), max(freqs)
+    return (high - low) / ((high + low) / 2) * 100
+
+
+# ============================================================================
+# Coexistence
+# ============================================================================
+
+def in_band(segment, found):
+    """Whether both tones of a concurrent segment lie in their bands. A missing
+    tone is placed where its code ran alone at the same tune end, and counts
+    as in band where that is unknown or at a set point, so it cannot pass
+    unseen."""
+    places = []
+    for band in BANDS:
+        low, high = COVERS[band]
+        freq = segment.tones[band].freq
+        if freq is None:
+            end = segment.ends[band]
+            alone = [other.tones[band].freq for other in found
+                     if other.kind == "single" and other.ends.get(band) == end
+                     and code_of(other.pair, band) == code_of(segment.pair, band)
+                     and other.tones[band].freq]
+            if end == "set" or not alone:
+                places.append(True)
+                continue
+            places.append(any(low <= value <= high for value in alone))
+            continue
+        places.append(low <= freq <= high)
+    return all(places)
+
+
+def coexistence(found, values, notes):
+    """Table of every concurrent segment; the in-band ones gate tone power,
+    balance and intermodulation."""
+    gating, runs = [], {}
+    for segment in found:
+        if segment.kind != "con":
+            continue
+        inside = in_band(segment, found)
+        runs[segment.run] = runs.get(segment.run, False) or inside
+        cells = []
+        for band in BANDS:
+            tone = segment.tones[band]
+            if tone.freq is None:
+                cells.append(f"{band} missing ({tone.reason})")
+                continue
+            cells.append(f"{band} {tone.freq / 1e9:.4f} GHz {tone.power_dbm:.1f} dBm")
+            values[f"{segment.run}_{segment.name}_f_{band}_ghz"] = tone.freq / 1e9
+        imd = "" if segment.imd_db is None else f", products {segment.imd_db:.1f} dB under"
+        notes.append(f"coexistence {segment.label()}: " + ", ".join(cells) + imd
+                     + (", in band, gates" if inside else ", outside, gates nothing"))
+        if inside:
+            gating.append(segment)
+
+    empty = sorted(run for run, inside in runs.items() if not inside)
+    if empty:
+        notes.append(f"{', '.join(empty)} has no in-band concurrent segment, "
+                     f"so the coexistence figures are undecided")
+        return
+    missing = [segment for segment in gating
+               if any(tone.freq is None for tone in segment.tones.values())]
+    if missing:
+        notes.append("a tone is missing in the in-band segment "
+                     + "; ".join(segment.label() for segment in missing)
+                     + ", so the coexistence figures are undecided")
+        return
+
+    values["tune_weaker_tone_dbm"] = min(min(tone.power_dbm for tone in segment.tones.values())
+                                         for segment in gating)
+    values["tune_tone_diff_db"] = max(abs(segment.tones["lo"].power_dbm
+                                          - segment.tones["hi"].power_dbm)
+                                      for segment in gating)
+    values["tune_imd_rejection_db"] = min(segment.imd_db for segment in gating)
+    values["tune_in_band_segments"] = len(gating)
 
 
 # ============================================================================
 # Figures
 # ============================================================================
 
-def coexistence(runs, values, notes):
-    """Concurrent segments of every pair, with the weaker tone and balance."""
-    weaker, difference = [], []
-    for (kind, pair), table in runs.items():
-        if kind != "con":
-            continue
-        for segment in KINDS["con"]:
-            found = table[segment][1]
-            _, lo_end, hi_end = segment.split("_")
-            cells = []
-            for band in BANDS:
-                tone = found[band]
-                if tone.freq is None:
-                    cells.append(f"{band} missing ({tone.reason})")
-                    continue
-                low, high = COVERS[band]
-                place = "in band" if low <= tone.freq <= high else "outside"
-                cells.append(f"{band} {tone.freq / 1e9:.4f} GHz {tone.power_dbm:.1f} dBm {place}")
-                values[f"{run_name(kind, pair)}_{segment}_f_{band}_ghz"] = tone.freq / 1e9
-            notes.append(f"coexistence lo {pair[0]} hi {pair[1]}, vtune_lo {lo_end}, "
-                         f"vtune_hi {hi_end}: " + ", ".join(cells))
-            weaker.append(min(tone.power_dbm for tone in found.values()))
-            difference.append(abs(found["lo"].power_dbm - found["hi"].power_dbm))
-    values["tune_weaker_tone_dbm"] = min(weaker)
-    values["tune_tone_diff_db"] = max(difference)
-
-
 def figures(run_dir):
-    (runs, stresses, banks), notes = read_runs(run_dir), []
-    for (kind, pair), table in runs.items():
-        for segment, ((start, stop), found) in table.items():
-            for band, tone in found.items():
-                if tone.reason:
-                    notes.append(f"pair lo {pair[0]} hi {pair[1]}, window {segment} "
-                                 f"({start * 1e9:.1f} to {stop * 1e9:.1f} ns): "
-                                 f"{band} tone missing, {tone.reason}")
+    (found, stresses, banks), notes = read_runs(run_dir), []
+    for segment in found:
+        for band, tone in segment.tones.items():
+            if tone.reason:
+                notes.append(f"{segment.label()}: {band} tone missing, {tone.reason}")
 
     values = {}
     for band in BANDS:
-        band_cover(runs, band, values, notes)
-    lo_range = range_pct(runs, notes)
+        band_cover(found, band, values, notes)
+    lo_range = range_pct(found, notes)
     if lo_range is not None:
         values["lo_range_pct"] = lo_range
 
@@ -398,14 +512,15 @@ def figures(run_dir):
                  f"at {node}")
 
     # single-band frequency table
-    for (kind, pair), table in runs.items():
-        if kind == "single":
-            for segment, (_, found) in table.items():
-                for band, tone in found.items():
-                    if tone.freq is not None:
-                        values[f"{run_name(kind, pair)}_{segment}_f_{band}_ghz"] = tone.freq / 1e9
+    for segment in found:
+        if segment.kind == "single":
+            band = next(iter(segment.ends))
+            tone = segment.tones[band]
+            if tone.freq is not None:
+                values[f"{segment.run}_lo{segment.pair[0]}_hi{segment.pair[1]}_{segment.name}"
+                       f"_f_{band}_ghz"] = tone.freq / 1e9
 
-    coexistence(runs, values, notes)
+    coexistence(found, values, notes)
     return values, notes
 
 
