@@ -37,13 +37,13 @@ rvdd  vdd_level 0 1meg
 * while a band runs.
 *
 * Screens run each band alone at its tune ends, one code of each band a
-* screen. The first takes codes 1 (low) and 2 (high), and each band's next
-* code moves towards the edge with the smaller margin, until the code it
-* wants has been screened or lies outside 0 to 3. The low band's code 3 at
-* tune 0 and code 0 at tune max, the ends of its tuning range, are added
-* where a screen has not run them. The best pair then runs concurrently,
-* started from off with each tune at a set point inside its band and taken
-* to the four tune corners in one run of 100 ns.
+* screen. The first takes code 1 in both bands, and each band's next code
+* moves towards the edge with the smaller margin, until the code it wants
+* has been screened or lies outside 0 to 3, within three screens. The low
+* band's code 3 at tune 0 and code 0 at tune max, the ends of its tuning
+* range, are added where a screen has not run them. The best pair then runs
+* concurrently, started from off with each tune at a set point inside its
+* band and taken to the four tune corners in one run of 100 ns.
 *
 * Within a run a code only ever turns bits on. A bit turned off leaves its
 * nodes near 0 V to recharge to vbank through the rest resistor for tens of
@@ -103,11 +103,11 @@ set top_2    = 7.2e9
 * Bands are numbered 1 (low) and 2 (high), and a window's kind is 0 at
 * tune 0 and 1 at tune max. A screen runs the high band alone from tune 0
 * up, then the low band alone: its code from tune 0 up, then code 3 at
-* tune 0 where the bottom of the low range is still missing. Code 0 at tune
-* max, the top of that range, goes first where it is missing and the bottom
-* is not, because later screens often reach code 0 anyway. Code 0 before
-* and code 3 after any other code turn bits on only. A visit that would
-* end past t_last waits for the next screen.
+* tune 0 where the bottom of the low range is still missing. Where only
+* the top of that range (code 0 at tune max) is missing, it goes first,
+* since later screens often reach code 0 anyway. Code 0 before and code 3
+* after any other code turn bits on only. A visit that would end past
+* t_last waits for the next screen.
 set next_1 = 1
 set next_2 = 1
 set done_1 = 0
@@ -337,7 +337,12 @@ while $screen lt 3
     let rise = (before le 0) and (after gt 0) and (early ge from) and (late le $end)
     let number = mean(rise)*length(rise)
     let span = vecmax(cross*rise) - vecmin(cross*rise + (1 - rise))
-    let freq = (number - 1)/(span + (number lt 2))*(number ge 8)
+    let freq = (number ge 8)*(number - 1)/(span*(number ge 2) + (number lt 2))
+    if $window_bands[$count] = 1
+      let freq = freq*(freq gt 4.0e9)*(freq lt 6.0e9)
+    else
+      let freq = freq*(freq gt 6.0e9)*(freq lt 8.5e9)
+    end
     set freqs = ( $freqs "$&freq" )
   end
   destroy all
@@ -345,10 +350,12 @@ while $screen lt 3
   * --------------------------------------------------------------------------
   * Margins and each band's next code
   * --------------------------------------------------------------------------
-  * A missing tone misses both edges by far. A higher code adds capacitance
-  * and lowers both ends, so the code above helps a lower edge missed by
-  * more and the code below an upper one. A band is bracketed once the
-  * code it wants is screened or lies outside 0 to 3.
+  * A higher code adds capacitance and lowers both ends, so the code above
+  * helps the lower edge and the code below the upper one. A band is
+  * bracketed once the code it wants is screened or lies outside 0 to 3.
+  * A tone outside the band's search range (a high core alone at 5.7 GHz at
+  * ff_cold, code 2, tune 0) or none at all counts as missing, and a missing
+  * tone ends the band's screens once another code has been screened.
   foreach band 1 2
     if $band = 1
       set code = $code_1
@@ -411,6 +418,12 @@ while $screen lt 3
       set bracketed = 0
       if (wanted lt 0) or (wanted gt 3)
         set bracketed = 1
+      end
+      if (below lt -1e11) and ($#codes gt 1)
+        set bracketed = 1
+      end
+      if (below lt -1e11) and ($#codes = 1)
+        let wanted = $code - 1 + 2*($code eq 0)
       end
       foreach other $codes
         if $other = $&wanted

@@ -173,16 +173,18 @@ def segment_tones(found, table=None):
     return freqs
 
 
-def record(name, amplitudes=None, freqs=None, stress=None, time=None, run=None):
+def record(name, amplitudes=None, freqs=None, stress=None, time=None, run=None,
+           products=None):
     """Sources, outputs and core nodes of one run.
 
     amplitudes: (span index, output) -> V in place of the usual amplitude.
     freqs: (span index, band) -> Hz in place of the table. stress: core node
-    -> V, a DC level against 0.6 V on every other node.
+    -> V, a DC level against 0.6 V on every other node. products: span index
+    -> V of the product line in place of PRODUCT.
     """
     run = run or RUNS[name]
     time = time_of(run) if time is None else time
-    amplitudes, freqs = amplitudes or {}, freqs or {}
+    amplitudes, freqs, products = amplitudes or {}, freqs or {}, products or {}
     vectors = sources(run, time)
     for output in AMPLITUDE:
         vectors[f"v(load_{output})"] = np.full(len(time), 0.9)
@@ -208,7 +210,8 @@ def record(name, amplitudes=None, freqs=None, stress=None, time=None, run=None):
                 wave[inside] += (sign * LEAK * level[f"{other}_{side}"]
                                  * np.cos(2 * np.pi * running[other] * time[inside] + 1.0))
                 product = 2 * running["lo"] - running["hi"]
-                wave[inside] += sign * PRODUCT * np.cos(2 * np.pi * product * time[inside] + 0.3)
+                wave[inside] += (sign * products.get(index, PRODUCT)
+                                 * np.cos(2 * np.pi * product * time[inside] + 0.3))
         start = end + 1
 
     for node in vectors_of(CORE_PAIRS):
@@ -243,10 +246,11 @@ def run_main(monkeypatch, capsys, records, runs=RUNS):
     return values, output.err.splitlines()
 
 
-def records_of(runs=RUNS, amplitudes=None, freqs=None, stress=None):
+def records_of(runs=RUNS, amplitudes=None, freqs=None, stress=None, products=None):
     amplitudes, freqs, stress = amplitudes or {}, freqs or {}, stress or {}
+    products = products or {}
     return {name: record(name, amplitudes=amplitudes.get(name), freqs=freqs.get(name),
-                         stress=stress.get(name), run=run)
+                         stress=stress.get(name), run=run, products=products.get(name))
             for name, run in runs.items()}
 
 
@@ -444,6 +448,15 @@ def test_worst_in_band_segment_in_either_order(monkeypatch, capsys, first, secon
     assert values["tune_tone_diff_db"] == pytest.approx(max(differences), abs=POWER_DB)
 
 
+@pytest.mark.parametrize("levels", [(6e-3, 1e-3), (1e-3, 6e-3)])
+def test_strongest_product_in_either_segment(monkeypatch, capsys, levels):
+    moved = {(4, "lo"): 5.1 * GHZ, (4, "hi"): 6.9 * GHZ}
+    values, _ = run_main(monkeypatch, capsys,
+                         records_of(freqs={"con_1": moved},
+                                    products={"con_1": dict(zip((0, 4), levels))}))
+    assert values["tune_imd_rejection_db"] == pytest.approx(dbm(0.15) - dbm(6e-3), abs=0.2)
+
+
 def test_missing_tone_in_band_fails_the_rows(monkeypatch, capsys):
     dead = {"con_1": {(0, "hi_p"): 0.0, (0, "hi_n"): 0.0}}
     values, notes = run_main(monkeypatch, capsys, records_of(amplitudes=dead))
@@ -461,7 +474,7 @@ def test_missing_tone_at_a_corner_outside_gates_nothing(monkeypatch, capsys):
     assert values["tune_weaker_tone_dbm"] == pytest.approx(dbm(0.15), abs=POWER_DB)
     assert "hi_cover_mhz" not in values
     assert any("hi tone missing with lo_min" in note for note in notes)
-    assert values["hi_pair_lo1_hi1_margin_mhz"] == tune.MISSING_MHZ
+    assert "hi_pair_lo1_hi1_margin_mhz" not in values
 
 
 def test_run_without_in_band_segment_fails(monkeypatch, capsys):
@@ -489,6 +502,22 @@ def test_unscreened_code_leaves_cover_undecided(monkeypatch, capsys):
     assert any("lo code 0 was not screened and could cover by up to 260.0 MHz" in note
                for note in notes)
     assert "lo_range_pct" not in values
+
+
+def test_code_with_a_missing_end_still_bounds_the_next(monkeypatch, capsys):
+    # high code 2 alone gives no tone at tune 0, but its 7.15 GHz at tune max
+    # still keeps code 3 under the 80 MHz of code 1
+    dead = {"screen_1": {(0, "hi_p"): 0.0, (0, "hi_n"): 0.0}}
+    values, notes = run_main(monkeypatch, capsys, records_of(amplitudes=dead))
+    assert "hi_code2_alone_margin_mhz" not in values
+    assert values["hi_cover_mhz"] == pytest.approx(HI_COVER_MHZ, abs=MHZ)
+    assert not [note for note in notes if "undecided" in note]
+
+
+def test_tone_falling_with_tune_fails(monkeypatch, capsys):
+    swapped = {"screen_2": {(2, "lo"): 5.60 * GHZ, (3, "lo"): 4.86 * GHZ}}
+    with pytest.raises(SystemExit, match="lo code 0 falls from 5.6000 to 4.8600 GHz"):
+        run_main(monkeypatch, capsys, records_of(freqs=swapped))
 
 
 def test_missing_range_end(monkeypatch, capsys):

@@ -251,8 +251,9 @@ def code_of(pair, band):
 # ============================================================================
 # A higher code adds capacitance and lowers both ends of a band's range, so
 # every code above a screened code misses the upper edge by at least as much
-# as that code, and every code below it the lower edge. The best code is the
-# one with the largest single-band margin, as the screens choose it.
+# as that code at tune max, and every code below it the lower edge as that
+# code at tune 0. The best code is the one with the largest single-band
+# margin, as the screens choose it.
 
 def alone_ranges(found, band, code):
     """(f at tune 0, f at tune max) of a code alone, keyed by run and pair,
@@ -267,6 +268,10 @@ def alone_ranges(found, band, code):
     for (run, pair), ends in groups.items():
         if set(ENDS) <= set(ends):
             freqs = tuple(ends[end] for end in ENDS)
+            if None not in freqs and freqs[0] >= freqs[1]:
+                raise MeasureError(f"{run}: {band} code {code} falls from "
+                                   f"{freqs[0] / 1e9:.4f} to {freqs[1] / 1e9:.4f} GHz "
+                                   f"as its tune rises")
             ranges[run, pair] = None if None in freqs else freqs
     return ranges
 
@@ -291,16 +296,22 @@ def alone_margin(found, band, code):
 
 
 def upper_bound(found, band, code):
-    """Largest single-band margin an unscreened code could have, from the
-    screened codes on either side of it, None without any."""
+    """Largest single-band margin an unscreened code could have, from the tones
+    of the codes on either side of it alone at the facing tune end (the tone
+    rises with the tune voltage), None without any."""
+    lower_edge, upper_edge = COVERS[band]
     bounds = []
-    for other in CODES:
-        if other == code:
+    for segment in found:
+        if segment.kind != "single" or band not in segment.ends:
             continue
-        for freqs in alone_ranges(found, band, other).values():
-            if freqs is not None:
-                below, above = side_margins(freqs, band)
-                bounds.append(above if other < code else below)
+        other, end = code_of(segment.pair, band), segment.ends[band]
+        freq = segment.tones[band].freq
+        if freq is None:
+            continue
+        if other < code and end == "max":
+            bounds.append((freq - upper_edge) / 1e6)
+        if other > code and end == "min":
+            bounds.append((lower_edge - freq) / 1e6)
     return min(bounds) if bounds else None
 
 
@@ -331,10 +342,10 @@ def pair_cover(found, band, pair, notes):
     for condition, choices in conditions.items():
         if any(freqs is None or None in freqs for freqs in choices):
             notes.append(f"pair lo {pair[0]} hi {pair[1]}: {band} tone missing with "
-                         f"{condition}, counted as {MISSING_MHZ:g} MHz")
+                         f"{condition}, so the pair gives no {band} cover")
             return MISSING_MHZ, partner
 
-    # every combination of repeated windows, worst first
+    # every combination of repeated windows, the worst counting
     margins = [cover_margin_mhz(common_range(dict(zip(conditions, combination))), COVERS[band])
                for combination in product(*conditions.values())]
     return min(margins), partner
@@ -348,7 +359,8 @@ def band_cover(found, band, values, notes):
         result = alone_margin(found, band, code)
         if result is not None:
             alone[code] = result[0]
-            values[f"{band}_code{code}_alone_margin_mhz"] = result[0]
+            if result[0] != MISSING_MHZ:
+                values[f"{band}_code{code}_alone_margin_mhz"] = result[0]
     if not alone:
         notes.append(f"no {band} code ran alone at both tune ends, "
                      f"so {band}_cover_mhz is undecided")
@@ -375,7 +387,8 @@ def band_cover(found, band, values, notes):
         if result is None:
             continue
         margin, partner = result
-        values[f"{band}_pair_lo{pair[0]}_hi{pair[1]}_margin_mhz"] = margin
+        if margin != MISSING_MHZ:
+            values[f"{band}_pair_lo{pair[0]}_hi{pair[1]}_margin_mhz"] = margin
         if best is None or margin > best[0]:
             best = (margin, pair, partner)
     if best is None:
