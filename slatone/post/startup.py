@@ -1,213 +1,22 @@
 # ----------------------------------------------------------------------------
-# startup.py  start-up times of the enable sequences
+# startup.py  start-up times of the enable sequences at mid-tune
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
-from pathlib import Path
-
-import numpy as np
-
-from slatone.measure import MeasureError
-from slatone.measure.envelope import (FINAL_NS, LEVEL, SETTLED, from_rest, settle_time,
-                                      startup_time, tone_envelope)
-from slatone.measure.rawfile import read_transient
-from slatone.measure.rectangle import corner_figures, setting
-from slatone.measure.spectrum import HI_BAND, LO_BAND, dbm
-from slatone.measure.stimulus import edge_time
-from slatone.measure.stress import (BANK_NODES, CORE_PAIRS, lowest_bank_voltage, peak_stress,
-                                    vectors_of)
-from slatone.measure.window import missing_reason, strongest_bin
+from slatone.measure.sequence import measure_sequences, sequence_figures
 from slatone.post import report
 
-REST_NS     = 5.0
-LINE_NS     = 10.0
-TOGETHER_NS = 0.2
-SPAN_NS     = 22.0
-TONES_NS    = 40.0
-
-PAIRS   = ("mid", "hard")
-HARD    = "lo5p3_hi6p6"
-SIDES   = ("p", "n")
-BANDS   = {"lo": LO_BAND, "hi": HI_BAND}
-ENABLES = {band: f"v(en_{band}_s)" for band in BANDS}
-SETTING = tuple(f"v({name})" for band in BANDS
-                for name in (f"cb_{band}0_s", f"cb_{band}1_s", f"vtune_{band}_s"))
-OUTPUTS = tuple(f"v(load_{band}_{side})" for band in BANDS for side in SIDES)
-
-# sequence -> order of the enable edges, None when both rise together
-SEQUENCES  = {"lo_then_hi": ("lo", "hi"), "hi_then_lo": ("hi", "lo"), "both": None}
-RECORD_NS  = {"lo_then_hi": 47.0, "hi_then_lo": 47.0, "both": 24.0}
-CONCURRENT = ("both_lo", "both_hi", "hi_added_lo", "hi_added_hi", "lo_added_lo", "lo_added_hi")
+# names that the rect and aac post scripts import from here
+from slatone.measure.sequence import (BANDS, ENABLES, OUTPUTS, REST_NS, SETTING,  # noqa: F401
+                                      SIDES, tone_timing)
 
 
-@dataclass
-class Timing:
-    ns:     float
-    reason: str | None
+def record_name(sequence):
+    return f"startup_mid_{sequence}.raw"
 
-
-def record_name(pair, sequence):
-    return f"startup_{pair}_{sequence}.raw"
-
-
-# ============================================================================
-# One tone
-# ============================================================================
-
-def missing(time, wave, band, stop):
-    """Why the band holds no running tone at the end of its span, or None."""
-    line = strongest_bin(time, wave, band, stop - LINE_NS * 1e-9, stop)
-    if line.freq is None:
-        return "no line inside the band"
-    return missing_reason(dbm(line.amplitude))
-
-
-def unsettled(grid, envelope):
-    """Why the envelope has no final value at the end of its span, or None."""
-    final_start = grid[-1] - FINAL_NS * 1e-9
-    tail = envelope[grid >= final_start]
-    final = tail.mean()
-    movement = (tail.max() - tail.min()) / final
-    if movement > SETTLED:
-        return f"envelope still moves by {movement:.1%} in the last {FINAL_NS:g} ns"
-    below = np.flatnonzero(envelope < LEVEL * final)
-    if len(below) and grid[below[-1]] >= final_start:
-        return f"envelope under {LEVEL:.0%} of its final value in the last {FINAL_NS:g} ns"
-    return None
-
-
-def tone_timing(time, vectors, band, edge, stop, running):
-    """Start-up time of a band after edge, the worse of its two outputs.
-
-    A running tone is timed from its dip after the edge, zero if it has none.
-    """
-    keep = time <= stop
-    span, stop = time[keep], time[keep][-1]
-    times, reasons = [], []
-    for side in SIDES:
-        wave = vectors[f"v(load_{band}_{side})"][keep]
-        reason = missing(span, wave, BANDS[band], stop)
-        if not reason:
-            grid, envelope = tone_envelope(*from_rest(span, wave, REST_NS), BANDS[band])
-            reason = unsettled(grid, envelope)
-        if reason:
-            reasons.append(f"{side} output: {reason}")
-            continue
-        timer = settle_time if running else startup_time
-        times.append(timer(grid, envelope, edge))
-
-    # A tone that is missing or still moving at the end of its span is timed
-    # as the whole span after the edge. That exceeds every limit, so the
-    # figure fails instead of vanishing.
-    if reasons:
-        return Timing((stop - edge) * 1e9, ", ".join(reasons))
-    return Timing(max(times) * 1e9, None)
-
-
-# ============================================================================
-# One record
-# ============================================================================
-
-def measure_record(time, vectors, sequence):
-    """Timing of every tone after every edge of one record, by case name."""
-    span = time[-1] - time[0]
-    if span < RECORD_NS[sequence] * 1e-9 * (1 - 1e-6):
-        raise MeasureError(f"{sequence} record spans {span * 1e9:.4g} ns, "
-                           f"needs {RECORD_NS[sequence]:g} ns")
-    edges = {band: edge_time(time, vectors[ENABLES[band]]) for band in BANDS}
-    end = time[-1]
-
-    # Every span after an edge must outlast the start-up limit, because a
-    # tone that never settles is timed as its whole span.
-    order = SEQUENCES[sequence]
-    if order is None:
-        apart = abs(edges["lo"] - edges["hi"])
-        if apart > TOGETHER_NS * 1e-9:
-            raise MeasureError(f"{sequence}: enables rise {apart * 1e9:.4g} ns apart, "
-                               f"expected together")
-        spans = {"both": (max(edges.values()), end)}
-    else:
-        first, second = order
-        spans = {first: (edges[first], edges[second]), second: (edges[second], end)}
-    for name, (begin, finish) in spans.items():
-        if finish - begin < SPAN_NS * 1e-9:
-            raise MeasureError(f"{sequence}: {finish * 1e9 - begin * 1e9:.4g} ns after the "
-                               f"en_{name} edge, expected at least {SPAN_NS} ns")
-
-    # both from off
-    if order is None:
-        edge = max(edges.values())
-        return {f"both_{band}": tone_timing(time, vectors, band, edge, end, running=False)
-                for band in BANDS}
-
-    # first band alone up to the second edge, then both from the second edge
-    timings = {f"{first}_alone": tone_timing(time, vectors, first, edges[first],
-                                             edges[second], running=False)}
-    for band in BANDS:
-        timings[f"{second}_added_{band}"] = tone_timing(time, vectors, band, edges[second],
-                                                        end, running=band == first)
-    return timings
-
-
-# ============================================================================
-# Figures
-# ============================================================================
 
 def figures(run_dir):
-    names = (list(OUTPUTS) + list(ENABLES.values()) + list(SETTING)
-             + sorted(set(vectors_of(CORE_PAIRS)) | set(BANK_NODES)))
-    cases, stresses, lows, notes, values = {}, [], [], [], {}
-    for pair in PAIRS:
-        for sequence in SEQUENCES:
-            path = Path(run_dir) / record_name(pair, sequence)
-            time, vectors = read_transient(path, names)
-            stress, device = peak_stress(vectors)
-            stresses.append((stress, device, path.name))
-            low, node = lowest_bank_voltage(vectors)
-            lows.append((low, node, path.name))
-            for case, timing in measure_record(time, vectors, sequence).items():
-                cases[pair, case] = timing
-                if timing.reason:
-                    notes.append(f"{path.name}: {case} tone not settled ({timing.reason}), "
-                                 f"timed as the {timing.ns:.4g} ns left after its edge")
-
-            # setting of each record from off, and the tones at the hardest corner
-            if sequence != "both":
-                continue
-            for band in BANDS:
-                code, tune = setting(vectors, band)
-                values[f"{pair}_code_{band}"] = code
-                values[f"{pair}_tune_{band}_v"] = tune
-            if pair != "hard":
-                continue
-            span = time[-1] - time[0]
-            if span < TONES_NS * 1e-9 * (1 - 1e-6):
-                raise MeasureError(f"{path.name} spans {span * 1e9:.4g} ns, needs {TONES_NS:g} ns "
-                                   f"for the tones")
-            found, reason = corner_figures(time, vectors, HARD)
-            if reason:
-                notes.append(f"{path.name}: {reason}")
-            values.update({f"hard_{name}": value for name, value in found.items()})
-
-    stress, device, where = max(stresses)
-    notes.append(f"peak stress {stress:.4g} V on the {device}, {where}")
-    low, node, where = min(lows)
-    notes.append(f"lowest bank node {low:.4g} V on {node}, {where}")
-
-    def worst(names):
-        return max(cases[pair, name].ns for pair in PAIRS for name in names)
-
-    headline = {
-        "t90_lo_ns":      worst(["lo_alone"]),
-        "t90_hi_ns":      worst(["hi_alone"]),
-        "t90_con_ns":     worst(CONCURRENT),
-        "vgd_peak_v":     stress,
-        "bank_low_v":     low,
-        "corner_margin_mhz": min(values["hard_lo_margin_mhz"], values["hard_hi_margin_mhz"]),
-    }
-    headline.update({f"t90_{pair}_{case}_ns": timing.ns for (pair, case), timing in cases.items()})
-    headline.update(values)
-    return headline, notes
+    found = measure_sequences(run_dir, record_name)
+    return sequence_figures(found), found.notes
 
 
 def main():
