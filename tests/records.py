@@ -187,8 +187,8 @@ def write_raw(path, time, vectors):
 
 
 def write_bench(folder, record_name, shapes=None, stress=None, bank=None, stop_ns=None,
-                **options):
-    """The three records of a bench, each with its own seed, by sequence.
+                sequences=SEQUENCES, **options):
+    """The records of a bench, each with its own seed, by sequence.
 
     stress and bank give each sequence's gate-drain peak and bank-node dip,
     stop_ns a record's length where it is not the default one.
@@ -198,6 +198,8 @@ def write_bench(folder, record_name, shapes=None, stress=None, bank=None, stop_n
     bank = {"hi_then_lo": BANK_V, "both": 0.5 * BANK_V} if bank is None else bank
     stop_ns = stop_ns or {}
     for seed, sequence in enumerate(SEQUENCES):
+        if sequence not in sequences:
+            continue
         time, vectors = record(sequence, shapes, seed=seed + 1, stress=stress.get(sequence, 0.0),
                                bank=bank.get(sequence, 0.0), stop_ns=stop_ns.get(sequence),
                                **options)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_post_hard.py  hard post script on synthetic records at the corner
+# test_post_hard.py  hard post script on a synthetic start at the corner
 # ----------------------------------------------------------------------------
 
 from dataclasses import replace
@@ -8,9 +8,8 @@ import numpy as np
 import pytest
 
 from tests import signals
-from tests.records import (BANK_V, CONCURRENT, DELAYS_NS, FIRST_NS, EDGE_NS, RUNNING, STRESS_V,
-                           TIMER_NS, default_shapes, expected_ns, record, slowed, write_bench,
-                           write_raw)
+from tests.records import (BANK_V, EDGE_NS, FIRST_NS, STRESS_V, TIMER_NS, default_shapes,
+                           expected_ns, record, slowed, write_bench, write_raw)
 from tests.signals import assert_fails, parse
 
 from slatone.measure import MeasureError
@@ -23,9 +22,10 @@ MARGIN_HZ = 0.5e6
 
 
 def bench_at_corner(folder, shapes=None, freqs=FREQS, **options):
-    """The three records at the corner, the one from off long enough for the tones."""
+    """The record from off at the corner, long enough for the tones."""
     return write_bench(folder, record_name, shapes, stop_ns={"both": TONES_NS}, freqs=freqs,
-                       setting=HARD, **options)
+                       setting=HARD, sequences=("both",), stress={"both": STRESS_V},
+                       bank={"both": BANK_V}, **options)
 
 
 def tone_dbm(amplitude):
@@ -48,21 +48,16 @@ def bench(tmp_path_factory):
     return shapes, values
 
 
-@pytest.mark.parametrize("case", list(DELAYS_NS))
-def test_case_delay(bench, case):
+def test_start_from_off(bench):
     shapes, values = bench
-    assert values[f"t90_{case}_ns"] == pytest.approx(expected_ns(shapes, case), abs=TIMER_NS)
-
-
-def test_headline_figures(bench):
-    shapes, values = bench
-    worst = max(expected_ns(shapes, case) for case in CONCURRENT)
-    assert values["t90_lo_ns"] == pytest.approx(expected_ns(shapes, "lo_alone"), abs=TIMER_NS)
-    assert values["t90_hi_ns"] == pytest.approx(expected_ns(shapes, "hi_alone"), abs=TIMER_NS)
+    for case in ("both_lo", "both_hi"):
+        assert values[f"t90_{case}_ns"] == pytest.approx(expected_ns(shapes, case), abs=TIMER_NS)
+    worst = max(expected_ns(shapes, case) for case in ("both_lo", "both_hi"))
     assert values["t90_con_ns"] == pytest.approx(worst, abs=TIMER_NS)
     assert values["vgd_peak_v"] == pytest.approx(STRESS_V, rel=1e-3)
     assert values["bank_low_v"] == pytest.approx(BANK_V, rel=1e-3)
     assert {name: values[name] for name in HARD} == pytest.approx(HARD)
+    assert "t90_lo_ns" not in values and "t90_hi_ns" not in values
 
 
 def test_tones_at_the_corner(bench):
@@ -103,27 +98,11 @@ def test_weaker_tone(tmp_path, weaker):
     assert values["tone_diff_db"] == pytest.approx(20 * np.log10(0.09 / 0.06), abs=0.1)
 
 
-@pytest.mark.parametrize("case", ["both_hi", "hi_added_lo"])
-def test_worst_concurrent(tmp_path, case):
-    extra_ns = 8.0 if case in RUNNING else 4.0
-    shapes = bench_at_corner(tmp_path, slowed(default_shapes(), case, extra_ns, 1.0))
+@pytest.mark.parametrize("case", ["both_lo", "both_hi"])
+def test_slower_tone_from_off(tmp_path, case):
+    shapes = bench_at_corner(tmp_path, slowed(default_shapes(), case, 6.0))
     values, _ = figures(tmp_path)
     assert values["t90_con_ns"] == pytest.approx(expected_ns(shapes, case), abs=TIMER_NS)
-
-
-@pytest.mark.parametrize("worse, better", [("lo_then_hi", "hi_then_lo"),
-                                           ("hi_then_lo", "lo_then_hi")])
-def test_worst_stress(tmp_path, worse, better):
-    bench_at_corner(tmp_path, stress={worse: STRESS_V, better: 0.8 * STRESS_V})
-    values, _ = figures(tmp_path)
-    assert values["vgd_peak_v"] == pytest.approx(STRESS_V, rel=1e-3)
-
-
-@pytest.mark.parametrize("worse, better", [("both", "hi_then_lo"), ("hi_then_lo", "both")])
-def test_lowest_bank_node(tmp_path, worse, better):
-    bench_at_corner(tmp_path, bank={worse: BANK_V, better: 0.4 * BANK_V})
-    values, _ = figures(tmp_path)
-    assert values["bank_low_v"] == pytest.approx(BANK_V, rel=1e-3)
 
 
 # The search fell short or one tone died, so the corner's rows fail.
@@ -149,26 +128,22 @@ def test_no_run_folder():
     assert_fails(run_post(None), "SIGNOFF_DIR")
 
 
-@pytest.mark.parametrize("sequence", ["lo_then_hi", "hi_then_lo", "both"])
-def test_missing_raw_file(tmp_path, sequence):
+def test_missing_raw_file(tmp_path):
     bench_at_corner(tmp_path)
-    (tmp_path / record_name(sequence)).unlink()
+    (tmp_path / record_name("both")).unlink()
     assert_fails(run_post(tmp_path), "no such raw file")
 
 
-def test_short_record_for_the_tones(tmp_path):
+def test_truncated_raw_file(tmp_path):
     bench_at_corner(tmp_path)
+    raw = tmp_path / record_name("both")
+    raw.write_bytes(raw.read_bytes()[:-1000])
+    assert_fails(run_post(tmp_path), "hard_both.raw")
+
+
+def test_short_record_for_the_tones(tmp_path):
     time, vectors = record("both", default_shapes(), seed=3, stop_ns=30.0, freqs=FREQS,
                            setting=HARD)
     write_raw(tmp_path / record_name("both"), time, vectors)
     with pytest.raises(MeasureError, match="needs 40 ns for the tones"):
-        figures(tmp_path)
-
-
-def test_records_at_different_settings(tmp_path):
-    bench_at_corner(tmp_path)
-    time, vectors = record("lo_then_hi", default_shapes(), freqs=FREQS,
-                           setting={**HARD, "code_lo": 2})
-    write_raw(tmp_path / record_name("lo_then_hi"), time, vectors)
-    with pytest.raises(MeasureError, match="hard_lo_then_hi.raw holds code_lo 2"):
         figures(tmp_path)

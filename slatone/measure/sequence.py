@@ -179,16 +179,15 @@ def described(values):
 # Three sequences at one setting
 # ============================================================================
 
-def measure_sequences(run_dir, record_name):
-    """Timings, peak stress and lowest bank node of the three sequences.
+def measure_sequences(run_dir, record_name, sequences=tuple(SEQUENCES)):
+    """Timings, peak stress and lowest bank node of the given sequences.
 
-    record_name gives each sequence's raw file. The added-band records must
-    hold the code and tune of the start from off, which a search may have
-    chosen.
+    record_name gives each sequence's raw file. Every record must hold the
+    code and tune of the first one, which a search may have chosen.
     """
     found = Sequences()
     stresses, lows = [], []
-    for sequence in ("both", "lo_then_hi", "hi_then_lo"):
+    for sequence in sequences:
         path = Path(run_dir) / record_name(sequence)
         time, vectors = read_transient(path, VECTORS)
         found.records[sequence] = Record(path, time, vectors)
@@ -206,9 +205,9 @@ def measure_sequences(run_dir, record_name):
 
         values = record_setting(vectors)
         if not found.setting:
-            found.setting = values
+            found.setting, first = values, path.name
         elif any(abs(values[name] - found.setting[name]) > AGREE_V for name in values):
-            raise MeasureError(f"{path.name} holds {described(values)}, the start from off "
+            raise MeasureError(f"{path.name} holds {described(values)}, {first} "
                                f"{described(found.setting)}")
 
     found.stress = max(stresses)
@@ -219,14 +218,17 @@ def measure_sequences(run_dir, record_name):
 
 
 def sequence_figures(found):
-    """Headline and per-case figures of the three sequences."""
-    values = {
-        "t90_lo_ns":  found.cases["lo_alone"].ns,
-        "t90_hi_ns":  found.cases["hi_alone"].ns,
-        "t90_con_ns": max(found.cases[case].ns for case in CONCURRENT),
+    """Start-up times, peak stress and lowest bank node of the measured sequences.
+
+    t90_lo_ns and t90_hi_ns come from the records that start a band alone.
+    """
+    values = {f"t90_{band}_ns": found.cases[f"{band}_alone"].ns
+              for band in BANDS if f"{band}_alone" in found.cases}
+    values.update({
+        "t90_con_ns": max(found.cases[case].ns for case in CONCURRENT if case in found.cases),
         "vgd_peak_v": found.stress[0],
         "bank_low_v": found.low[0],
-    }
+    })
     values.update({f"t90_{case}_ns": timing.ns for case, timing in found.cases.items()})
     values.update(found.setting)
     return values

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# hard.py  starts and tones at the hardest rectangle corner
+# hard.py  start from off and tones at the hardest rectangle corner
 # ----------------------------------------------------------------------------
 
 from slatone.measure import MeasureError
@@ -16,10 +16,9 @@ def record_name(sequence):
 
 
 def figures(run_dir):
-    found = measure_sequences(run_dir, record_name)
+    found = measure_sequences(run_dir, record_name, ("both",))
     values = sequence_figures(found)
 
-    # tones of the searched start from off
     record = found.records["both"]
     span = record.time[-1] - record.time[0]
     if span < TONES_NS * 1e-9 * (1 - 1e-6):
