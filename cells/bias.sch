@@ -1010,7 +1010,7 @@ T {varactor-bias
 decoupling, 2 pF} 2580 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2380 120 0 0 {name=R3
 w=1e-06
-l=2.22e-05
+l=2.86e-05
 model=rppd
 body=vss
 spiceprefix=X
@@ -1021,7 +1021,7 @@ N 2380 90 2380 70 {lab=vvar}
 C {lab_pin.sym} 2380 70 0 1 {name=l171 sig_type=std_logic lab=vvar}
 N 2380 150 2380 170 {lab=vbank}
 C {lab_pin.sym} 2380 170 0 1 {name=l172 sig_type=std_logic lab=vbank}
-T {upper tap, 5.8k, 0.28 V at 49 uA,
+T {upper tap, 7.4k, 0.36 V at 49 uA,
 keeps the varactors in
 accumulation at tune 0
 at ff_cold} 2340 190 0 0 0.25 0.25 {}

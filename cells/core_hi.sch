@@ -192,17 +192,17 @@ T {Coarse bank} 0 -260 0 0 0.4 0.4 {layer=4}
 L 4 0 -230 400 -230 {}
 C {sg13g2_pr/cap_cmim.sym} 60 -100 0 0 {name=C3
 model=cap_cmim
-w=9.7e-6
-l=9.7e-6
+w=7.2e-6
+l=7.2e-6
 m=1
 spiceprefix=X}
 N 60 -130 60 -150 {lab=d_p}
 C {lab_pin.sym} 60 -150 0 1 {name=l29 sig_type=std_logic lab=d_p}
 N 60 -70 60 -50 {lab=b0_p}
 C {lab_pin.sym} 60 -50 0 1 {name=l30 sig_type=std_logic lab=b0_p}
-T {bit 0, 0.14 pF step, puts
-code 1 across the band
-from ss_hot to ff_cold} 20 -30 0 0 0.25 0.25 {}
+T {bit 0, 0.08 pF step, centres
+code 1 on the band with
+the varactor bias of bias} 20 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6
 l=0.13u
 w=10u
@@ -228,8 +228,8 @@ T {bit 0 switch, 10u, Ron
 near 65 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C4
 model=cap_cmim
-w=9.7e-6
-l=9.7e-6
+w=7.2e-6
+l=7.2e-6
 m=1
 spiceprefix=X}
 N 560 -130 560 -150 {lab=b0_n}

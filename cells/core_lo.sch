@@ -193,15 +193,18 @@ T {Coarse bank} 0 -260 0 0 0.4 0.4 {layer=4}
 L 4 0 -230 400 -230 {}
 C {sg13g2_pr/cap_cmim.sym} 60 -100 0 0 {name=C3
 model=cap_cmim
-w=12.91e-6
-l=12.91e-6
+w=11.9e-6
+l=11.9e-6
 m=1
 spiceprefix=X}
 N 60 -130 60 -150 {lab=d_p}
 C {lab_pin.sym} 60 -150 0 1 {name=l29 sig_type=std_logic lab=d_p}
 N 60 -70 60 -50 {lab=b0_p}
 C {lab_pin.sym} 60 -50 0 1 {name=l30 sig_type=std_logic lab=b0_p}
-T {bit 0, 0.25 pF step} 20 -30 0 0 0.25 0.25 {}
+T {bit 0, 0.21 pF step, keeps
+code 1 over 5.3 GHz at
+ss_cold with the high
+tune at 0} 20 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6
 l=0.13u
 w=20u
@@ -227,8 +230,8 @@ T {bit 0 switch, 20u, Ron
 near 33 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C4
 model=cap_cmim
-w=12.91e-6
-l=12.91e-6
+w=11.9e-6
+l=11.9e-6
 m=1
 spiceprefix=X}
 N 560 -130 560 -150 {lab=b0_n}

@@ -12,35 +12,52 @@ Started from off, the first loop let each tone reach 0.45 to 0.8 V before
 pulling it back, then sagged to the tail floor and recovered in 20 to 30 ns
 (whole circuit at mid-tune, tt and ff_cold, schematic). A fast attack that
 grounded the tail line on overshoot made the envelope relax on and off every
-8 to 10 ns at ff_cold.
+8 to 10 ns at ff_cold. With the second loop the startup bench still peaked at
+2.23 V gate-drain at ff_cold and timed most tones at the end of their window.
 
 Cause
 -----
 
-Three effects added up. The band's amplitude reference was gated by its
-enable and took about 8 ns to settle, so the replica ran ahead of the
-detector and the integrator drove the trim to its top while the tones grew.
-The detector's diode and mirrors were wide long devices, about 0.6 pF on
-one node, which the detector current charged in 10 ns. A fast attack on
-the tail line removed the floor current too, so the tones died and
-restarted.
+Four effects added up.
+
+1. The band's amplitude reference was gated by its enable and took about
+   8 ns to settle, so the replica ran ahead of the detector and the
+   integrator drove the trim to its top while the tones grew.
+2. The tail line was a 25 uA diode behind 0.5 pF of decoupling and the
+   tail device's 0.7 pF of gate, so it took 2 to 3 ns to follow the trim.
+   The fast attack could cut the trim, but the line, and the tail current
+   with it, came down only after the tone had overshot.
+3. The start current was the same at every corner. It was too large at
+   ff_cold, where the tone grows in 2 ns, and too small at ss_hot, where the
+   integrator then wound up while the tone was still absent.
+4. The fast attack also reset the integrator node x, so every overshoot was
+   followed by an undershoot to the tail floor.
 
 Fix
 ---
 
-The amplitude references now run whether or not the band is enabled, the
-detector and replica mirrors are small (6 um by 0.5 um), and the fast
-attack only cuts the trim (M24) and lifts x, so the floor current stays.
-The start current is set by a mirror of the threshold line (M20, M10) and
-does not follow vdd. The overshoot that remains is listed in the pending
-list with its figures.
+The amplitude references run whether or not the band is enabled. The
+tail-line diodes and floors are three times wider and carry no decoupling
+capacitor, so a line settles in about 1 ns. The trim, its limit and the
+start current scale with them. The fast attack cuts the trim through a
+buffered switch and leaves x alone. A PMOS from vdd, biased from vamp (M58),
+takes part of the start current away at high supply, where the fast corner
+needs less, and is off at 1.08 V. The integrator is a 1 pF capacitor behind
+a 78 kohm zero, which damps the envelope ring at ss_cold.
+
+Results, and what is still missed, are listed in the README and in the
+pending list. Both bands from off now settle without the undershoot, and the
+gate-drain peak of the mid-tune sequences is below the rating at tt. A band
+added to the running other band still starts late and overshoots, because
+the running tone on its gates raises the current at which it can start, and
+the integrator winds up until it does.
 
 Attempts
 --------
 
-The start-up rows (vgd_peak_startup, vgd_peak, startup_lo, startup_hi,
-startup_con) are still missed after the three attempts below, each a
-scratch copy of the main bench from off at mid-tune (schematic).
+Each attempt was a scratch copy of the main bench (both bands from off at
+mid-tune, 40 ns) or of the startup sequences, on the schematic. Attempts 1
+to 3 were made with the first loop, 4 to 7 with the present one.
 
 1. A single-stage integrator with a clamp on the tail line that tripped 8%
    over the replica. The tones relaxed on and off every 8 to 10 ns at
@@ -48,13 +65,32 @@ scratch copy of the main bench from off at mid-tune (schematic).
 2. A cascoded comparison, with the fast attack pulling x and the
    integrator's capacitor to vdd. The envelope overshot to 0.45 to 0.8 V,
    sagged to the tail floor (0.08 V at tt) and came back after 20 to 30 ns.
-3. The design as it stands: references kept on, small detector mirrors,
-   trim cut on fast attack, a start mirror and a trim limit. The first peak
-   is 0.29 V at tt, 0.42 V at ff_cold and 0.17 V at ss_hot, settling by
-   about 20 ns, but the startup bench's peaks are 1.67 V at tt and 2.23 V
-   at ff_cold gate-drain.
+3. References kept on, small detector mirrors, trim cut on fast attack, a
+   start mirror and a trim limit. First peak 0.29 V at tt, 0.42 V at
+   ff_cold, but the startup bench peaked at 1.67 V at tt and 2.23 V at
+   ff_cold gate-drain.
+4. Other controls on the same loop, each rejected. A soft start from the
+   tail floor left ss_hot below 0.06 V after 20 ns. A proportional sink on
+   the tail line, fed by the detector's excess over the replica, made the
+   tones relax on and off at ff_cold for every gain from 10 to 60. An onset
+   comparator that sped up the integrator until the tone appeared could not
+   be set, because the detector's standing current leaves it at 0.9 of the
+   replica with no tone at all. Switches on the drain side of the trim
+   kicked x down on every enable and fast attack.
+5. The fast tail line with the old start current. At ff_cold the first peak
+   fell from 0.42 to 0.35 V, but ss_hot then took more than 40 ns to reach
+   its amplitude.
+6. The fast tail line, four times the start current and the relief at high
+   supply (the design as it stands, without the buffer of attempt 7).
+   Startup bench, schematic: at ff_cold the low and high tones alone settle
+   in 9.5 and 12.7 ns (23 ns before) and the hardest corner is reached
+   (+5 MHz, -68 MHz before), with a peak of 1.85 V from the low band added
+   at the hardest corner. At tt the mid-tune peak is 1.47 V (1.67 V before).
+7. A buffer between the fast-attack comparator and the trim switch, whose
+   gate had grown to about 85 fF with the trim. At ff_cold from off the
+   envelope settles within 2% by 20 ns instead of 24 ns, and the added band
+   still peaks at 0.40 V (scratch runs).
 
-The rest of the overshoot comes from the integrator winding up while a tone
-waits for the other to let it start. A loop that starts each band from a
-current matched to its corner, or a start sequenced by band, are the next
-steps.
+A band added to the running other band at the hardest corner is the case
+still out of reach. A start sequenced by band, or a start current that rises
+while the other band runs, are the next steps.
