@@ -76,9 +76,9 @@ set edges_hi      = ( 6.6e9 )
 set above_lo      = ( 1 )
 set above_hi      = ( 0 )
 set guess_code_lo = ( 1 )
-set guess_tune_lo = ( 0.5 )
-set guess_code_hi = ( 3 )
-set guess_tune_hi = ( 0.9 )
+set guess_tune_lo = ( 0.55 )
+set guess_code_hi = ( 2 )
+set guess_tune_hi = ( 0.35 )
 
 * ----------------------------------------------------------------------------
 * Search limits
@@ -113,7 +113,7 @@ compose above     values $above_lo[$corner] $above_hi[$corner]
 let sense = 2*above - 1
 compose code      values $guess_code_lo[$corner] $guess_code_hi[$corner]
 compose tune      values $guess_tune_lo[$corner] $guess_tune_hi[$corner]
-compose spacing   values 0.3e9 0.35e9
+compose spacing   values 0.2e9 0.25e9
 compose good      values 0 0
 compose good_code values 0 0
 compose good_tune values 0 0

@@ -71,9 +71,9 @@ set edges_hi      = ( 6.6e9       7.2e9       7.2e9 )
 set above_lo      = ( 0           0           1 )
 set above_hi      = ( 0           1           1 )
 set guess_code_lo = ( 2           2           1 )
-set guess_tune_lo = ( 0.4         0.4         0.5 )
-set guess_code_hi = ( 3           1           1 )
-set guess_tune_hi = ( 0.9         0.7         0.7 )
+set guess_tune_lo = ( 0.35        0.35        0.5 )
+set guess_code_hi = ( 2           1           1 )
+set guess_tune_hi = ( 0.35        0.5         0.5 )
 
 * ----------------------------------------------------------------------------
 * Search limits
@@ -104,7 +104,7 @@ foreach corner 1 2 3
   let sense = 2*above - 1
   compose code      values $guess_code_lo[$corner] $guess_code_hi[$corner]
   compose tune      values $guess_tune_lo[$corner] $guess_tune_hi[$corner]
-  compose spacing   values 0.3e9 0.35e9
+  compose spacing   values 0.2e9 0.25e9
   compose good      values 0 0
   compose good_code values 0 0
   compose good_tune values 0 0

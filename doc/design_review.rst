@@ -101,33 +101,34 @@ M (minor).
      - Power, balance and intermodulation are judged at mid-tune only; a tone
        that fails at a tune corner passes the main bench.
      - S
-     - Own rows tune_tone_power and tune_balance hold the weaker tone and
-       the tone difference over every concurrent segment of the tune bench.
-       The startup bench repeats its three sequences at the closest tune
-       pair (vtune_lo 1.2 V, vtune_hi 0 V). Intermodulation across the tune
-       segments is not measured yet.
-     - Rows tune_tone_power, tune_balance and startup_con; intermodulation
-       at the tune corners listed as not built.
+     - Own rows tune_tone_power, tune_balance and tune_imd hold the weaker
+       tone, the tone difference and the intermodulation over every
+       concurrent segment of the tune bench whose two tones lie in their
+       bands. The hard and hard_add benches start both bands from off and
+       add each band at the rectangle's hardest corner.
+     - Rows tune_tone_power, tune_balance, tune_imd and startup_con; own
+       rows of the hard, hard_add and rect benches.
    * - R3
      - The varactor range budget of 12.7% leaves out pulling, so a corner can
        miss the high band at every code.
      - S
      - The cover margin of each code includes pulling, because it is the
        worst over the other band's tune ends and single-band mode. The
-       varactors give 12.6 to 15.3% of one code's centre in single-band
-       mode (tune bench, tt, schematic), short of the 15.2% that the case
-       asks at most codes.
-     - Rows lo_band and hi_band at every corner, listed as unmet.
+       varactor bias was raised so that the varactors reach accumulation at
+       tune 0 at ff_cold, and bit 0 of each bank re-centres code 1 on its
+       band. The failure note on the band covers at ff_cold gives the runs.
+     - Rows lo_band and hi_band at every corner.
    * - R4
      - The amplitude is unregulated, 0.15 V at ss_hot to 0.76 V at ff_cold,
        so the weaker tone is marginal hot and the pairs are overstressed cold.
      - S
      - An amplitude loop a band (cell aac) with a mean-square detector and a
-       replica at zero swing, acting both ways on the tail line through a
-       trim current over a 25 uA floor, with a fast attack that cuts the
-       trim. Its references run whether or not the band is enabled.
+       replica at zero swing, acting both ways on a fast tail line through
+       a trim current over a 75 uA floor, with a fast attack that cuts the
+       trim and a start current relieved at high supply. Its references run
+       whether or not the band is enabled.
      - Rows tone_power, vgd_peak and vgd_peak_startup at every corner; aac
-       bench; start-up envelopes of the startup bench.
+       bench; start-up envelopes of the startup, hard and hard_add benches.
    * - R5
      - Off bank switches rest at vss and turn on at the negative swing.
      - S
@@ -149,8 +150,8 @@ M (minor).
      - S
      - The loops oppose competition, each detector seeing its own tone.
        The sequenced start was not built.
-     - Startup bench sequences at mid-tune and at the hardest rectangle
-       corner; rect bench at the other three corners.
+     - Startup bench sequences at mid-tune, hard and hard_add benches at the
+       hardest rectangle corner, rect bench at the other three corners.
    * - R8
      - The benches judge pairs outside the bands.
      - S
@@ -163,8 +164,9 @@ M (minor).
        bench is the longest path; tank noise from the resonance script.
      - M
      - The README states the isolation and the codes that start. The tune
-       bench now steps codes inside shorter runs. Tank noise from .noise
-       comes with the model bench.
+       bench applies each code with its band off and screens codes in runs
+       of at most 100 ns. The startup bench is split into startup, hard and
+       hard_add. Tank noise from .noise comes with the model bench.
      - README; run times in the README.
    * - S1
      - A peak detector on both tones starves the high tone.
@@ -174,15 +176,16 @@ M (minor).
    * - S2
      - A cut-only loop of 3 to 1 cannot span the corners.
      - S
-     - The trim adds to a 25 uA line floor up to about 200 uA, over 5 to 1
-       of tail current.
+     - The trim adds to a 75 uA line floor, up to 36 times the replica
+       current, over 5 to 1 of tail current.
      - Rows tone_power, vgd_peak and vgd_peak_startup at every corner.
    * - S3
      - Start-up overshoots before the loop acts.
      - S
-     - A fast attack cuts the trim within the detector's settling, and the
-       start current is a mirror of the threshold line. Overshoot remains and
-       is listed.
+     - A fast attack cuts the trim, the tail line settles in about 1 ns,
+       and the start current is a mirror of the threshold line relieved at
+       high supply. The overshoot of a band added to the running other
+       remains and is listed.
      - Rows vgd_peak_startup and startup_lo, startup_hi, startup_con.
    * - S4
      - An off-switch level from an inverter on vdd overstresses at 1.32 V.
@@ -203,7 +206,8 @@ M (minor).
      - Searches inside the decks, an ibias step at its pin, codes changed
        with the band off, spur rows at the rectangle corners, CI run time
        in the README. A code change while running was not simulated.
-     - Startup, rect and aac benches; README run times.
+     - Startup, hard, hard_add, rect, tune and aac benches; README run
+       times.
 
 2. Impedance levels after the first run
 =======================================

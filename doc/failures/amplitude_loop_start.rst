@@ -39,11 +39,12 @@ Fix
 The amplitude references run whether or not the band is enabled. The
 tail-line diodes and floors are three times wider and carry no decoupling
 capacitor, so a line settles in about 1 ns. The trim, its limit and the
-start current scale with them. The fast attack cuts the trim through a
-buffered switch and leaves x alone. A PMOS from vdd, biased from vamp (M58),
+start current scale with them. The fast attack cuts the trim and leaves x
+alone. A PMOS from vdd, biased from vamp (M58),
 takes part of the start current away at high supply, where the fast corner
-needs less, and is off at 1.08 V. The integrator is a 1 pF capacitor behind
-a 78 kohm zero, which damps the envelope ring at ss_cold.
+needs less, and is off at 1.08 V. The integrator is a 0.6 pF capacitor behind
+a 52 kohm zero, which damps the envelope ring at ss_cold and still lets the
+loops settle within the loop bench's 30 ns.
 
 Results, and what is still missed, are listed in the README and in the
 pending list. Both bands from off now settle without the undershoot, and the
@@ -56,8 +57,9 @@ Attempts
 --------
 
 Each attempt was a scratch copy of the main bench (both bands from off at
-mid-tune, 40 ns) or of the startup sequences, on the schematic. Attempts 1
-to 3 were made with the first loop, 4 to 7 with the present one.
+mid-tune, 40 ns), of the startup sequences or a bench at one corner, on the
+schematic. Attempts 1 to 3 were made with the first loop, 4 to 7 with the
+present one.
 
 1. A single-stage integrator with a clamp on the tail line that tripped 8%
    over the replica. The tones relaxed on and off every 8 to 10 ns at
@@ -81,15 +83,19 @@ to 3 were made with the first loop, 4 to 7 with the present one.
    fell from 0.42 to 0.35 V, but ss_hot then took more than 40 ns to reach
    its amplitude.
 6. The fast tail line, four times the start current and the relief at high
-   supply (the design as it stands, without the buffer of attempt 7).
+   supply, with a 1 pF integrator behind 78 kohm.
    Startup bench, schematic: at ff_cold the low and high tones alone settle
    in 9.5 and 12.7 ns (23 ns before) and the hardest corner is reached
    (+5 MHz, -68 MHz before), with a peak of 1.85 V from the low band added
    at the hardest corner. At tt the mid-tune peak is 1.47 V (1.67 V before).
 7. A buffer between the fast-attack comparator and the trim switch, whose
    gate had grown to about 85 fF with the trim. At ff_cold from off the
-   envelope settles within 2% by 20 ns instead of 24 ns, and the added band
-   still peaks at 0.40 V (scratch runs).
+   envelope settled within 2% by 20 ns instead of 24 ns, but the added band
+   still peaked at 0.40 V, and at ss_cold a band alone relaxed on and off
+   by 6 to 10 dB after each tune step (tune bench), so the buffer was
+   removed. The 1 pF integrator of attempt 6 left the loop bench's gains
+   still moving after 30 ns at three corners, so the design as it stands
+   uses 0.6 pF behind 52 kohm, with which the loop bench settles at tt.
 
 A band added to the running other band at the hardest corner is the case
 still out of reach. A start sequenced by band, or a start current that rises
