@@ -598,18 +598,18 @@ while off} 1460 -380 0 0 0.25 0.25 {}
 T {Integrator and trim} 0 -230 0 0 0.4 0.4 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C3
 model=cap_cmim
-w=2e-05
-l=2e-05
+w=1e-05
+l=1e-05
 m=1
 spiceprefix=X}
 N 0 -130 0 -150 {lab=vdd}
 C {lab_pin.sym} 0 -150 0 1 {name=l101 sig_type=std_logic lab=vdd}
 N 0 -70 0 -50 {lab=xc}
 C {lab_pin.sym} 0 -50 0 1 {name=l102 sig_type=std_logic lab=xc}
-T {integrator, 0.6 pF} -40 -30 0 0 0.25 0.25 {}
+T {integrator} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R5
 w=1e-06
-l=2e-04
+l=8e-05
 model=rppd
 body=vss
 spiceprefix=X
@@ -620,8 +620,7 @@ N 300 -130 300 -150 {lab=xc}
 C {lab_pin.sym} 300 -150 0 1 {name=l103 sig_type=std_logic lab=xc}
 N 300 -70 300 -50 {lab=x}
 C {lab_pin.sym} 300 -50 0 1 {name=l104 sig_type=std_logic lab=x}
-T {loop zero, 52 kohm, damps
-the envelope ring at ss_cold} 260 -30 0 0 0.25 0.25 {}
+T {loop zero} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M24
 l=0.13u
 w=72u
