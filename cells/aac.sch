@@ -895,6 +895,74 @@ C {lab_pin.sym} 1160 250 0 0 {name=l151 sig_type=std_logic lab=en}
 N 1220 250 1300 250 {lab=vdd}
 C {lab_pin.sym} 1300 250 0 1 {name=l152 sig_type=std_logic lab=vdd}
 T {start relief switch} 1160 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 250 0 0 {name=M25
+l=0.13u
+w=1u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2720 220 2720 200 {lab=vdd}
+C {lab_pin.sym} 2720 200 0 1 {name=l153 sig_type=std_logic lab=vdd}
+N 2720 280 2720 300 {lab=fab}
+C {lab_pin.sym} 2720 300 0 1 {name=l154 sig_type=std_logic lab=fab}
+N 2680 250 2660 250 {lab=fa}
+C {lab_pin.sym} 2660 250 0 0 {name=l155 sig_type=std_logic lab=fa}
+N 2720 250 2800 250 {lab=vdd}
+C {lab_pin.sym} 2800 250 0 1 {name=l156 sig_type=std_logic lab=vdd}
+T {fast-attack inverter} 2660 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=M26
+l=0.13u
+w=0.5u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 3020 220 3020 200 {lab=fab}
+C {lab_pin.sym} 3020 200 0 1 {name=l157 sig_type=std_logic lab=fab}
+N 3020 280 3020 300 {lab=vss}
+C {lab_pin.sym} 3020 300 0 1 {name=l158 sig_type=std_logic lab=vss}
+N 2980 250 2960 250 {lab=fa}
+C {lab_pin.sym} 2960 250 0 0 {name=l159 sig_type=std_logic lab=fa}
+N 3020 250 3100 250 {lab=vss}
+C {lab_pin.sym} 3100 250 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {fast-attack inverter} 2960 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 250 0 0 {name=M19
+l=1u
+w=1u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 3320 220 3320 200 {lab=vdd}
+C {lab_pin.sym} 3320 200 0 1 {name=l161 sig_type=std_logic lab=vdd}
+N 3320 280 3320 300 {lab=x}
+C {lab_pin.sym} 3320 300 0 1 {name=l162 sig_type=std_logic lab=x}
+N 3280 250 3260 250 {lab=fab}
+C {lab_pin.sym} 3260 250 0 0 {name=l163 sig_type=std_logic lab=fab}
+N 3320 250 3400 250 {lab=vdd}
+C {lab_pin.sym} 3400 250 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {pulls x up on fast attack,
+which caps the regulated
+swing against mismatch} 3260 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=M21
 l=0.13u
 w=1u
@@ -909,13 +977,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1820 220 1820 200 {lab=vdd}
-C {lab_pin.sym} 1820 200 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 200 0 1 {name=l165 sig_type=std_logic lab=vdd}
 N 1820 280 1820 300 {lab=en_b}
-C {lab_pin.sym} 1820 300 0 1 {name=l154 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1820 300 0 1 {name=l166 sig_type=std_logic lab=en_b}
 N 1780 250 1760 250 {lab=en}
-C {lab_pin.sym} 1760 250 0 0 {name=l155 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1760 250 0 0 {name=l167 sig_type=std_logic lab=en}
 N 1820 250 1900 250 {lab=vdd}
-C {lab_pin.sym} 1900 250 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 250 0 1 {name=l168 sig_type=std_logic lab=vdd}
 T {enable inverter} 1760 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 250 0 0 {name=M22
 l=0.13u
@@ -931,11 +999,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 2120 220 2120 200 {lab=en_b}
-C {lab_pin.sym} 2120 200 0 1 {name=l157 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2120 200 0 1 {name=l169 sig_type=std_logic lab=en_b}
 N 2120 280 2120 300 {lab=vss}
-C {lab_pin.sym} 2120 300 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 300 0 1 {name=l170 sig_type=std_logic lab=vss}
 N 2080 250 2060 250 {lab=en}
-C {lab_pin.sym} 2060 250 0 0 {name=l159 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2060 250 0 0 {name=l171 sig_type=std_logic lab=en}
 N 2120 250 2200 250 {lab=vss}
-C {lab_pin.sym} 2200 250 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 250 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {enable inverter} 2060 320 0 0 0.25 0.25 {}

@@ -30,8 +30,8 @@ Four effects added up.
 3. The start current was the same at every corner. It was too large at
    ff_cold, where the tone grows in 2 ns, and too small at ss_hot, where the
    integrator then wound up while the tone was still absent.
-4. The fast attack also reset the integrator node x, so every overshoot was
-   followed by an undershoot to the tail floor.
+4. The fast attack also reset the integrator node x hard, so every
+   overshoot was followed by an undershoot to the tail floor.
 
 Fix
 ---
@@ -39,12 +39,12 @@ Fix
 The amplitude references run whether or not the band is enabled. The
 tail-line diodes and floors are three times wider and carry no decoupling
 capacitor, so a line settles in about 1 ns. The trim, its limit and the
-start current scale with them. The fast attack cuts the trim and leaves x
-alone. A PMOS from vdd, biased from vamp (M58),
+start current scale with them. The fast attack cuts the trim and pulls x
+up through a 1 um by 1 um PMOS. A PMOS from vdd, biased from vamp (M58),
 takes part of the start current away at high supply, where the fast corner
-needs less, and is off at 1.08 V. The integrator is a 0.6 pF capacitor behind
-a 52 kohm zero, which damps the envelope ring at ss_cold and still lets the
-loops settle within the loop bench's 30 ns.
+needs less, and is off at 1.08 V. The integrator keeps its first values
+(0.15 pF behind 21 kohm), because larger ones that damped the envelope ring
+at ss_cold left the loops unsettled in the loop bench.
 
 Results, and what is still missed, are listed in the README and in the
 pending list. Both bands from off now settle without the undershoot, and the
@@ -94,8 +94,15 @@ present one.
    still peaked at 0.40 V, and at ss_cold a band alone relaxed on and off
    by 6 to 10 dB after each tune step (tune bench), so the buffer was
    removed. The 1 pF integrator of attempt 6 left the loop bench's gains
-   still moving after 30 ns at three corners, so the design as it stands
-   uses 0.6 pF behind 52 kohm, with which the loop bench settles at tt.
+   still moving after 30 ns at three corners, and 0.6 pF behind 52 kohm
+   still at ss_cold and ff_cold, with the main bench's ten mismatch samples
+   spread to 6.5 dB (whole sign-off runs). The design as it stands keeps the
+   first integrator, 0.15 pF behind 21 kohm. Without the pull-up of x on
+   fast attack, which attempts 5 and 6 had dropped, the main bench's ten
+   mismatch samples at tt spread to 7.0 dB against 5.4 dB with it, because
+   the pull-up caps a loop whose integrator balance mismatch has moved
+   above the fast-attack threshold (scratch sign-off runs of the main bench
+   with samples).
 
 A band added to the running other band at the hardest corner is the case
 still out of reach. A start sequenced by band, or a start current that rises

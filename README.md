@@ -178,34 +178,35 @@ from a 25 uA line through rppd, so the detector's threshold drops out and
 the balance lies where the gate swing is sqrt(2) times the threshold. The
 drains reach the detector through a cap_cmim divider of one half, so the
 other tone's share on the drains enters squared. The difference current
-charges an integrator that sets a PMOS trim current into the band's tail
-line on top of a 25 uA floor (0.3 mA of tail). The trim is limited to eight
-times the replica current, is cut while the fast-attack comparator sees the
-detector 2% over the replica, and starts from a mirror of the threshold
-line when the band is enabled. The references run whether or not the band
-is enabled, so the detector is settled at the enable edge. Each loop draws
-0.31 mA from vdd at tt besides the trim, over the plan's 0.3 mA, and 0.38 mA
-while its band is off, because the references and the start mirror stay on
-(operating point of the cell with the bias block and the trim held off, tt,
-schematic).
+charges an integrator (0.15 pF behind a 21 kohm zero) that sets a PMOS trim
+current into the band's tail line on top of a 75 uA floor (0.3 mA of
+tail). The tail line's diode is wide and carries no decoupling capacitor, so
+the line follows the trim in about 1 ns. The trim is limited to 36 times the
+replica current. While the fast-attack comparator sees the detector 2%
+over the replica, the trim is cut and the integrator node is pulled up. When the band is enabled
+the trim starts from a mirror of the threshold line (100 uA into the start
+diode), less the current of a PMOS biased from vamp that conducts only at
+high supply, because the fast corner needs less start current. The
+references run whether or not the band is enabled, so the detector is
+settled at the enable edge.
 
 The regulated drain amplitudes at mid-tune with both bands started from
 off are listed below (scratch copy of the main bench with the drains saved,
-40 ns, schematic; single-ended, mean over the last 4 ns).
+40 ns, on the design as committed, schematic; single-ended, over the last
+2 ns).
 
 | Corner | Low core | High core | First circuit open loop, low and high (startup bench) |
 | --- | --- | --- | --- |
-| tt | 0.232 V | 0.206 V | 0.28 and 0.38 V |
-| ss_hot | 0.165 V | 0.153 V | 0.15 and 0.20 V |
-| ss_cold | 0.14 to 0.25 V, ringing | 0.17 to 0.21 V | not recorded |
-| ff_cold | 0.261 V | 0.236 V | 0.51 and 0.76 V |
+| tt | 0.237 V | 0.212 V | 0.28 and 0.38 V |
+| ss_hot | 0.183 V | 0.167 V | 0.15 and 0.20 V |
+| ss_cold | 0.207 V, still falling slowly | 0.185 V | not recorded |
+| ff_cold | 0.269 V | 0.243 V | 0.51 and 0.76 V |
 
-At ss_cold the low core's envelope rings with a period near 8 ns and had
-not settled at 40 ns, so the loop's phase margin is short at that corner.
-At ss_hot the trim reaches its limit and the integrator node leaves the
-cascodes' range, so both tones sit under the 0.20 V floor of the plan's
-window. The high tone sits under the low one at every corner because the
-low tone's share on the high drains adds to the high detector's reading.
+The spread is 1.5 to 1 against 5 to 1 open loop. At ss_hot the trim reaches
+its limit, so both tones sit under the 0.20 V floor of the plan's window.
+At ss_cold the envelopes ring once after the start and then drift for tens
+of ns. The high tone sits under the low one at every corner because the low
+tone's share on the high drains adds to the high detector's reading.
 
 ## 5. Verification
 
@@ -223,11 +224,18 @@ The benches are listed below.
 | Bench | Runs | Figures |
 | --- | --- | --- |
 | main | concurrent from off, both tunes 0.6 V, nominal codes, 50 ns | weaker_tone_dbm, tone_diff_db, imd_rejection_db, spur_rejection_db, power_mw, f_lo_ghz, f_hi_ghz |
-| tune | each band alone stepping its four codes in one 73 ns run, then each band's best code pairs concurrent, two pairs a 97 ns run | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, bank_node_low_v, pairs used, coexistence table |
-| startup | mid-tune: low then high added at 24 ns, high then low added, both from off; the hardest rectangle corner (5.3 with 6.6 GHz) reached by a tune search in short looks, then the same three sequences, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v, corner_margin_mhz, hard-corner tone power, balance and intermodulation |
+| tune | up to three screens, each band alone at tune 0 and tune max with its codes applied while the band is off; then the best pair from off at an in-band set point and through the four tune corners, 100 ns | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, tune_imd_rejection_db, bank_node_low_v, pairs used, coexistence table |
+| startup | mid-tune: low then high added at 24 ns, high then low added, both from off, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
+| hard | the hardest rectangle corner (5.3 with 6.6 GHz) reached by a tune search in short looks, then both bands from off there | corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, t90_con_ns, vgd_peak_v, bank_low_v |
+| hard_add | the same search, then low then high added and high then low added at the point found, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
 | rect | the other three rectangle corners, each searched and started from off | t90_con_ns, corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, vgd_peak_v, bank_low_v |
-| aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 26 ns and back at 42 ns, 58 ns | settle_ns, overshoot_pct, per-edge figures |
+| aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 50 ns and back at 71 ns, 99 ns | settle_ns, overshoot_pct, per-edge figures |
 | loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing, 30 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
+
+The gate-loop gain is the largest real part of the differential gate-loop
+return ratio over 12 to 30 GHz, with both amplitude-loop states. It equals
+the gain where the locus crosses zero phase, and bounds it from above where
+the locus never reaches zero phase.
 
 The sign-off command `signoff` is a tool that the project needs. It runs
 every bench at the four corners of the specification (tt, ss_hot, ss_cold,
