@@ -225,24 +225,25 @@ is dropped. The note on mode competition in the failure notes gives the runs.
 3. Status at typical
 ====================
 
-The figures below are from the whole sign-off run at tt, on the schematic,
-with the amplitude loops in place. The README gives the other corners.
+The figures below are from the whole sign-off run of the README, on the
+schematic, with the amplitude loops in place.
 
-D1. The peak gate-drain voltage is 1.67 V in the startup bench and 1.59 V in
-the tune bench at tt, and 2.23 V and 2.08 V at ff_cold. The regulated swing
-keeps it under the rating once the loops settle, and the excess comes from
-the start-up overshoot before the fast attack acts, so rows vgd_peak and
-vgd_peak_startup are unmet and listed.
+D1. The peak gate-drain voltage is 1.43 V in the tune bench and 1.31 V in
+the startup bench at tt. At ff_cold it reaches 1.66 and 1.74 V, and 1.87 V
+when a band is added to the running other band at the hardest corner,
+because that band winds its loop up while the running tone holds it off and
+then overshoots. Rows vgd_peak, vgd_peak_startup and vgd_peak_hard_add are
+listed.
 
-D3. With both loops running, the loop bench gives the starting tone a gain
-of 3.21 at tt and 1.79 at ss_hot against the other tone at its running
-swing, because the starting tone's loop drives its trim to the top while its
-tone is small. Each band added to the running other starts at mid-tune, but
-the start-up rows miss their 20 ns at most corners because the envelopes
-overshoot and ring before they settle.
+D3. The loop bench gives the starting tone a gain of 3.80 at tt and 1.96 at
+ss_hot against the other tone at its running swing. At ff_cold the start
+relief leaves the starting core's trim still rising at the end of the
+30 ns run, so the bench prints no figure there and row loop_gain is listed.
+Each band added to the running other band starts at mid-tune, but late, so
+row startup_con misses its 20 ns at three corners.
 
 R6. The drains' common-mode line is gone, and the strongest other line sits
-25.1 dB or more under the weaker tone at every corner (main bench). The
-differential gate-loop return ratio never reaches zero phase in 12 to
-30 GHz, with a largest value of 0.81 at tt near -169 degrees, so row
-gate_loop_gain prints no figure and is listed.
+25.2 dB or more under the weaker tone at every corner (main bench). The
+gate-loop gain, taken as the largest real part of the return ratio in 12
+to 30 GHz, is 0.028 to 0.037 where the loop bench settles. The largest
+return ratio, 0.95 at tt, lies near -171 degrees.

@@ -30,10 +30,33 @@ Fix
 
 The upper tap of the varactor-bias divider (R3 in bias) grew from 4.1 to
 7.4 kohm, which raises vvar by about 0.16 V and keeps the varactors in
-accumulation at tune 0 at every corner. The bank step of the low band's bit
-0 was cut from 0.25 to 0.21 pF, so that its code 1 keeps the top of the band
-at ss_cold with the high tune at 0.
+accumulation at tune 0 at every corner. Bit 0 of the low bank dropped from
+0.25 to 0.21 pF, so that code 1 keeps the top of the band at ss_cold with
+the high tune at 0, and bit 0 of the high bank from 0.12 to 0.08 pF, so
+that code 1 sits on the high band. Each code now spans 24 to 34% of its
+centre (lo_range).
 
-A first step of 0.08 V on vvar, with bit 0 of the high bank raised to
-0.14 pF, brought the misses at ff_cold to +78 MHz (low) and -32 MHz (high),
-and left ss_cold with the low band 6 MHz short at the top.
+Attempts
+--------
+
+The high band's cover is still missed after the three attempts below (tune
+bench, schematic).
+
+1. vvar raised by 0.08 V and bit 0 of the high bank raised to 0.14 pF: low
+   band +78 MHz and high band -32 MHz at ff_cold, low band 6 MHz short at
+   the top at ss_cold.
+2. vvar raised by 0.16 V, with the same banks: both bands covered at
+   ff_cold (+150 and +31 MHz), but at ss_cold and ss_hot the high tone
+   faded in some windows, so the high cover was undecided there.
+3. The design as it stands: the high band is covered by 99 MHz at ss_cold
+   and 109 MHz at ss_hot in a bench run, and misses by 3 MHz at ff_cold in
+   the whole sign-off run. At tt and ss_hot in that run the high tone
+   stopped with the low tune at its top (5.40 and 5.35 GHz) and the high
+   tune at 0, so the cover was undecided. Those two tones lie 1.24 apart,
+   the ratio of the rectangle's hardest corner, with the low tone outside
+   its band.
+
+The cover takes the other band's code that suits it, but the tune bench
+runs only the pair of the two best single-band codes. A high cover taken
+with the low band at a higher code, whose tune range ends lower, would keep
+the two tones further apart.

@@ -128,8 +128,9 @@ the weaker tone, at 11.86 GHz (f_lo + f_hi) at tt. The gate-drain peak follows
 the amplitude loops' start-up overshoot, which exceeds the rating at ff_cold.
 
 The coarse bank's differential admittance was run once with each bit off
-and on (`make bank-q`, tt, schematic). The capacitance and Q seen between
-each core's drains are listed below.
+and on (`make bank-q`, tt, schematic), on the banks before bit 0 was cut to
+0.21 pF (low) and 0.08 pF (high). The capacitance and Q seen between each
+core's drains are listed below.
 
 | Code | core_lo at 5.1 GHz | core_hi at 6.9 GHz |
 | --- | --- | --- |
@@ -302,10 +303,15 @@ SIGNOFF OPEN slatone (not signed off): 2 passed; open: spec; not applicable: log
 
 `signoff/pending` lists what is not met or not built: the rows above marked
 unmet, the model bench and its rows, the drawn and extracted cores with their
-configurations of kind analog, the model and layout faults, intermodulation
-at the tune corners, the amplitude window at ss_hot and ss_cold, the startup
-bench's split, and the crossing runs' misses. The tank-noise sources are
-sized from the tanks' parallel resistance in the resonance script, not from a
-.noise run, which has not been made yet. A coarse code changed while its band
-runs has not been simulated on its own; the tune bench's code steps show its
-bank-node excursion.
+configurations of kind analog, the model and layout faults, the amplitude
+window at ss_hot, and the crossing runs, which were made on the design
+before the tail-line and varactor-bias changes and have not been run again.
+The main open design problem is a band added to the running other band at
+the hardest rectangle corner, which starts late and overshoots (failure note
+on the amplitude loop's start-up). The tank-noise sources are sized from the
+tanks' parallel resistance in the resonance script, not from a .noise run,
+which has not been made yet. A coarse code changed while its band runs has
+not been simulated. After a bit is turned off with its band off, its nodes
+take tens of ns to return to vbank, and a restart 8 ns later pulled them to
+-0.27 V at tt (scratch run of the tune bench), so the tune bench turns bits
+only on within a run.
