@@ -81,51 +81,62 @@ marked unmet stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | Worst (corner) | Status |
 | --- | --- | --- | --- | --- |
-| concurrent_typ, weaker tone | at least -15 dBm | -10.33 dBm | tt only | met |
-| tone_power | at least -15 dBm | -10.33 dBm | -13.72 dBm (ss_hot) | met |
-| balance | at most 6 dB | 1.37 dB | 1.38 dB (ss_cold) | met |
-| balance_mismatch, 10 samples | at most 6 dB | | 3.10 dB (sample 3) | met |
-| imd | at least 20 dB | 37.2 dB | 33.4 dB (ff_cold) | met |
-| power | at most 36 mW | 24.67 mW | tt only | met |
-| loop_gain | at least 1 | 3.21 | 1.79 (ss_hot) | met |
-| lo_band | at least 0 MHz | 69.4 MHz | 18.0 MHz (ff_cold) | met |
-| hi_band | at least 0 MHz | undecided | -140.0 MHz (ss_hot) | unmet |
-| lo_range (stretch) | at least 15% | 28.1% | 24.6% (ff_cold) | met |
-| startup_lo | at most 20 ns | 23.0 ns (window end) | 23.0 ns (tt, ss_cold, ff_cold) | unmet |
-| startup_hi | at most 20 ns | 10.8 ns | 23.0 ns (ss_cold, ff_cold) | unmet |
-| startup_con | at most 20 ns | 22.95 ns | 46.95 ns (ss_cold) | unmet |
-| vgd_peak | at most 1.65 V | 1.59 V | 2.08 V (ff_cold) | unmet |
-| vgd_peak_startup | at most 1.65 V | 1.67 V | 2.23 V (ff_cold) | unmet |
-| tune_tone_power (own) | at least -15 dBm | -16.6 dBm | -31.1 dBm (ss_cold) | unmet |
-| tune_balance (own) | at most 6 dB | 7.5 dB | 20.3 dB (ss_cold) | unmet |
-| spur_rejection (own) | at least 20 dB | 25.7 dB | 25.1 dB (ss_hot) | met |
-| gate_loop_gain (own) | at most 0.5 | no zero-phase crossing | largest return ratio 1.37 at -169 degrees (ff_cold) | unmet |
-| bank_node_startup (own) | at least -0.2 V | -0.097 V | -0.105 V (ff_cold) | met |
-| bank_node_rect (own) | at least -0.2 V | -0.097 V | -0.097 V (tt) | met |
-| bank_node_tune (own) | at least -0.2 V | -0.47 V | -0.47 V (tt) | unmet |
-| rect_corner_hard (own) | at least 0 MHz | 20.0 MHz | -68.1 MHz (ff_cold) | unmet |
-| rect_tone_power_hard (own) | at least -15 dBm | -11.9 dBm | -15.31 dBm (ss_hot) | unmet |
-| rect_balance_hard (own) | at most 6 dB | | 4.13 dB (ss_hot) | met |
-| rect_imd_hard (own) | at least 20 dB | | 33.1 dB (ss_cold) | met |
-| rect_con (own) | at most 20 ns | 18.3 ns | 38.95 ns (ss_cold) | unmet |
-| rect_corner (own) | at least 0 MHz | 25.7 MHz | 19.3 MHz (ff_cold) | met |
-| rect_tone_power (own) | at least -15 dBm | -10.5 dBm | -15.76 dBm (ss_hot) | unmet |
-| rect_balance (own) | at most 6 dB | 1.53 dB | 3.04 dB (ss_hot) | met |
-| rect_imd (own) | at least 20 dB | 26.2 dB | 26.2 dB (tt) | met |
-| vgd_peak_rect (own) | at most 1.65 V | 1.73 V | 2.25 V (ff_cold) | unmet |
-| aac_settle_ns (own) | at most 5 ns | no figure | 15.3 ns (ss_cold) | unmet |
-| aac_overshoot_pct (own) | at most 10% | no figure | 436% (ss_cold) | unmet |
+| concurrent_typ, weaker tone | at least -15 dBm | -10.24 dBm | tt only | met |
+| tone_power | at least -15 dBm | -10.2 | -13.0 dBm (ss_hot) | met |
+| lo_band | at least 0 MHz | 96.5 | 51.0 MHz (ss_hot) | met |
+| lo_range (stretch) | at least 15% | 34.6% | 30.2% (ff_cold) | met |
+| hi_band | at least 0 MHz | undecided | -3.0 MHz (ff_cold), undecided at tt and ss_hot | unmet |
+| balance | at most 6 dB | 1.38 | 1.5 dB (ss_cold) | met |
+| balance_mismatch, 10 samples | at most 6 dB | | 5.39 dB (sample 2) | met |
+| imd | at least 20 dB | 36.6 | 33.0 dB (ff_cold) | met |
+| startup_lo | at most 20 ns | 11.8 ns | 11.8 ns (tt) | met |
+| startup_hi | at most 20 ns | 12.6 ns | 12.6 ns (tt) | met |
+| startup_con | at most 20 ns | 22.95 ns (window end) | 22.95 ns (tt, ss_cold, ff_cold) | unmet |
+| loop_gain | at least 1 | 3.80 | 1.96 (ss_hot), no figure at ff_cold | unmet |
+| vgd_peak | at most 1.65 V | 1.43 | 1.66 V (ff_cold) | unmet |
+| vgd_peak_startup | at most 1.65 V | 1.31 | 1.74 V (ff_cold) | unmet |
+| power | at most 36 mW | 25.4 mW | tt only | met |
 | pn_lo, pn_hi, pn_lo_stretch, model_agree | model | | | not built |
+| tune_tone_power (own) | at least -15 dBm | -9.57 | -11.2 dBm (ss_hot) | met |
+| tune_balance (own) | at most 6 dB | 1.3 | 1.3 dB (tt) | met |
+| tune_imd (own) | at least 20 dB | 34.6 | 30.4 dB (ss_cold) | met |
+| bank_node_startup (own) | at least -0.2 V | -0.0739 | -0.0819 V (ss_cold) | met |
+| hard_startup_lo (own) | at most 20 ns | 8.5 | 23.0 ns (ss_cold) | unmet |
+| hard_startup_hi (own) | at most 20 ns | 23.0 ns (window end) | 23.0 ns (tt, ss_hot) | unmet |
+| hard_startup_con (own) | at most 20 ns | 16.3 | 21.7 ns (ss_cold) | unmet |
+| hard_startup_add (own) | at most 20 ns | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
+| vgd_peak_hard (own) | at most 1.65 V | 1.29 | 1.59 V (ff_cold) | met |
+| vgd_peak_hard_add (own) | at most 1.65 V | 1.5 | 1.87 V (ff_cold) | unmet |
+| bank_node_hard (own) | at least -0.2 V | -0.0563 | -0.0788 V (ss_cold) | met |
+| bank_node_hard_add (own) | at least -0.2 V | -0.0674 | -0.0797 V (ss_cold) | met |
+| rect_corner_hard (own) | at least 0 MHz | -43.9 | -130.6 MHz (ss_hot) | unmet |
+| rect_tone_power_hard (own) | at least -15 dBm | -11.8 | -14.5 dBm (ss_hot) | met |
+| rect_balance_hard (own) | at most 6 dB | 3.24 | 3.83 dB (ss_hot) | met |
+| rect_imd_hard (own) | at least 20 dB | 33.4 | 32.8 dB (ss_cold) | met |
+| rect_con (own) | at most 20 ns | 13.3 | 39.0 ns (ss_cold) | unmet |
+| rect_corner (own) | at least 0 MHz | 23.1 | 17.0 MHz (ff_cold) | met |
+| rect_tone_power (own) | at least -15 dBm | -10.5 | -13.3 dBm (ss_hot) | met |
+| rect_balance (own) | at most 6 dB | 1.65 | 1.76 dB (ss_cold) | met |
+| rect_imd (own) | at least 20 dB | 27.2 | 27.2 dB (tt) | met |
+| vgd_peak_rect (own) | at most 1.65 V | 1.34 | 1.64 V (ff_cold) | met |
+| bank_node_rect (own) | at least -0.2 V | -0.0671 | -0.0834 V (ss_cold) | met |
+| aac_settle_ns (own) | at most 5 ns | no figure | no figure at any corner | unmet |
+| aac_overshoot_pct (own) | at most 10% | no figure | no figure at any corner | unmet |
+| bank_node_tune (own) | at least -0.2 V | -0.0544 | -0.0773 V (ss_cold) | met |
+| spur_rejection (own) | at least 20 dB | 26.3 | 25.2 dB (ss_cold) | met |
+| gate_loop_gain (own) | at most 0.5 | 0.034 | 0.037 (ss_cold), no figure at ff_cold | unmet |
 
-At mid-tune and nominal codes the main bench puts the low tone at 5.028 GHz
-and the high tone at 6.833 GHz at tt. Both bands started from off at every
-corner of the in-band rectangle at every process corner, except that the
-tune search did not reach the hardest corner (5.3 with 6.6 GHz) at ss_hot
-and ff_cold, so that corner was started from off only at tt and ss_cold.
-No sequenced start was built. The drain common-mode line near 21.5 GHz is
-gone, and the strongest other line at any output sits 25.1 to 25.9 dB under
-the weaker tone, at 11.86 GHz (f_lo + f_hi) at tt. The gate-drain peak follows
-the amplitude loops' start-up overshoot, which exceeds the rating at ff_cold.
+At mid-tune and nominal codes the main bench puts the low tone at 4.975 GHz
+and the high tone at 6.777 GHz at tt. Both bands start from off at the other
+three rectangle corners at every process corner, and at the hardest corner
+(5.3 with 6.6 GHz) the search reaches it only at ss_cold, falling 8.7 to
+130.6 MHz short elsewhere. A band added to the running other band at the
+hardest corner starts late at every corner, and its overshoot at ff_cold
+exceeds the rating. No sequenced start was built. The strongest line other
+than the tones and their harmonics sits 25.2 to 26.3 dB under the weaker
+tone at any output (main bench). With the high tune at 0 and the low tune
+at its top the high tone stops at tt and ss_hot, so the high cover is
+undecided there.
 
 The coarse bank's differential admittance was run once with each bit off
 and on (`make bank-q`, tt, schematic), on the banks before bit 0 was cut to
@@ -281,23 +292,18 @@ corner in one pool of runs.
 
 | Bench | Transient at one corner | Seconds a corner |
 | --- | --- | --- |
-| main | one 50 ns run, and 10 mismatch samples at tt | 115 to 126, samples 86 to 106 |
-| loop | AC sweeps and twelve 30 ns runs | 548 to 594 |
-| tune | two 73 ns single-band runs and 97 ns concurrent runs | 504 to 586 |
-| startup | search looks and six sequences of 47 ns | 616 to 762 |
-| rect | three corners, each searched and started | 371 to 512 |
-| aac | two searched points with an ibias step, 58 ns each | 399 to 464 |
+| aac | search looks, then two points with an ibias step, 99 ns each | 509 to 552 |
+| loop | AC sweeps and twelve 30 ns runs | 501 to 529 |
+| tune | up to three screens and one concurrent run, at most 100 ns each | 393 to 441 |
+| rect | three corners, each searched and started | 335 to 383 |
+| hard_add | search looks and two sequences of 47 ns | 283 to 430 |
+| hard | search looks and one record from off | 147 to 346 |
+| startup | three sequences of 47 ns | 183 to 193 |
+| main | one 50 ns run, and 10 mismatch samples at tt | 81 to 84, samples 78 to 89 |
 
-The spec check took 1630 s and the planted fault's rerun 105 s. The startup
-bench passes 10 minutes at ss_hot, ss_cold and ff_cold, so it should be split
-into its mid-tune and hardest-corner parts, and the loop bench is close to
-the limit. The whole `.ci/run` on a fresh clone with an empty HOME took
-27 min 12 s on 8 cores (sign-off 1564 s, of which the spec check 1482 s and
-the fault's rerun 81 s), and gave the same figures as section 3. Its last sign-off line was:
-
-```
-SIGNOFF OPEN slatone (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
+The spec check took 1770 s and the planted fault's rerun 106 s, 31 min 16 s
+in all, with the last aac runs sharing the machine with the start of the CI
+run.
 
 ## 8. Open items
 
