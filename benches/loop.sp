@@ -8,7 +8,7 @@
 
 .param vdd=1.2 vtune_max=1.2
 .param aac_lo=0 aac_hi=0
-.csparam t_settle=30n
+.csparam t_settle=45n
 
 * ============================================================================
 * Circuit with both loops opened at the pair gates
@@ -133,13 +133,14 @@ alterparam f_hi=$f_hi_found
 echo "f_lo_loop_hz = $f_lo_found"
 echo "f_hi_loop_hz = $f_hi_found"
 
-* swept tone through its running swing, both amplitude loops still on. The
-* loops settle within about 20 ns of the start (scratch start of the main
-* bench at tt, schematic), ahead of the last two 4 ns windows that the post
-* script compares.
+* swept tone through its running swing, both amplitude loops still on. At
+* ff_cold the running core's loop still rings by about 5% of gain at 30 ns
+* and settles by about 40 ns (scratch 60 ns runs, schematic), so each run
+* lasts 45 ns and the sweep takes four swings to stay within the bench's
+* time.
 foreach mode 0 1
   alterparam mode=$mode
-  foreach big 0.3 0.6 0.9 1.2 1.5 1.8
+  foreach big 0.6 1.0 1.4 1.8
     alterparam b_big=$big
     reset
     tran 2p $&t_settle 0 2p
