@@ -104,6 +104,25 @@ present one.
    above the fast-attack threshold (scratch sign-off runs of the main bench
    with samples).
 
+8. The fast-attack comparator's mirrors four times wider (M17 24 um, M18
+   8.16 um), so that its output slews four times faster into the trim
+   switch's gate. The low band added to the running high band at mid-tune
+   then trips the fast attack about 1 ns sooner, but the envelope still
+   peaks at 0.44 V against 0.44 V before (scratch copy of the startup
+   bench's hi_then_lo sequence at ff_cold, schematic). The low tone only
+   starts once its tail line has ramped from 0.31 to 0.41 V against the
+   running high tone, about 0.07 V over what holds it once it runs, and it
+   then grows from 0.1 to 0.43 V in 2.5 ns, before the detector's output
+   has moved. The overshoot is set by that start hysteresis rather than
+   by the comparator, so the mirrors were left as they were.
+9. The integrator's charging mirrors four times wider on both sides (M5
+   and M5c, M14 and M14c), so that the trim ramps four times faster. The
+   same sequence then starts the low tone 4 ns after its enable instead of
+   11 ns, but the envelope peaks at 0.54 V and then rings with a period of
+   about 8 ns to the end of the 23 ns window (scratch copy of the startup
+   bench's hi_then_lo sequence at ff_cold, schematic). The mirrors were
+   left as they were.
+
 A band added to the running other band at the hardest corner is the case
 still out of reach. A start sequenced by band, or a start current that rises
 while the other band runs, are the next steps.

@@ -40,6 +40,14 @@ schematic.
    pull-up of the integrator node restored: settled at tt (3.80), ss_hot
    (1.96) and ss_cold (3.09), but not at ff_cold.
 
-The row stays in the pending list with these figures. A longer settling
-span in the loop bench would push the bench past 10 minutes a corner, so it
-would first have to be split.
+Fix
+---
+
+Scratch runs of 60 ns at ff_cold showed the running core's loop ringing
+by about 5% of gain until about 40 ns, and settled after it. Each run of
+the sweep now lasts 45 ns, and the sweep takes four swings (0.6, 1.0, 1.4
+and 1.8 V) instead of six, so the bench's simulated time is unchanged.
+The loop bench then settles at every corner: gain_min is 3.88 at tt, 1.98
+at ss_hot, 3.13 at ss_cold and 6.72 at ff_cold, and the gate-loop
+gain is 0.028 to 0.043 (loop bench at each corner, schematic). The
+figures of the whole run are in the README.

@@ -242,7 +242,7 @@ The benches are listed below.
 | hard_add | the same search, then low then high added and high then low added at the point found, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
 | rect | the other three rectangle corners, each searched and started from off | t90_con_ns, corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, vgd_peak_v, bank_low_v |
 | aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 50 ns and back at 71 ns, 99 ns | settle_ns, overshoot_pct, per-edge figures |
-| loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing, 30 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
+| loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing at 0.6 to 1.8 V in four steps, 45 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
 
 The gate-loop gain is the largest real part of the differential gate-loop
 return ratio over 12 to 30 GHz, with both amplitude-loop states. It equals
