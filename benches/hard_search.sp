@@ -14,7 +14,8 @@
 * 2       both         t_en          t_en          look + t_tones
 *
 * The search runs order 2. The hard bench writes its record from off, and
-* the hard_add bench runs orders 0 and 1 at the point it chose. Each span
+* the hard_add_hi and hard_add_lo benches run orders 0 and 1 at the point
+* it chose, one a bench so that each stays within its time. Each span
 * after an edge outlasts the 20 ns start-up limit by a few ns, so a tone
 * that never settles is timed past the limit.
 .param t_en=1n t_add=24n t_after=23n t_edge=100p
@@ -95,10 +96,10 @@ set look_next  = 4e-9
 set look_last  = 32e-9
 set t_count    = 6e-9
 set t_tones    = 20e-9
-set steps      = 5
-set aim        = 45e6
+set steps      = 7
+set aim        = 25e6
 set near_min   = 10e6
-set near_max   = 80e6
+set near_max   = 50e6
 compose band_low  values 4.0e9 6.0e9
 compose band_high values 6.0e9 8.5e9
 
@@ -119,6 +120,9 @@ compose good_code values 0 0
 compose good_tune values 0 0
 compose good_freq values 0 0
 compose blocked   values 0 0
+compose pair_code values 0 0
+compose pair_tune values 0 0
+let paired = 0
 compose best_code values $guess_code_lo[$corner] $guess_code_hi[$corner]
 compose best_tune values $guess_tune_lo[$corner] $guess_tune_hi[$corner]
 let best_score = 1e12
@@ -197,6 +201,9 @@ while step lt $steps
   * ------------------------------------------------------------------
   * Step of each band
   * ------------------------------------------------------------------
+  * A point at or beyond the corner in both bands scores ahead of any
+  * point short of it, however near, because the corner rows ask for
+  * the tones at or beyond the corner.
   * A band with a tone follows the secant towards its aim, and a tune
   * beyond the DAC's range takes the next code towards it. The varactor
   * is steep near 0 V and flat near the top, so a secant far from that
@@ -207,7 +214,7 @@ while step lt $steps
   let margin = sense*(freq - edge)
   let near = tone and (margin ge $near_min) and (margin le $near_max)
   let distance = ($near_min - margin)*(margin lt $near_min) + (margin - $near_max)*(margin gt $near_max)
-  let score = vecmax(distance*tone) + 1e9*(2 - tone[0] - tone[1])
+  let score = vecmax(distance*tone) + 1e9*(2 - tone[0] - tone[1]) + 5e8*(vecmin(margin) lt 0)
   echo search $corners[$corner] step $&step code $&code tune $&tune freq $&freq tone $&tone look $look
   if score lt best_score
     let best_score = score
@@ -249,6 +256,18 @@ while step lt $steps
     let back_code = good_code*good + 2*(1 - good)
     let next_tune = estimate*tone + back_tune*(1 - tone)
     let next_code = next_code*tone + back_code*(1 - tone)
+
+    * A tone lost after a step usually follows the other band's move, so
+    * both bands go halfway back to the last point that held both tones.
+    let both = tone[0]*tone[1]
+    let back_both = paired*(1 - both)
+    let pair_back = (tune + pair_tune)/2*(pair_code eq code) + pair_tune*(pair_code ne code)
+    let next_tune = next_tune*(1 - back_both) + pair_back*back_both
+    let next_code = next_code*(1 - back_both) + pair_code*back_both
+    let pair_code = code*both + pair_code*(1 - both)
+    let pair_tune = tune*both + pair_tune*(1 - both)
+    let paired = paired or both
+
     let next_tune = next_tune*(next_tune gt 0)
     let next_tune = next_tune - (next_tune - $vmax)*(next_tune gt $vmax)
     let good = good or tone

@@ -25,12 +25,12 @@ def tones(time, lines, offset=0.0):
                         for freq, amplitude, phase in lines)
 
 
-def run_post(script, folder):
+def run_post(script, folder, *args):
     """A post script run as signoff runs it, on folder as $SIGNOFF_DIR."""
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", f"slatone.post.{script}"], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, "-m", f"slatone.post.{script}", *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=300)
 
 

@@ -10,78 +10,74 @@ from tests.records import (BANK_V, RUNNING, STRESS_V, TIMER_NS, default_shapes, 
 from tests.signals import assert_fails
 
 from slatone.measure import MeasureError
-from slatone.post.hard_add import figures, record_name
+from slatone.post.hard_add import ADDED, figures, record_name
 
-HARD    = {"code_lo": 1, "tune_lo_v": 0.5, "code_hi": 3, "tune_hi_v": 0.9}
-ADDED   = ("lo_then_hi", "hi_then_lo")
-CASES   = ("lo_alone", "hi_added_lo", "hi_added_hi", "hi_alone", "lo_added_hi", "lo_added_lo")
-ADDING  = ("hi_added_lo", "hi_added_hi", "lo_added_hi", "lo_added_lo")
-
-
-def bench_at_corner(folder, shapes=None, **options):
-    options.setdefault("stress", {"hi_then_lo": STRESS_V, "lo_then_hi": 0.9 * STRESS_V})
-    options.setdefault("bank", {"lo_then_hi": BANK_V, "hi_then_lo": 0.5 * BANK_V})
-    return write_bench(folder, record_name, shapes, setting=HARD, sequences=ADDED, **options)
+HARD   = {"code_lo": 1, "tune_lo_v": 0.5, "code_hi": 3, "tune_hi_v": 0.9}
+BANDS  = ("lo", "hi")
+ALONE  = {"lo": "hi_alone", "hi": "lo_alone"}
+ADDING = {"lo": ("lo_added_hi", "lo_added_lo"), "hi": ("hi_added_lo", "hi_added_hi")}
 
 
-def run_post(folder):
-    return signals.run_post("hard_add", folder)
+def bench_at_corner(folder, band, shapes=None, **options):
+    options.setdefault("stress", {ADDED[band]: STRESS_V})
+    options.setdefault("bank", {ADDED[band]: BANK_V})
+    return write_bench(folder, record_name, shapes, setting=HARD, sequences=(ADDED[band],),
+                       **options)
+
+
+def run_post(folder, *args):
+    return signals.run_post("hard_add", folder, *args)
 
 
 # ============================================================================
 # Figures
 # ============================================================================
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hard_add")
-    shapes = bench_at_corner(folder)
-    values, _ = figures(folder)
-    return shapes, values
+@pytest.fixture(scope="module", params=BANDS)
+def bench(request, tmp_path_factory):
+    band = request.param
+    folder = tmp_path_factory.mktemp(f"hard_add_{band}")
+    shapes = bench_at_corner(folder, band)
+    values, _ = figures(folder, band)
+    return band, shapes, values
 
 
-@pytest.mark.parametrize("case", CASES)
-def test_case_delay(bench, case):
-    shapes, values = bench
-    assert values[f"t90_{case}_ns"] == pytest.approx(expected_ns(shapes, case), abs=TIMER_NS)
+def test_case_delays(bench):
+    band, shapes, values = bench
+    for case in (ALONE[band], *ADDING[band]):
+        assert values[f"t90_{case}_ns"] == pytest.approx(expected_ns(shapes, case), abs=TIMER_NS)
 
 
 def test_headline_figures(bench):
-    shapes, values = bench
-    worst = max(expected_ns(shapes, case) for case in ADDING)
-    assert values["t90_lo_ns"] == pytest.approx(expected_ns(shapes, "lo_alone"), abs=TIMER_NS)
-    assert values["t90_hi_ns"] == pytest.approx(expected_ns(shapes, "hi_alone"), abs=TIMER_NS)
+    band, shapes, values = bench
+    alone = ALONE[band].split("_")[0]
+    worst = max(expected_ns(shapes, case) for case in ADDING[band])
+    assert values[f"t90_{alone}_ns"] == pytest.approx(expected_ns(shapes, ALONE[band]),
+                                                      abs=TIMER_NS)
+    assert f"t90_{band}_ns" not in values
     assert values["t90_con_ns"] == pytest.approx(worst, abs=TIMER_NS)
     assert values["vgd_peak_v"] == pytest.approx(STRESS_V, rel=1e-3)
     assert values["bank_low_v"] == pytest.approx(BANK_V, rel=1e-3)
     assert {name: values[name] for name in HARD} == pytest.approx(HARD)
-    assert "t90_both_lo_ns" not in values
+
+
+def test_post_prints_figures(tmp_path):
+    bench_at_corner(tmp_path, "lo")
+    result = run_post(tmp_path, "lo")
+    assert result.returncode == 0, result.stderr
+    assert "t90_con_ns" in signals.parse(result.stdout)
 
 
 # ============================================================================
 # Worst case
 # ============================================================================
 
-@pytest.mark.parametrize("case", ADDING)
-def test_worst_added(tmp_path, case):
+@pytest.mark.parametrize("band, case", [(band, case) for band in BANDS for case in ADDING[band]])
+def test_worst_added(tmp_path, band, case):
     extra_ns = 8.0 if case in RUNNING else 4.0
-    shapes = bench_at_corner(tmp_path, slowed(default_shapes(), case, extra_ns, 1.0))
-    values, _ = figures(tmp_path)
+    shapes = bench_at_corner(tmp_path, band, slowed(default_shapes(), case, extra_ns, 1.0))
+    values, _ = figures(tmp_path, band)
     assert values["t90_con_ns"] == pytest.approx(expected_ns(shapes, case), abs=TIMER_NS)
-
-
-@pytest.mark.parametrize("worse, better", [ADDED, ADDED[::-1]])
-def test_worst_stress(tmp_path, worse, better):
-    bench_at_corner(tmp_path, stress={worse: STRESS_V, better: 0.8 * STRESS_V})
-    values, _ = figures(tmp_path)
-    assert values["vgd_peak_v"] == pytest.approx(STRESS_V, rel=1e-3)
-
-
-@pytest.mark.parametrize("worse, better", [ADDED, ADDED[::-1]])
-def test_lowest_bank_node(tmp_path, worse, better):
-    bench_at_corner(tmp_path, bank={worse: BANK_V, better: 0.4 * BANK_V})
-    values, _ = figures(tmp_path)
-    assert values["bank_low_v"] == pytest.approx(BANK_V, rel=1e-3)
 
 
 # ============================================================================
@@ -89,19 +85,33 @@ def test_lowest_bank_node(tmp_path, worse, better):
 # ============================================================================
 
 def test_no_run_folder():
-    assert_fails(run_post(None), "SIGNOFF_DIR")
+    assert_fails(run_post(None, "lo"), "SIGNOFF_DIR")
 
 
-@pytest.mark.parametrize("sequence", ADDED)
-def test_missing_raw_file(tmp_path, sequence):
-    bench_at_corner(tmp_path)
-    (tmp_path / record_name(sequence)).unlink()
-    assert_fails(run_post(tmp_path), "no such raw file")
+@pytest.mark.parametrize("args", [(), ("both",), ("lo", "hi")])
+def test_no_added_band(tmp_path, args):
+    bench_at_corner(tmp_path, "lo")
+    assert_fails(run_post(tmp_path, *args), "no added band")
 
 
-def test_records_at_different_settings(tmp_path):
-    bench_at_corner(tmp_path)
+@pytest.mark.parametrize("band", BANDS)
+def test_missing_raw_file(tmp_path, band):
+    bench_at_corner(tmp_path, band)
+    (tmp_path / record_name(ADDED[band])).unlink()
+    assert_fails(run_post(tmp_path, band), "no such raw file")
+
+
+def test_record_of_the_other_band_is_not_read(tmp_path):
+    bench_at_corner(tmp_path, "hi")
     time, vectors = record("hi_then_lo", default_shapes(), setting={**HARD, "code_lo": 2})
     write_raw(tmp_path / record_name("hi_then_lo"), time, vectors)
-    with pytest.raises(MeasureError, match="hard_add_hi_then_lo.raw holds code_lo 2"):
-        figures(tmp_path)
+    values, _ = figures(tmp_path, "hi")
+    assert values["code_lo"] == pytest.approx(HARD["code_lo"])
+
+
+def test_record_at_another_setting_is_printed(tmp_path):
+    bench_at_corner(tmp_path, "lo")
+    time, vectors = record("hi_then_lo", default_shapes(), setting={**HARD, "code_lo": 2})
+    write_raw(tmp_path / record_name("hi_then_lo"), time, vectors)
+    values, _ = figures(tmp_path, "lo")
+    assert values["code_lo"] == pytest.approx(2)

@@ -1,13 +1,8 @@
 * ----------------------------------------------------------------------------
-* hard_add.sp  each band added at the hardest rectangle corner
+* hard_add_run.sp  one band added at the searched hardest corner
 * ----------------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../spice/xfmr.sp
-.include ../spice/slatone.sp
-.include harness.sp
-.include hard_search.sp
+* Included after hard_search.sp by hard_add_lo.sp and hard_add_hi.sp, whose
+* added_order picks the sequence of hard_search.sp's table.
 
 * ============================================================================
 * Sequences at the searched point
@@ -27,13 +22,12 @@ alterparam tune_lo = $&value
 let value = tune[1]
 alterparam tune_hi = $&value
 delete all
-foreach order 0 1
-  alterparam order = $order
-  reset
-  tran 2p 47n 0 2p
-  let index = $order + 1
-  write hard_add_{$sequences[$&index]}.raw $outputs $sources $stress
-  destroy all
-end
+setplot const
+let order = added_order
+alterparam order = $&order
+reset
+tran 2p 47n 0 2p
+let index = $&order + 1
+write hard_add_{$sequences[$&index]}.raw $outputs $sources $stress
+destroy all
 .endc
-.end
