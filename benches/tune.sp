@@ -43,7 +43,10 @@ rvdd  vdd_level 0 1meg
 * band's code 3 at tune 0 and code 0 at tune max, the ends of its tuning
 * range, are added where a screen has not run them. The best pair then runs
 * concurrently, started from off with each tune at a set point inside its
-* band and taken to the four tune corners in one run of 100 ns.
+* band and taken to the four tune corners in one run of 100 ns. Where the
+* best low code alone ends above 5.3 GHz, the best high code runs again
+* beside the next low code up, through the four tune corners in a second
+* concurrent run of 74 ns, and the high cover takes the better pair.
 *
 * Within a run a code only ever turns bits on. A bit turned off leaves its
 * nodes near 0 V to recharge to vbank through the rest resistor for tens of
@@ -496,6 +499,7 @@ foreach band 1 2
     let set_point = -0.35*ln(1 - share*(1 - exp(-$vmax/0.35)))
   end
   set best_{$band} = $best
+  set above_{$band} = $best_high
   set point_{$band} = "$&set_point"
 end
 echo tune best pair lo $best_1 hi $best_2, set points $point_1 and $point_2 V
@@ -545,5 +549,57 @@ echo tune concurrent run: lo code $best_1, hi code $best_2, to $stop s
 tran 2p $stop 0 2p
 write tune_con_1.raw $outputs $sources $stress
 destroy all
+
+* ----------------------------------------------------------------------------
+* High cover pair, concurrent
+* ----------------------------------------------------------------------------
+* The two tones compete when close: with vtune_lo at its top over 5.3 GHz
+* and vtune_hi at 0 the high tone of the best pair can stop (5.40 with
+* 6.6 GHz at tt, tune bench, schematic). The high cover takes the low code
+* that suits it, the best one's neighbour above when the best low code
+* alone ends above the band (its margin above, from the screens), so that
+* the low tone's top sits lower. The pair starts from off at both tunes 0,
+* then the high tune rises, then the low tune, then the high tune falls
+* while the high band is stopped, which adds the high band to the running
+* low band at the closest corner as in the run before. The codes stay as
+* set from the start.
+if ($above_1 gt 0) and ($best_1 lt 3)
+  let cover_code = $best_1 + 1
+  set cover_1 = "$&cover_code"
+  let lo0 = $vsup*($cover_1 - 2*floor($cover_1/2))
+  let lo1 = $vsup*floor($cover_1/2)
+  let hi0 = $vsup*($best_2 - 2*floor($best_2/2))
+  let hi1 = $vsup*floor($best_2/2)
+
+  let on = $t_en
+  let end_low = on + $t_both + $t_window
+  let end_hi_up = end_low + $t_up + $t_window
+  let end_top = end_hi_up + $t_up + $t_window
+  let hi_restart = end_top + $t_gap
+  let end_hi_down = end_top + $t_down + $t_window
+  let on_edge = on + $t_edge
+  let low_edge = end_low + $t_edge
+  let hi_up_edge = end_hi_up + $t_edge
+  let top_edge = end_top + $t_edge
+  let hi_restart_edge = hi_restart + $t_edge
+  set stop = "$&end_hi_down"
+
+  reset
+  alter @ven_lo[pwl] = [ 0 0 $&on 0 $&on_edge $vsup ]
+  alter @ven_hi[pwl] = [ 0 0 $&on 0 $&on_edge $vsup $&end_top $vsup $&top_edge 0
++ $&hi_restart 0 $&hi_restart_edge $vsup ]
+  alter @vtlo[pwl] = [ 0 0 $&end_hi_up 0 $&hi_up_edge $vmax ]
+  alter @vthi[pwl] = [ 0 0 $&end_low 0 $&low_edge $vmax $&end_top $vmax $&top_edge 0 ]
+  alter @vclo0[pwl] = [ 0 $&lo0 ]
+  alter @vclo1[pwl] = [ 0 $&lo1 ]
+  alter @vchi0[pwl] = [ 0 $&hi0 ]
+  alter @vchi1[pwl] = [ 0 $&hi1 ]
+  echo tune high cover run: lo code $cover_1 beside hi code $best_2, best lo code $best_1 ends $above_1 MHz above the band, to $stop s
+  tran 2p $stop 0 2p
+  write tune_con_2.raw $outputs $sources $stress
+  destroy all
+else
+  echo tune high cover run skipped: best lo code $best_1 ends $above_1 MHz above the band
+end
 .endc
 .end

@@ -494,6 +494,167 @@ def test_second_run_without_in_band_segment_fails(monkeypatch, capsys):
     assert any("con_2 has no in-band concurrent segment" in note for note in notes)
 
 
+# ============================================================================
+# High cover pair
+# ============================================================================
+# Where the best low code alone ends above 5.3 GHz, the bench runs the best
+# high code again beside the next low code up, from off at both tunes 0
+# through the four tune corners, with no set point. The high band is stopped
+# for its tune fall, 4 ns too short for a segment, and added back to the
+# running low band at the closest corner. Low code 2 never ran alone.
+
+def corners(pair):
+    return [(24.0, state("min", "min", pair)), (37.0, state("min", "max", pair)),
+            (50.0, state("max", "max", pair)), (54.0, state("max", OFF, pair)),
+            (74.0, state("max", "min", pair))]
+
+
+COVER_RUNS = dict(RUNS, con_2=corners((2, 1)))
+
+# high tone of pair (1, 1) stopped at vtune_lo max with vtune_hi 0
+HI_STOPS = {"con_1": {(2, "hi_p"): 0.0, (2, "hi_n"): 0.0}}
+
+
+def cover_main(monkeypatch, capsys, amplitudes=None, freqs=None):
+    return run_main(monkeypatch, capsys,
+                    records_of(runs=COVER_RUNS, amplitudes=amplitudes, freqs=freqs),
+                    runs=COVER_RUNS)
+
+
+def test_cover_run_segments():
+    run = COVER_RUNS["con_2"]
+    found = segments(time_of(run), sources(run))
+    assert [(kind, pair, ends) for kind, pair, ends, _ in found] == [
+        ("con", (2, 1), {"lo": "min", "hi": "min"}), ("con", (2, 1), {"lo": "min", "hi": "max"}),
+        ("con", (2, 1), {"lo": "max", "hi": "max"}), ("con", (2, 1), {"lo": "max", "hi": "min"})]
+    windows = [np.array(window) / NS for *_, window in found]
+    assert windows == [pytest.approx([end - 3.0, end], abs=1e-9) for end in (24, 37, 50, 74)]
+
+
+def test_high_cover_takes_the_second_pair(monkeypatch, capsys):
+    values, notes = cover_main(monkeypatch, capsys, amplitudes=HI_STOPS)
+
+    # beside low code 2 the high tone holds: 6.535 GHz at vtune_lo 0 and
+    # 7.34 GHz at vtune_lo max bound it, as beside low code 1
+    assert values["hi_cover_mhz"] == pytest.approx(HI_COVER_MHZ, abs=MHZ)
+    assert (values["hi_cover_lo_code"], values["hi_cover_hi_code"]) == (2, 1)
+    assert values["hi_cover_alone_partner"] == 0
+    assert values["hi_pair_lo2_hi1_margin_mhz"] == pytest.approx(HI_COVER_MHZ, abs=MHZ)
+    assert "hi_pair_lo1_hi1_margin_mhz" not in values
+    assert any("pair lo 1 hi 1: hi tone missing with lo_max" in note for note in notes)
+
+    # the low cover keeps the best low code's pair
+    assert values["lo_cover_mhz"] == pytest.approx(LO_COVER_MHZ, abs=MHZ)
+    assert (values["lo_cover_lo_code"], values["lo_cover_hi_code"]) == (1, 1)
+    assert "lo_pair_lo2_hi1_margin_mhz" not in values
+
+    # the cover run lies outside the bands, and only the set point gates
+    coexistence = [note for note in notes if "coexistence" in note]
+    assert len(coexistence) == 9
+    assert sum("con_2, lo 2 hi 1" in note and "outside, gates nothing" in note
+               for note in coexistence) == 4
+    assert values["tune_in_band_segments"] == 1
+    assert values["tune_weaker_tone_dbm"] == pytest.approx(dbm(0.15), abs=POWER_DB)
+    assert values["con_2_con_max_min_f_lo_ghz"] == pytest.approx(5.05, abs=FREQ_GHZ)
+    assert values["con_2_con_max_min_f_hi_ghz"] == pytest.approx(6.51, abs=FREQ_GHZ)
+    assert not [note for note in notes if "undecided" in note]
+
+
+# Both pairs complete: the high cover takes the better one and prints it.
+
+@pytest.mark.parametrize("span, freq, pair, margin, other", [
+    (0, 6.50, (2, 1), 80.0, HI_COVER_MHZ),
+    (4, 6.58, (1, 1), HI_COVER_MHZ, 20.0),
+], ids=["second_pair", "first_pair"])
+def test_high_cover_takes_the_better_pair(monkeypatch, capsys, span, freq, pair, margin, other):
+    values, _ = cover_main(monkeypatch, capsys, freqs={"con_2": {(span, "hi"): freq * GHZ}})
+    assert values["hi_cover_mhz"] == pytest.approx(margin, abs=MHZ)
+    assert (values["hi_cover_lo_code"], values["hi_cover_hi_code"]) == pair
+    assert values["hi_pair_lo1_hi1_margin_mhz"] == pytest.approx(HI_COVER_MHZ, abs=MHZ)
+    second = margin if pair == (2, 1) else other
+    assert values["hi_pair_lo2_hi1_margin_mhz"] == pytest.approx(second, abs=MHZ)
+    assert (values["lo_cover_lo_code"], values["lo_cover_hi_code"]) == (1, 1)
+
+
+def test_high_tone_stopped_in_both_pairs(monkeypatch, capsys):
+    dead = dict(HI_STOPS, con_2={(4, "hi_p"): 0.0, (4, "hi_n"): 0.0})
+    values, notes = cover_main(monkeypatch, capsys, amplitudes=dead)
+    assert "hi_cover_mhz" not in values
+    assert any("a hi tone is missing in every pair with hi code 1" in note for note in notes)
+    assert values["lo_cover_mhz"] == pytest.approx(LO_COVER_MHZ, abs=MHZ)
+    # the high tone alone at tune 0 sits at 6.52 GHz, outside its band
+    assert values["tune_in_band_segments"] == 1
+
+
+def test_cover_run_segment_in_both_bands_gates(monkeypatch, capsys):
+    # the closest corner moved into both bands, with a weak high tone
+    moved = {"con_2": {(4, "lo"): 5.05 * GHZ, (4, "hi"): 6.65 * GHZ}}
+    weak = {"con_2": {(4, "hi_p"): 0.05, (4, "hi_n"): 0.05}}
+    values, notes = cover_main(monkeypatch, capsys, amplitudes=weak, freqs=moved)
+    assert values["tune_in_band_segments"] == 2
+    assert values["tune_weaker_tone_dbm"] == pytest.approx(dbm(0.05), abs=POWER_DB)
+    assert any("con_2, lo 2 hi 1, con_max_min" in note and "in band, gates" in note
+               for note in notes)
+    # the pair then misses 6.6 GHz by 50 MHz, and the first pair covers
+    assert (values["hi_cover_lo_code"], values["hi_cover_hi_code"]) == (1, 1)
+    assert values["hi_pair_lo2_hi1_margin_mhz"] == pytest.approx(-50.0, abs=MHZ)
+
+
+@pytest.mark.parametrize("span, hi_ghz, gates", [(0, 6.70, False), (2, 7.15, True)],
+                         ids=["tune_0", "tune_max"])
+def test_missing_low_tone_of_an_unscreened_code(monkeypatch, capsys, span, hi_ghz, gates):
+    # Low code 2 never ran alone, and the high tone beside it is moved into
+    # its band. At tune 0 code 1 alone (4.64 GHz) bounds it under 4.9 GHz; at
+    # tune max only lower codes ran, which bound it from above, so its place
+    # stays unknown and the segment counts in band.
+    dead = {"con_2": {(span, "lo_p"): 0.0, (span, "lo_n"): 0.0}}
+    moved = {"con_2": {(span, "hi"): hi_ghz * GHZ}}
+    values, notes = cover_main(monkeypatch, capsys, amplitudes=dead, freqs=moved)
+    if gates:
+        assert "tune_weaker_tone_dbm" not in values
+        assert any("a tone is missing in the in-band segment con_2, lo 2 hi 1, con_max_max"
+                   in note for note in notes)
+    else:
+        assert values["tune_in_band_segments"] == 1
+        assert any("con_2, lo 2 hi 1, con_min_min" in note and "outside, gates nothing" in note
+                   for note in notes)
+    assert values["hi_cover_mhz"] > 0
+
+
+def test_corner_run_alone_decides_no_coexistence(monkeypatch, capsys):
+    # without the set-point run no concurrent segment lies in both bands
+    runs = {name: run for name, run in COVER_RUNS.items() if name != "con_1"}
+    values, notes = run_main(monkeypatch, capsys, records_of(runs=runs), runs=runs)
+    assert "tune_weaker_tone_dbm" not in values
+    assert any("no concurrent segment lies in both bands" in note for note in notes)
+    assert (values["hi_cover_lo_code"], values["hi_cover_hi_code"]) == (2, 1)
+    assert "lo_cover_mhz" not in values
+
+
+def segment_of(kind, pair, ends, freqs):
+    return tune.Segment("run", kind, pair, ends, (0.0, 1.0),
+                        {band: tune.Tone(freqs.get(band), -10.0, None if band in freqs else "gone")
+                         for band in ends})
+
+
+@pytest.mark.parametrize("alone, inside", [
+    ({}, True),
+    ({1: 5.25}, True),
+    ({1: 5.35}, False),
+    ({0: 5.20}, True),
+    ({3: 4.95}, True),
+    ({3: 5.32}, False),
+    ({0: 5.40, 3: 4.95}, True),
+], ids=["unknown", "own_inside", "own_outside", "lower_code_inside", "higher_code_inside",
+        "higher_code_over", "both_inside"])
+def test_missing_tone_placed_by_codes_alone(alone, inside):
+    # low code 1 missing at vtune_lo max beside a high tone inside its band
+    found = [segment_of("single", (code, 1), {"lo": "max"}, {"lo": freq * GHZ})
+             for code, freq in alone.items()]
+    segment = segment_of("con", (1, 1), {"lo": "max", "hi": "min"}, {"hi": 6.7 * GHZ})
+    assert tune.in_band(segment, found + [segment]) == inside
+
+
 def test_unscreened_code_leaves_cover_undecided(monkeypatch, capsys):
     # without the second screen, low code 0 and high code 0 stay unbounded
     runs = {name: run for name, run in RUNS.items() if name != "screen_2"}

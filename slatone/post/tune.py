@@ -35,7 +35,9 @@ SOURCES = ("v(en_lo_s)", "v(en_hi_s)", "v(vtune_lo_s)", "v(vtune_hi_s)")
 BITS    = tuple(f"v(cb_{band}{bit}_s)" for band in BANDS for bit in (0, 1))
 OUTPUTS = tuple(f"v(load_{band}_{side})" for band in BANDS for side in SIDES)
 
-# screens run each band alone, the best pair runs concurrently
+# Screens run each band alone. The best pair runs concurrently from an
+# in-band set point, and a further pair may run concurrently through the
+# tune corners only, for the cover of one band.
 RUN_FILE = re.compile(r"tune_(screen_[1-9]|con_[1-9])\.raw")
 
 
@@ -432,23 +434,35 @@ def range_pct(found, notes):
 
 def in_band(segment, found):
     """Whether both tones of a concurrent segment lie in their bands. A missing
-    tone is placed where its code ran alone at the same tune end, and counts
-    as in band where that is unknown or at a set point, so it cannot pass
-    unseen."""
+    tone is placed where its code ran alone at the same tune end. A code that
+    never ran alone there is bounded by the codes on either side alone at that
+    end, since a higher code lowers the tone, and placed outside only when a
+    bound lies beyond a band edge. A missing tone counts as in band where its
+    place is unknown or at a set point, so it cannot pass unseen."""
     places = []
     for band in BANDS:
         low, high = COVERS[band]
         freq = segment.tones[band].freq
         if freq is None:
-            end = segment.ends[band]
-            alone = [other.tones[band].freq for other in found
-                     if other.kind == "single" and other.ends.get(band) == end
-                     and code_of(other.pair, band) == code_of(segment.pair, band)
-                     and other.tones[band].freq]
-            if end == "set" or not alone:
+            end, code = segment.ends[band], code_of(segment.pair, band)
+            alone = {}
+            for other in found:
+                if (other.kind == "single" and other.ends.get(band) == end
+                        and other.tones[band].freq):
+                    alone.setdefault(code_of(other.pair, band), []).append(
+                        other.tones[band].freq)
+            if end == "set":
                 places.append(True)
-                continue
-            places.append(any(low <= value <= high for value in alone))
+            elif code in alone:
+                places.append(any(low <= value <= high for value in alone[code]))
+            else:
+                # tones of the lower codes lie above this code's, of the higher below
+                above = [value for other, freqs in alone.items() if other < code
+                         for value in freqs]
+                below = [value for other, freqs in alone.items() if other > code
+                         for value in freqs]
+                places.append(not ((above and min(above) < low)
+                                   or (below and max(below) > high)))
             continue
         places.append(low <= freq <= high)
     return all(places)
@@ -456,13 +470,18 @@ def in_band(segment, found):
 
 def coexistence(found, values, notes):
     """Table of every concurrent segment; the in-band ones gate tone power,
-    balance and intermodulation."""
+    balance and intermodulation. A run started at a set point aims inside
+    both bands and must reach them; a run through the tune corners only,
+    for a band's cover, need not."""
     gating, runs = [], {}
+    aimed = {segment.run for segment in found
+             if segment.kind == "con" and set(segment.ends.values()) == {"set"}}
     for segment in found:
         if segment.kind != "con":
             continue
         inside = in_band(segment, found)
-        runs[segment.run] = runs.get(segment.run, False) or inside
+        if segment.run in aimed:
+            runs[segment.run] = runs.get(segment.run, False) or inside
         cells = []
         for band in BANDS:
             tone = segment.tones[band]
@@ -481,6 +500,10 @@ def coexistence(found, values, notes):
     if empty:
         notes.append(f"{', '.join(empty)} has no in-band concurrent segment, "
                      f"so the coexistence figures are undecided")
+        return
+    if not gating:
+        notes.append("no concurrent segment lies in both bands, "
+                     "so the coexistence figures are undecided")
         return
     missing = [segment for segment in gating
                if any(tone.freq is None for tone in segment.tones.values())]

@@ -236,7 +236,7 @@ The benches are listed below.
 | Bench | Runs | Figures |
 | --- | --- | --- |
 | main | concurrent from off, both tunes 0.6 V, nominal codes, 50 ns | weaker_tone_dbm, tone_diff_db, imd_rejection_db, spur_rejection_db, power_mw, f_lo_ghz, f_hi_ghz |
-| tune | up to three screens, each band alone at tune 0 and tune max with its codes applied while the band is off; then the best pair from off at an in-band set point and through the four tune corners, 100 ns | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, tune_imd_rejection_db, bank_node_low_v, pairs used, coexistence table |
+| tune | up to three screens, each band alone at tune 0 and tune max with its codes applied while the band is off; then the best pair from off at an in-band set point and through the four tune corners, 100 ns; where the best low code alone ends above 5.3 GHz, the best high code beside the next low code up, from off at both tunes 0 through the four tune corners, 74 ns | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, tune_imd_rejection_db, bank_node_low_v, pairs used, coexistence table |
 | startup | mid-tune: low then high added at 24 ns, high then low added, both from off, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
 | hard | the hardest rectangle corner (5.3 with 6.6 GHz) reached by a tune search in short looks, then both bands from off there | corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, t90_con_ns, vgd_peak_v, bank_low_v |
 | hard_add | the same search, then low then high added and high then low added at the point found, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
