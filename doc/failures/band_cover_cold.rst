@@ -57,6 +57,11 @@ bench, schematic).
    its band.
 
 The cover takes the other band's code that suits it, but the tune bench
-runs only the pair of the two best single-band codes. A high cover taken
-with the low band at a higher code, whose tune range ends lower, would keep
-the two tones further apart.
+ran only the pair of the two best single-band codes. Where the best low
+code alone ends above 5.3 GHz, the bench now also runs the best high code
+beside the next low code up, whose tune range ends lower and keeps the two
+tones further apart. In single-corner runs of the tune bench (schematic)
+that pair, low code 2 with high code 1, covers the high band by 218.0 MHz
+at tt, 223.2 MHz at ss_hot, 173.0 MHz at ss_cold and 84.1 MHz at ff_cold.
+Beside low code 1 the high cover stays undecided at tt and ss_hot, and the
+margin is 98.9 MHz at ss_cold and -3.0 MHz at ff_cold.
