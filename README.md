@@ -139,17 +139,16 @@ at its top the high tone stops at tt and ss_hot, so the high cover is
 undecided there.
 
 The coarse bank's differential admittance was run once with each bit off
-and on (`make bank-q`, tt, schematic), on the banks before bit 0 was cut to
-0.21 pF (low) and 0.08 pF (high). The capacitance and Q seen between each
-core's drains are listed below.
+and on (`make bank-q`, tt, schematic, on the cells of this release). The
+capacitance and Q seen between each core's drains are listed below.
 
 | Code | core_lo at 5.1 GHz | core_hi at 6.9 GHz |
 | --- | --- | --- |
-| 0 (both bits off) | 366 fF, Q 142 | 157 fF, Q 50 |
-| 1 (bit 0 on) | 483 fF, Q 27 | 212 fF, Q 17 |
-| 2 (bit 1 on) | 601 fF, Q 18 | 268 fF, Q 12 |
+| 0 (both bits off) | 387 fF, Q 148 | 166 fF, Q 53 |
+| 1 (bit 0 on) | 486 fF, Q 36 | 201 fF, Q 29 |
+| 2 (bit 1 on) | 623 fF, Q 19 | 277 fF, Q 13 |
 
-An on bit adds its capacitance at a branch Q near 8 (low core, bit 0), so
+An on bit adds its capacitance at a branch Q near 9 (low core, bit 0), so
 its switch, not the winding, sets the tank's loss at the lower codes.
 
 The start-up envelopes at mid-tune are plotted below (startup bench, tt,
