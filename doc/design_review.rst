@@ -104,10 +104,10 @@ M (minor).
      - Own rows tune_tone_power, tune_balance and tune_imd hold the weaker
        tone, the tone difference and the intermodulation over every
        concurrent segment of the tune bench whose two tones lie in their
-       bands. The hard and hard_add benches start both bands from off and
-       add each band at the rectangle's hardest corner.
+       bands. The hard, hard_add_lo and hard_add_hi benches start both
+       bands from off and add each band at the rectangle's hardest corner.
      - Rows tune_tone_power, tune_balance, tune_imd and startup_con; own
-       rows of the hard, hard_add and rect benches.
+       rows of the hard, hard_add_lo, hard_add_hi and rect benches.
    * - R3
      - The varactor range budget of 12.7% leaves out pulling, so a corner can
        miss the high band at every code.
@@ -128,7 +128,7 @@ M (minor).
        trim and a start current relieved at high supply. Its references run
        whether or not the band is enabled.
      - Rows tone_power, vgd_peak and vgd_peak_startup at every corner; aac
-       bench; start-up envelopes of the startup, hard and hard_add benches.
+       bench; start-up envelopes of the startup and hard benches.
    * - R5
      - Off bank switches rest at vss and turn on at the negative swing.
      - S
@@ -150,7 +150,7 @@ M (minor).
      - S
      - The loops oppose competition, each detector seeing its own tone.
        The sequenced start was not built.
-     - Startup bench sequences at mid-tune, hard and hard_add benches at the
+     - Startup bench sequences at mid-tune, the three hard benches at the
        hardest rectangle corner, rect bench at the other three corners.
    * - R8
      - The benches judge pairs outside the bands.
@@ -165,8 +165,9 @@ M (minor).
      - M
      - The README states the isolation and the codes that start. The tune
        bench applies each code with its band off and screens codes in runs
-       of at most 100 ns. The startup bench is split into startup, hard and
-       hard_add. Tank noise from .noise comes with the model bench.
+       of at most 100 ns. The startup bench is split into startup, hard,
+       hard_add_lo and hard_add_hi. Tank noise from .noise comes with the
+       model bench.
      - README; run times in the README.
    * - S1
      - A peak detector on both tones starves the high tone.
@@ -195,7 +196,7 @@ M (minor).
    * - S5
      - A larger start-up tail could pull loop_gain under one.
      - S
-     - The loop bench runs with both loops on and 30 ns to settle. The
+     - The loop bench runs with both loops on and 45 ns to settle. The
        starting tone's loop sees little of its own tone and drives its trim
        to the top, which is the current an added band starts with.
      - Row loop_gain at every corner.
@@ -206,8 +207,8 @@ M (minor).
      - Searches inside the decks, an ibias step at its pin, codes changed
        with the band off, spur rows at the rectangle corners, CI run time
        in the README. A code change while running was not simulated.
-     - Startup, hard, hard_add, rect, tune and aac benches; README run
-       times.
+     - Startup, hard, hard_add_lo, hard_add_hi, rect, tune and aac
+       benches; README run times.
 
 2. Impedance levels after the first run
 =======================================

@@ -50,4 +50,6 @@ None of these was kept. The rows aac_settle_ns and aac_overshoot_pct stay
 in the pending list. A loop that settles within 5 ns needs its gain raised
 by about an order of magnitude together with a second control path that
 keeps the start-up from ringing, which is a change of the loop's
-structure.
+structure. The likely form is a small integrating capacitor with a series
+resistor for the zero, isolated by a buffer from the trim device's gate,
+so that the gate no longer sets the loop's dominant pole.

@@ -237,8 +237,9 @@ The benches are listed below.
 | main | concurrent from off, both tunes 0.6 V, nominal codes, 50 ns | weaker_tone_dbm, tone_diff_db, imd_rejection_db, spur_rejection_db, power_mw, f_lo_ghz, f_hi_ghz |
 | tune | up to three screens, each band alone at tune 0 and tune max with its codes applied while the band is off; then the best pair from off at an in-band set point and through the four tune corners, 100 ns; where the best low code alone ends above 5.3 GHz, the best high code beside the next low code up, from off at both tunes 0 through the four tune corners, 74 ns | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, tune_imd_rejection_db, bank_node_low_v, pairs used, coexistence table |
 | startup | mid-tune: low then high added at 24 ns, high then low added, both from off, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
-| hard | the hardest rectangle corner (5.3 with 6.6 GHz) reached by a tune search in short looks, then both bands from off there | corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, t90_con_ns, vgd_peak_v, bank_low_v |
-| hard_add | the same search, then low then high added and high then low added at the point found, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
+| hard | the hardest rectangle corner (5.3 with 6.6 GHz) reached by a tune search of up to seven short looks, then both bands from off there | corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, t90_con_ns, vgd_peak_v, bank_low_v |
+| hard_add_lo | the same search, then high alone and low added at 24 ns at the point found, 47 ns | t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
+| hard_add_hi | the same search, then low alone and high added at 24 ns, 47 ns | t90_lo_ns, t90_con_ns, vgd_peak_v, bank_low_v |
 | rect | the other three rectangle corners, each searched and started from off | t90_con_ns, corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, vgd_peak_v, bank_low_v |
 | aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 50 ns and back at 71 ns, 99 ns | settle_ns, overshoot_pct, per-edge figures |
 | loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing at 0.6 to 1.8 V in four steps, 45 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
