@@ -85,15 +85,15 @@ marked unmet stand in `signoff/pending` with their reasons.
 | tone_power | at least -15 dBm | -10.2 | -13.0 dBm (ss_hot) | met |
 | lo_band | at least 0 MHz | 96.5 | 51.0 MHz (ss_hot) | met |
 | lo_range (stretch) | at least 15% | 34.6% | 30.2% (ff_cold) | met |
-| hi_band | at least 0 MHz | undecided | -3.0 MHz (ff_cold), undecided at tt and ss_hot | unmet |
+| hi_band | at least 0 MHz | 217.9 | 84.1 MHz (ff_cold), low code 2 beside high code 1 | met |
 | balance | at most 6 dB | 1.38 | 1.5 dB (ss_cold) | met |
 | balance_mismatch, 10 samples | at most 6 dB | | 5.39 dB (sample 2) | met |
 | imd | at least 20 dB | 36.6 | 33.0 dB (ff_cold) | met |
 | startup_lo | at most 20 ns | 11.8 ns | 11.8 ns (tt) | met |
 | startup_hi | at most 20 ns | 12.6 ns | 12.6 ns (tt) | met |
 | startup_con | at most 20 ns | 22.95 ns (window end) | 22.95 ns (tt, ss_cold, ff_cold) | unmet |
-| loop_gain | at least 1 | 3.80 | 1.96 (ss_hot), no figure at ff_cold | unmet |
-| vgd_peak | at most 1.65 V | 1.43 | 1.66 V (ff_cold) | unmet |
+| loop_gain | at least 1 | 3.88 | 1.98 (ss_hot) | met |
+| vgd_peak | at most 1.65 V | 1.45 | 1.66 V (ff_cold) | unmet |
 | vgd_peak_startup | at most 1.65 V | 1.31 | 1.74 V (ff_cold) | unmet |
 | power | at most 36 mW | 25.4 mW | tt only | met |
 | pn_lo, pn_hi, pn_lo_stretch, model_agree | model | | | not built |
@@ -101,18 +101,21 @@ marked unmet stand in `signoff/pending` with their reasons.
 | tune_balance (own) | at most 6 dB | 1.3 | 1.3 dB (tt) | met |
 | tune_imd (own) | at least 20 dB | 34.6 | 30.4 dB (ss_cold) | met |
 | bank_node_startup (own) | at least -0.2 V | -0.0739 | -0.0819 V (ss_cold) | met |
-| hard_startup_lo (own) | at most 20 ns | 8.5 | 23.0 ns (ss_cold) | unmet |
+| hard_startup_lo (own) | at most 20 ns | 8.62 | 23.0 ns (ss_cold) | unmet |
 | hard_startup_hi (own) | at most 20 ns | 23.0 ns (window end) | 23.0 ns (tt, ss_hot) | unmet |
-| hard_startup_con (own) | at most 20 ns | 16.3 | 21.7 ns (ss_cold) | unmet |
-| hard_startup_add (own) | at most 20 ns | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
-| vgd_peak_hard (own) | at most 1.65 V | 1.29 | 1.59 V (ff_cold) | met |
-| vgd_peak_hard_add (own) | at most 1.65 V | 1.5 | 1.87 V (ff_cold) | unmet |
-| bank_node_hard (own) | at least -0.2 V | -0.0563 | -0.0788 V (ss_cold) | met |
-| bank_node_hard_add (own) | at least -0.2 V | -0.0674 | -0.0797 V (ss_cold) | met |
-| rect_corner_hard (own) | at least 0 MHz | -43.9 | -130.6 MHz (ss_hot) | unmet |
-| rect_tone_power_hard (own) | at least -15 dBm | -11.8 | -14.5 dBm (ss_hot) | met |
-| rect_balance_hard (own) | at most 6 dB | 3.24 | 3.83 dB (ss_hot) | met |
-| rect_imd_hard (own) | at least 20 dB | 33.4 | 32.8 dB (ss_cold) | met |
+| hard_startup_con (own) | at most 20 ns | 16.7 | 23.2 ns (ss_hot) | unmet |
+| hard_startup_add_lo (own) | at most 20 ns | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
+| hard_startup_add_hi (own) | at most 20 ns | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
+| vgd_peak_hard (own) | at most 1.65 V | 1.29 | 1.61 V (ff_cold) | met |
+| vgd_peak_hard_add_lo (own) | at most 1.65 V | 1.48 | 1.87 V (ff_cold) | unmet |
+| vgd_peak_hard_add_hi (own) | at most 1.65 V | 1.28 | 1.49 V (ff_cold) | met |
+| bank_node_hard (own) | at least -0.2 V | -0.0565 | -0.0773 V (ss_cold) | met |
+| bank_node_hard_add_lo (own) | at least -0.2 V | -0.0661 | -0.0791 V (ss_cold) | met |
+| bank_node_hard_add_hi (own) | at least -0.2 V | -0.0587 | -0.0695 V (ss_cold) | met |
+| rect_corner_hard (own) | at least 0 MHz | -14.5 | -14.5 MHz (tt) | unmet |
+| rect_tone_power_hard (own) | at least -15 dBm | -11.7 | -14.7 dBm (ss_hot) | met |
+| rect_balance_hard (own) | at most 6 dB | 3.07 | 3.93 dB (ss_hot) | met |
+| rect_imd_hard (own) | at least 20 dB | 33.5 | 32.0 dB (ff_cold) | met |
 | rect_con (own) | at most 20 ns | 13.3 | 39.0 ns (ss_cold) | unmet |
 | rect_corner (own) | at least 0 MHz | 23.1 | 17.0 MHz (ff_cold) | met |
 | rect_tone_power (own) | at least -15 dBm | -10.5 | -13.3 dBm (ss_hot) | met |
@@ -122,21 +125,22 @@ marked unmet stand in `signoff/pending` with their reasons.
 | bank_node_rect (own) | at least -0.2 V | -0.0671 | -0.0834 V (ss_cold) | met |
 | aac_settle_ns (own) | at most 5 ns | no figure | no figure at any corner | unmet |
 | aac_overshoot_pct (own) | at most 10% | no figure | no figure at any corner | unmet |
-| bank_node_tune (own) | at least -0.2 V | -0.0544 | -0.0773 V (ss_cold) | met |
+| bank_node_tune (own) | at least -0.2 V | -0.0706 | -0.0773 V (ss_cold) | met |
 | spur_rejection (own) | at least 20 dB | 26.3 | 25.2 dB (ss_cold) | met |
-| gate_loop_gain (own) | at most 0.5 | 0.034 | 0.037 (ss_cold), no figure at ff_cold | unmet |
+| gate_loop_gain (own) | at most 0.5 | 0.034 | 0.044 (ff_cold) | met |
 
 At mid-tune and nominal codes the main bench puts the low tone at 4.975 GHz
 and the high tone at 6.777 GHz at tt. Both bands start from off at the other
 three rectangle corners at every process corner, and at the hardest corner
-(5.3 with 6.6 GHz) the search reaches it only at ss_cold, falling 8.7 to
-130.6 MHz short elsewhere. A band added to the running other band at the
+(5.3 with 6.6 GHz) the search reaches it at ss_hot, ss_cold and ff_cold
+(2.1 to 27.7 MHz beyond it) and falls 14.5 MHz short at tt. A band added to the running other band at the
 hardest corner starts late at every corner, and its overshoot at ff_cold
 exceeds the rating. No sequenced start was built. The strongest line other
 than the tones and their harmonics sits 25.2 to 26.3 dB under the weaker
 tone at any output (main bench). With the high tune at 0 and the low tune
-at its top the high tone stops at tt and ss_hot, so the high cover is
-undecided there.
+at its top the high tone stops beside low code 1, the best single-band low
+code, at tt and ss_hot. The high cover therefore takes low code 2 beside
+the best high code 1, where the tones stay further apart (tune bench).
 
 The coarse bank's differential admittance was run once with each bit off
 and on (`make bank-q`, tt, schematic, on the cells of this release). The
@@ -292,26 +296,32 @@ corner in one pool of runs.
 
 | Bench | Transient at one corner | Seconds a corner |
 | --- | --- | --- |
-| aac | search looks, then two points with an ibias step, 99 ns each | 509 to 552 |
-| loop | AC sweeps and twelve 30 ns runs | 501 to 529 |
-| tune | up to three screens and one concurrent run, at most 100 ns each | 393 to 441 |
-| rect | three corners, each searched and started | 335 to 383 |
-| hard_add | search looks and two sequences of 47 ns | 283 to 430 |
-| hard | search looks and one record from off | 147 to 346 |
-| startup | three sequences of 47 ns | 183 to 193 |
-| main | one 50 ns run, and 10 mismatch samples at tt | 81 to 84, samples 78 to 89 |
+| tune | up to three screens and two concurrent runs, at most 100 ns each | 559 to 609 |
+| aac | search looks, then two points with an ibias step, 99 ns each | 514 to 534 |
+| loop | AC sweeps and eight 45 ns runs | 486 to 498 |
+| hard_add_lo | search looks and one sequence of 47 ns | 377 to 434 |
+| hard_add_hi | search looks and one sequence of 47 ns | 367 to 424 |
+| hard | search looks and one record from off | 330 to 445 |
+| rect | three corners, each searched and started | 324 to 370 |
+| startup | three sequences of 47 ns | 191 to 205 |
+| main | one 50 ns run, and 10 mismatch samples at tt | 87 to 95, samples 88 to 108 |
 
-The spec check took 1770 s and the planted fault's rerun 106 s, 31 min 16 s
-in all, with the last aac runs sharing the machine with the start of the CI
-run.
+The spec check took 1985 s and the planted fault's rerun 89 s, 34 min 34 s
+in all, which is over the 30 minutes that CI may take on 8 cores, and the
+tune bench at ff_cold passes the 10 minutes that one bench may take at one
+corner. Both stand in `signoff/pending`. The seven-step searches of the
+three hard benches and the tune bench's second pair added about 3 min. The
+aac bench's own search of the hardest corner, about 390 s a corner, is the
+largest share that could move into the hard bench's record.
 
 ## 8. Open items
 
 `signoff/pending` lists what is not met or not built: the rows above marked
 unmet, the model bench and its rows, the drawn and extracted cores with their
 configurations of kind analog, the model and layout faults, the amplitude
-window at ss_hot, and the crossing runs, which were made on the design
-before the tail-line and varactor-bias changes and have not been run again.
+window at ss_hot, and the run times of CI and of the tune bench (section 7).
+The crossing runs of `make crossings` and the bank
+admittance of `make bank-q` were run again on the cells of this release.
 The main open design problem is a band added to the running other band at
 the hardest rectangle corner, which starts late and overshoots (failure note
 on the amplitude loop's start-up). The tank-noise sources are sized from the
