@@ -309,7 +309,9 @@ corner in one pool of runs.
 The spec check took 1985 s and the planted fault's rerun 89 s, 34 min 34 s
 in all, which is over the 30 minutes that CI may take on 8 cores, and the
 tune bench at ff_cold passes the 10 minutes that one bench may take at one
-corner. Both stand in `signoff/pending`. The seven-step searches of the
+corner. The CI job on a fresh clone of the same design ran slower, 39 min
+30 s in all with a spec check of 2187 s, and its tune bench took 606 to
+657 s at every corner. Both stand in `signoff/pending`. The seven-step searches of the
 three hard benches and the tune bench's second pair added about 3 min. The
 aac bench's own search of the hardest corner, about 390 s a corner, is the
 largest share that could move into the hard bench's record.
