@@ -20,10 +20,11 @@ Cause
 Near the corner the high tone is close to losing the competition. With the
 low tone near 5.3 GHz it stops once it is pulled below about 6.54 GHz at
 ss_hot and 6.5 GHz at tt, so the tones coexist only in a strip some
-40 MHz wide. The high tone also follows the low band's tune, by up to
-80 MHz for a 140 MHz move of the low tone, and its frequency near a
-high tune of 0.3 V moves by several GHz per volt. Three further effects
-made the search miss the strip.
+40 MHz wide. Between search steps near a high tune of 0.3 V the high tone
+moved by 2 to 6 GHz per volt of its own tune while the low tone also moved
+by up to 140 MHz (search steps at tt and ss_hot), so a step's effect on the
+high tone cannot be told apart from the pull of the low tone. Three further
+effects made the search miss the strip.
 
 1. The search kept the point nearest its aim, even where a point beyond
    the corner in both bands had been found, so a point 22 MHz short could
