@@ -311,7 +311,12 @@ in all, which is over the 30 minutes that CI may take on 8 cores, and the
 tune bench at ff_cold passes the 10 minutes that one bench may take at one
 corner. The CI job on a fresh clone of the same design ran slower, 39 min
 30 s in all with a spec check of 2187 s, and its tune bench took 606 to
-657 s at every corner. Both stand in `signoff/pending`. The seven-step searches of the
+657 s at every corner. Its figures match those of section 3, and its last
+line was:
+
+```
+SIGNOFF OPEN slatone (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+``` Both stand in `signoff/pending`. The seven-step searches of the
 three hard benches and the tune bench's second pair added about 3 min. The
 aac bench's own search of the hardest corner, about 390 s a corner, is the
 largest share that could move into the hard bench's record.
