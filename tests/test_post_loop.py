@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from tests.signals import parse
+from tests.signals import assert_fails, parse, run_post
 from spicelib.raw.raw_write import RawWrite, Trace
 
 from slatone.measure import MeasureError
@@ -148,9 +148,9 @@ def running_gain(mode, swing, other):
     return start - slope * swing
 
 
-def write_run(folder, mode, swing_text, other):
+def write_run(folder, mode, swing_text, other, crossings=OWN):
     swing = float(swing_text)
-    own = falling(swing, *OWN[mode])
+    own = falling(swing, *crossings[mode])
     small = running_gain(mode, swing, other)
     if mode == 0:
         low = core_record("lo", tone(F_LO, SMALL_V) + tone(F_HI, R_HL * swing),
@@ -250,12 +250,12 @@ def write_sweep(folder, other, log=LOG):
     (folder / "run.log").write_text(log)
 
 
-def run_main(monkeypatch, capsys, folder):
+def run_main(monkeypatch, capsys, folder, *args):
     if folder is None:
         monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = loop.main()
+    status = loop.main(args)
     output = capsys.readouterr()
     values = parse(output.out)
     return status, values, output.err
@@ -502,3 +502,119 @@ def test_sweep_stops_short_of_crossing(tmp_path):
     write_run(tmp_path, 0, "0.5", OTHER)
     with pytest.raises(MeasureError, match="does not fall through one"):
         figures(tmp_path, LOG)
+
+
+# ============================================================================
+# Band runs
+# ============================================================================
+# A drawn core's bench sweeps its own mode only, at the deck's four swings,
+# and runs no gate-loop analysis. The crossings and the small tone's gains
+# differ between the modes, so a swapped mode or band reads another figure.
+
+BAND_OWN   = {0: (1.5, 1.12), 1: (1.2, 0.83)}
+BAND_OTHER = {0: (2.4, 0.6), 1: (3.1, 1.1)}
+BAND_ROW   = {"lo": (0, "gain_lo_running_hi", "swing_hi_v"),
+              "hi": (1, "gain_hi_running_lo", "swing_lo_v")}
+
+
+def write_band(folder, mode, log=LOG):
+    for swing_text in loop.SWEEP_V:
+        write_run(folder, mode, swing_text, BAND_OTHER, BAND_OWN)
+    (folder / "run.log").write_text(log)
+
+
+@pytest.fixture
+def no_gate_runs(monkeypatch):
+    def refuse(path, names):
+        raise AssertionError(f"a band run read {path.name}")
+    monkeypatch.setattr(loop, "read_ac", refuse)
+
+
+@pytest.mark.parametrize("band", ["lo", "hi"])
+def test_band_figures(tmp_path, band):
+    mode, row, swing_name = BAND_ROW[band]
+    small, big = loop.MODES[mode]
+    write_band(tmp_path, mode)
+    result = run_post("loop", tmp_path, band)
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+
+    swing = BAND_OWN[mode][1]
+    assert values[swing_name] == pytest.approx(swing, abs=1e-3)
+    assert values[row] == pytest.approx(running_gain(mode, swing, BAND_OTHER), rel=1e-3)
+    for swing_text in loop.SWEEP_V:
+        tag = swing_text.replace(".", "p")
+        assert values[f"gain_{big}_at_{tag}"] == pytest.approx(
+            falling(float(swing_text), *BAND_OWN[mode]), rel=1e-3)
+        assert values[f"gain_{small}_against_{big}_{tag}"] == pytest.approx(
+            running_gain(mode, float(swing_text), BAND_OTHER), rel=1e-3)
+    assert len(values) == 2 * len(loop.SWEEP_V) + 2
+
+
+@pytest.mark.parametrize("band", ["lo", "hi"])
+def test_band_ignores_other_mode(tmp_path, monkeypatch, capsys, no_gate_runs, band):
+    mode, row, _ = BAND_ROW[band]
+    write_band(tmp_path, mode)
+    status, alone, error = run_main(monkeypatch, capsys, tmp_path, band)
+    assert status == 0 and error == ""
+
+    # the other mode's sweep, with a crossing of its own, changes nothing
+    for swing_text in loop.SWEEP_V:
+        write_run(tmp_path, 1 - mode, swing_text, OTHER, {1 - mode: (1.5, 0.9)})
+    status, both, _ = run_main(monkeypatch, capsys, tmp_path, band)
+    assert status == 0 and both == alone
+    assert "gain_min" not in alone and not any(name.startswith("gate_") for name in alone)
+
+
+@pytest.mark.parametrize("band", ["lo", "hi"])
+def test_band_sweep_file_missing(tmp_path, monkeypatch, capsys, no_gate_runs, band):
+    mode = BAND_ROW[band][0]
+    write_band(tmp_path, mode)
+    (tmp_path / f"loop_{mode}_1.4.raw").unlink()
+    status, values, error = run_main(monkeypatch, capsys, tmp_path, band)
+    assert status != 0 and values == {}
+    assert f"loop_{mode}_1.4.raw" in error
+
+
+def test_band_sweep_file_extra(tmp_path, monkeypatch, capsys, no_gate_runs):
+    write_band(tmp_path, 0)
+    write_run(tmp_path, 0, "2.2", BAND_OTHER, BAND_OWN)
+    status, values, error = run_main(monkeypatch, capsys, tmp_path, "lo")
+    assert status != 0 and values == {}
+    assert "loop_0_2.2.raw" in error
+
+
+def test_band_without_its_sweep(tmp_path):
+    write_band(tmp_path, 1)
+    assert_fails(run_post("loop", tmp_path, "lo"), "loop_0_0.6.raw")
+
+
+def test_band_raw_file_truncated(tmp_path, monkeypatch, capsys, no_gate_runs):
+    write_band(tmp_path, 1)
+    path = tmp_path / "loop_1_1.0.raw"
+    path.write_bytes(path.read_bytes()[:-1000])
+    status, values, error = run_main(monkeypatch, capsys, tmp_path, "hi")
+    assert status != 0 and values == {}
+    assert "loop_1_1.0.raw" in error
+
+
+@pytest.mark.parametrize("log, message", [
+    (f"f_lo_loop_hz = {F_LO:.6e}\n", "f_hi_loop_hz"),
+    (f"f_lo_loop_hz = failed\nf_hi_loop_hz = {F_HI:.6e}\n", "f_lo_loop_hz"),
+], ids=["missing", "not_a_number"])
+def test_band_bad_log(tmp_path, monkeypatch, capsys, no_gate_runs, log, message):
+    write_band(tmp_path, 0, log)
+    status, values, error = run_main(monkeypatch, capsys, tmp_path, "lo")
+    assert status != 0 and values == {}
+    assert message in error
+
+
+@pytest.mark.parametrize("args, message", [
+    (("mid",), "no band 'mid'"),
+    (("lo", "hi"), "one band at most"),
+], ids=["unknown", "two"])
+def test_band_arguments(tmp_path, monkeypatch, capsys, no_gate_runs, args, message):
+    write_band(tmp_path, 0)
+    status, values, error = run_main(monkeypatch, capsys, tmp_path, *args)
+    assert status != 0 and values == {}
+    assert message in error

@@ -17,6 +17,14 @@ from slatone.measure.spectrum import line_phasor, uniform_window
 WINDOW_NS = 4.0
 SETTLED   = 0.03
 STATES    = (0, 1)
+
+# swings of the loop benches' sweep, in V of gate swing
+SWEEP_V = ("0.6", "1.0", "1.4", "1.8")
+
+# small and swept tone of each mode, and the mode of each band's row
+MODES = {0: ("lo", "hi"), 1: ("hi", "lo")}
+BANDS = {"lo": 0, "hi": 1}
+
 VECTORS = ["v(glo_p)", "v(glo_n)", "v(drvlo_p)", "v(drvlo_n)",
            "v(ghi_p)", "v(ghi_n)", "v(drvhi_p)", "v(drvhi_n)"]
 
@@ -131,54 +139,86 @@ def gate_loop(run_dir, values):
 # Figures
 # ============================================================================
 
-def figures(run_dir, log_text, notes):
-    freqs = {}
-    for band in ("lo", "hi"):
-        found = re.search(rf"^f_{band}_loop_hz = (\S+)", log_text, re.M)
-        if not found:
-            raise MeasureError(f"the deck printed no f_{band}_loop_hz")
-        try:
-            freqs[band] = float(found[1])
-        except ValueError:
-            freqs[band] = np.nan
-        if not (np.isfinite(freqs[band]) and freqs[band] > 0):
-            raise MeasureError(f"the deck printed f_{band}_loop_hz = {found[1]}")
+def sweep_runs(run_dir, mode, band):
+    """Raw files of one mode's sweep, in order of swing.
 
-    values = {}
-    for mode, (small, big) in enumerate((("lo", "hi"), ("hi", "lo"))):
-        runs = sorted(Path(run_dir).glob(f"loop_{mode}_*.raw"),
-                      key=lambda path: float(path.stem.split("_")[2]))
+    A whole-circuit run takes any sweep of three or more swings. A band run
+    must hold exactly the swings of SWEEP_V, because a lost file would still
+    leave a crossing to interpolate.
+    """
+    runs = list(Path(run_dir).glob(f"loop_{mode}_*.raw"))
+    if band is None:
         if len(runs) < 3:
             raise MeasureError(f"mode {mode} has {len(runs)} runs, not a sweep")
-        swings, own, other = [], [], []
-        for path in runs:
-            time, vectors = read_transient(path, VECTORS)
-            swings.append(float(path.stem.split("_")[2]))
-            own.append(settled_gain(time, vectors, big, freqs[big]))
-            other.append(gain(time, vectors, small, freqs[small]))
-            tag = path.stem.split("_")[2].replace(".", "p")
-            values[f"gain_{big}_at_{tag}"] = own[-1]
-            values[f"gain_{small}_against_{big}_{tag}"] = other[-1]
-        swings, own, other = map(np.array, (swings, own, other))
-        running = crossing(swings, own)
-        values[f"swing_{big}_v"] = running
-        values[f"gain_{small}_running_{big}"] = np.interp(running, swings, other)
+    else:
+        found = {path.stem.split("_", 2)[2] for path in runs}
+        if found != set(SWEEP_V):
+            missing = [f"loop_{mode}_{swing}.raw" for swing in SWEEP_V if swing not in found]
+            extra = sorted(f"loop_{mode}_{swing}.raw" for swing in found - set(SWEEP_V))
+            raise MeasureError(f"mode {mode} sweep lacks {', '.join(missing) or 'nothing'} "
+                               f"and holds {', '.join(extra) or 'nothing'} beyond it")
+    return sorted(runs, key=lambda path: float(path.stem.split("_")[2]))
 
+
+def sweep(run_dir, mode, freqs, values, band=None):
+    """Swept tone's running swing and the small tone's gain there."""
+    small, big = MODES[mode]
+    swings, own, other = [], [], []
+    for path in sweep_runs(run_dir, mode, band):
+        time, vectors = read_transient(path, VECTORS)
+        swings.append(float(path.stem.split("_")[2]))
+        own.append(settled_gain(time, vectors, big, freqs[big]))
+        other.append(gain(time, vectors, small, freqs[small]))
+        tag = path.stem.split("_")[2].replace(".", "p")
+        values[f"gain_{big}_at_{tag}"] = own[-1]
+        values[f"gain_{small}_against_{big}_{tag}"] = other[-1]
+    swings, own, other = map(np.array, (swings, own, other))
+    running = crossing(swings, own)
+    values[f"swing_{big}_v"] = running
+    values[f"gain_{small}_running_{big}"] = np.interp(running, swings, other)
+
+
+def figures(run_dir, log_text, notes, band=None):
+    if band is not None and band not in BANDS:
+        raise MeasureError(f"no band {band!r}, only {' or '.join(BANDS)}")
+
+    freqs = {}
+    for tone in ("lo", "hi"):
+        found = re.search(rf"^f_{tone}_loop_hz = (\S+)", log_text, re.M)
+        if not found:
+            raise MeasureError(f"the deck printed no f_{tone}_loop_hz")
+        try:
+            freqs[tone] = float(found[1])
+        except ValueError:
+            freqs[tone] = np.nan
+        if not (np.isfinite(freqs[tone]) and freqs[tone] > 0):
+            raise MeasureError(f"the deck printed f_{tone}_loop_hz = {found[1]}")
+
+    values = {}
+    if band is not None:
+        sweep(run_dir, BANDS[band], freqs, values, band)
+        return values
+
+    for mode in MODES:
+        sweep(run_dir, mode, freqs, values)
     values["gain_min"] = min(values["gain_lo_running_hi"], values["gain_hi_running_lo"])
 
     gate_loop(run_dir, values)
     return values
 
 
-def main():
+def main(args=()):
     run_dir = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None
     try:
+        if len(args) > 1:
+            raise MeasureError(f"one band at most, not {' '.join(args)}")
+        band = args[0] if args else None
         if run_dir is None:
             raise MeasureError("SIGNOFF_DIR is not set")
         log = run_dir / "run.log"
         text = log.read_text() if log.exists() else sys.stdin.read()
         notes = []
-        values = figures(run_dir, text, notes)
+        values = figures(run_dir, text, notes, band)
     except (MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -190,4 +230,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* loop_hi.sp  high tone's open-loop gain against the running low tone
+* ----------------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/xfmr.sp
+
+* blocks that core_hi.toml does not list
+.include ../build/cells/bias.spice
+.include ../build/cells/aac.spice
+.include ../build/cells/buf.spice
+.include ../build/cells/core_lo.spice
+
+* mode 1 only, high tone small
+.csparam gate_runs=0 sweep_first=1 sweep_last=1
+
+.include loop_run.sp
+.end
