@@ -6,6 +6,9 @@ CELLS    := core_lo core_hi bias buf aac
 BUILD    := build/cells
 KIT      := ihp-sg13g2
 XSCHEMRC  = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+DRAWN    := core_lo core_hi
+MAGICRC   = $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+PYTHON_EXE ?= python3
 
 # Port order of every cell, as spice/slatone.sp instantiates it
 PORTS_core_lo := d_p d_n g_p g_n vtune vvar vbank cb0 cb1 ntail vdd vss
@@ -14,10 +17,10 @@ PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
 PORTS_aac     := d_p d_n ntail vamp en vdd vss
 
-.PHONY: all netlists crossings bank-q clean FORCE
+.PHONY: all netlists layout merged crossings bank-q clean FORCE
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout merged
 
 netlists: $(CELLS:%=$(BUILD)/%.spice)
 
@@ -41,6 +44,49 @@ $(BUILD)/%.spice: cells/%.sch FORCE
 	    || { cat $(BUILD)/$*.log >&2; exit 1; }
 	@test -s $@ || { echo "$@: xschem wrote no netlist" >&2; exit 1; }
 	@awk -v cell=$* -v ports="$(PORTS_$*)" "$$CHECK_NETLIST" $@
+
+# ============================================================================
+# Layout
+# ============================================================================
+# Magic exits 0 after a failed command, so the run's log is searched as well.
+# Magic writes rppd without its EXTBlock (111/0), which the kit needs to see
+# a resistor, so the GDS gets it afterwards: pSD's outline in every rppd cell.
+
+layout: netlists $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/core.tcl $(BUILD)/%.spice
+	@test -f "$(MAGICRC)" || { echo "$@: no magicrc at $(MAGICRC)" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	    || { cat build/layout/$*.log >&2; exit 1; }
+	@! grep -i -E 'error|unrecognized|unknown|not found|couldn.t|cannot' build/layout/$*.log >&2 \
+	    || { echo "$@: Magic reported the lines above" >&2; exit 1; }
+	@test -s $@ || { echo "$@: Magic wrote no GDS" >&2; exit 1; }
+	$(PYTHON_EXE) -c "$$ADD_EXTBLOCK" $@ $*
+
+# ============================================================================
+# Extracted cores
+# ============================================================================
+# signoff extracts every finger as an instance of its own, which makes the
+# benches three times slower than the schematic. Each core's netlist from
+# signoff extract, through a configuration without an extracted key, is
+# rewritten with each group of parallel fingers as one instance with m, and
+# the sign-off configurations simulate that.
+
+merged: layout $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds slatone/fingers.py
+	@mkdir -p build/merged
+	@rm -f $@ build/extracted/$*.spice
+	@printf '%s\n' 'include = "signoff/$*.limits.toml"' '[library]' 'cells = ["$*"]' \
+	    'schematic = "build/cells/{cell}.spice"' 'layout = "build/layout/{cell}.gds"' \
+	    > build/merged/$*.toml
+	signoff extract build/merged/$*.toml $* > build/merged/$*.log 2>&1 \
+	    || { cat build/merged/$*.log >&2; exit 1; }
+	@head -1 build/extracted/$*.spice | grep -q 'extracted by Magic' \
+	    || { echo "build/extracted/$*.spice: not Magic's extraction" >&2; exit 1; }
+	python3 -m slatone.fingers build/extracted/$*.spice $@
 
 # ============================================================================
 # Crossing corners
@@ -165,3 +211,33 @@ END {
 }
 endef
 export CHECK_NETLIST
+
+# ============================================================================
+# EXTBlock
+# ============================================================================
+
+define ADD_EXTBLOCK
+import sys
+import klayout.db as db
+
+path, top = sys.argv[1:3]
+layout = db.Layout()
+layout.read(path)
+if layout.cell(top) is None:
+    sys.exit(f"{path}: no top cell {top}")
+psd = layout.layer(14, 0)
+block = layout.layer(111, 0)
+count = 0
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        outline = db.Region(cell.shapes(psd)).merged()
+        if outline.is_empty():
+            sys.exit(f"{path}: {cell.name} has no pSD")
+        cell.shapes(block).insert(outline)
+        count += 1
+if count == 0:
+    sys.exit(f"{path}: no rppd cell")
+layout.write(path)
+print(f"{path}: EXTBlock on {count} rppd cells")
+endef
+export ADD_EXTBLOCK

@@ -91,22 +91,23 @@ T {tail, 24 fingers of the 4u
 reference unit, 12 x 100 uA} 170 -370 0 0 0.25 0.25 {}
 T {Varactors} 700 -880 0 0 0.4 0.4 {layer=4}
 L 4 700 -850 1100 -850 {}
-C {sg13g2_pr/cap_cmim.sym} 760 -720 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 760 -720 0 0 {name=C1[3:0]
 model=cap_cmim
-w=44.72e-6
-l=44.72e-6
+w=22.36e-6
+l=22.36e-6
 m=1
 spiceprefix=X}
 N 760 -750 760 -770 {lab=d_p}
 C {lab_pin.sym} 760 -770 0 1 {name=l13 sig_type=std_logic lab=d_p}
 N 760 -690 760 -670 {lab=vgate_p}
 C {lab_pin.sym} 760 -670 0 1 {name=l14 sig_type=std_logic lab=vgate_p}
-T {coupling, 3 pF, large
-against the varactor} 720 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -720 0 0 {name=C2
+T {coupling, 3 pF, large against the
+varactor, as four 22.36u squares because
+the kit's MIM generator stops at 30u} 720 -650 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -720 0 0 {name=C2[3:0]
 model=cap_cmim
-w=44.72e-6
-l=44.72e-6
+w=22.36e-6
+l=22.36e-6
 m=1
 spiceprefix=X}
 N 1000 -750 1000 -770 {lab=d_n}
@@ -116,13 +117,13 @@ C {lab_pin.sym} 1000 -670 0 1 {name=l16 sig_type=std_logic lab=vgate_n}
 T {coupling, same as C1} 960 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -440 0 0 {name=M4
 l=0.5u
-w=160u
-ng=32
+w=145u
+ng=29
 m=1
-as=31.9p
-ad=30.4p
-ps=182.76u
-pd=172.16u
+as=28.3p
+ad=28.3p
+ps=161.32u
+pd=161.32u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -135,17 +136,18 @@ N 740 -440 720 -440 {lab=vgate_p}
 C {lab_pin.sym} 720 -440 0 0 {name=l19 sig_type=std_logic lab=vgate_p}
 N 780 -440 860 -440 {lab=vtune}
 C {lab_pin.sym} 860 -440 0 1 {name=l20 sig_type=std_logic lab=vtune}
-T {varactor, own n-well,
-sets the fine range} 720 -370 0 0 0.25 0.25 {}
+T {varactor, own n-well, sets the fine
+range. 29 fingers, because the extracted
+single fingers carry 11% more capacitance} 720 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -440 0 0 {name=M5
 l=0.5u
-w=160u
-ng=32
+w=145u
+ng=29
 m=1
-as=31.9p
-ad=30.4p
-ps=182.76u
-pd=172.16u
+as=28.3p
+ad=28.3p
+ps=161.32u
+pd=161.32u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -232,11 +234,12 @@ w=7.2e-6
 l=7.2e-6
 m=1
 spiceprefix=X}
-N 560 -130 560 -150 {lab=b0_n}
-C {lab_pin.sym} 560 -150 0 1 {name=l35 sig_type=std_logic lab=b0_n}
-N 560 -70 560 -50 {lab=d_n}
-C {lab_pin.sym} 560 -50 0 1 {name=l36 sig_type=std_logic lab=d_n}
-T {bit 0, same as C3} 520 -30 0 0 0.25 0.25 {}
+N 560 -130 560 -150 {lab=d_n}
+C {lab_pin.sym} 560 -150 0 1 {name=l35 sig_type=std_logic lab=d_n}
+N 560 -70 560 -50 {lab=b0_n}
+C {lab_pin.sym} 560 -50 0 1 {name=l36 sig_type=std_logic lab=b0_n}
+T {bit 0, same as C3, top plate on the
+drain, so the bank mirrors in layout} 520 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=R3
 w=0.5e-6
 l=58.11e-6
@@ -305,11 +308,12 @@ w=12.65e-6
 l=12.65e-6
 m=1
 spiceprefix=X}
-N 560 170 560 150 {lab=b1_n}
-C {lab_pin.sym} 560 150 0 1 {name=l47 sig_type=std_logic lab=b1_n}
-N 560 230 560 250 {lab=d_n}
-C {lab_pin.sym} 560 250 0 1 {name=l48 sig_type=std_logic lab=d_n}
-T {bit 1, same as C5} 520 270 0 0 0.25 0.25 {}
+N 560 170 560 150 {lab=d_n}
+C {lab_pin.sym} 560 150 0 1 {name=l47 sig_type=std_logic lab=d_n}
+N 560 230 560 250 {lab=b1_n}
+C {lab_pin.sym} 560 250 0 1 {name=l48 sig_type=std_logic lab=b1_n}
+T {bit 1, same as C5, top plate on the
+drain, so the bank mirrors in layout} 520 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R5
 w=0.5e-6
 l=58.11e-6

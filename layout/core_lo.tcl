@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# core_lo.tcl  drawn low-band oscillator core
+# ----------------------------------------------------------------------------
+
+set cell core_lo
+if {[catch {source [file join [file dirname [info script]] core.tcl]} message]} {
+    puts stderr "$cell: $message"
+    exit 1
+}
+gds write build/layout/$cell.gds
+quit -noprompt
