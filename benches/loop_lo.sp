@@ -6,11 +6,12 @@
 .lib cornerCAP.lib cap_typ
 .include ../spice/xfmr.sp
 
-* blocks that core_lo.toml does not list
+* Blocks that core_lo.toml does not list. The other core is its drawn
+* and extracted netlist (make merged), as in the whole circuit.
 .include ../build/cells/bias.spice
 .include ../build/cells/aac.spice
 .include ../build/cells/buf.spice
-.include ../build/cells/core_hi.spice
+.include ../build/merged/core_hi.spice
 
 * mode 0 only, low tone small
 .csparam gate_runs=0 sweep_first=0 sweep_last=0

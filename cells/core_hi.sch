@@ -68,13 +68,13 @@ C {lab_pin.sym} 460 -720 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {pair, same as M1} 320 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 210 -440 0 0 {name=M3
 l=0.5u
-w=96u
-ng=24
+w=112u
+ng=28
 m=1
-as=19.44p
-ad=18.24p
-ps=113.72u
-pd=105.12u
+as=22.48p
+ad=21.28p
+ps=131.24u
+pd=122.64u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -87,8 +87,9 @@ N 190 -440 170 -440 {lab=ntail}
 C {lab_pin.sym} 170 -440 0 0 {name=l11 sig_type=std_logic lab=ntail}
 N 230 -440 310 -440 {lab=vss}
 C {lab_pin.sym} 310 -440 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {tail, 24 fingers of the 4u
-reference unit, 12 x 100 uA} 170 -370 0 0 0.25 0.25 {}
+T {tail, 28 fingers of the 4u
+reference unit, 14 x 100 uA, for
+the extracted tank's lower Rp} 170 -370 0 0 0.25 0.25 {}
 T {Varactors} 700 -880 0 0 0.4 0.4 {layer=4}
 L 4 700 -850 1100 -850 {}
 C {sg13g2_pr/cap_cmim.sym} 760 -720 0 0 {name=C1[3:0]
@@ -117,13 +118,13 @@ C {lab_pin.sym} 1000 -670 0 1 {name=l16 sig_type=std_logic lab=vgate_n}
 T {coupling, same as C1} 960 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -440 0 0 {name=M4
 l=0.5u
-w=145u
-ng=29
+w=220u
+ng=44
 m=1
-as=28.3p
-ad=28.3p
-ps=161.32u
-pd=161.32u
+as=43.3p
+ad=41.8p
+ps=247.32u
+pd=236.72u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -137,17 +138,17 @@ C {lab_pin.sym} 720 -440 0 0 {name=l19 sig_type=std_logic lab=vgate_p}
 N 780 -440 860 -440 {lab=vtune}
 C {lab_pin.sym} 860 -440 0 1 {name=l20 sig_type=std_logic lab=vtune}
 T {varactor, own n-well, sets the fine
-range. 29 fingers, because the extracted
-single fingers carry 11% more capacitance} 720 -370 0 0 0.25 0.25 {}
+range. 44 fingers, sized on the extracted
+tank for the band's tuning range} 720 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -440 0 0 {name=M5
 l=0.5u
-w=145u
-ng=29
+w=220u
+ng=44
 m=1
-as=28.3p
-ad=28.3p
-ps=161.32u
-pd=161.32u
+as=43.3p
+ad=41.8p
+ps=247.32u
+pd=236.72u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -194,26 +195,26 @@ T {Coarse bank} 0 -260 0 0 0.4 0.4 {layer=4}
 L 4 0 -230 400 -230 {}
 C {sg13g2_pr/cap_cmim.sym} 60 -100 0 0 {name=C3
 model=cap_cmim
-w=7.2e-6
-l=7.2e-6
+w=8.05e-6
+l=8.05e-6
 m=1
 spiceprefix=X}
 N 60 -130 60 -150 {lab=d_p}
 C {lab_pin.sym} 60 -150 0 1 {name=l29 sig_type=std_logic lab=d_p}
 N 60 -70 60 -50 {lab=b0_p}
 C {lab_pin.sym} 60 -50 0 1 {name=l30 sig_type=std_logic lab=b0_p}
-T {bit 0, 0.08 pF step, centres
-code 1 on the band with
-the varactor bias of bias} 20 -30 0 0 0.25 0.25 {}
+T {bit 0, 0.1 pF step, sized with the
+0.89 nH winding for the extracted
+tank's code spread} 20 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6
 l=0.13u
-w=10u
-ng=2
+w=15u
+ng=3
 m=1
-as=3.4p
-ad=1.9p
-ps=21.36u
-pd=10.76u
+as=3.6p
+ad=3.6p
+ps=21.44u
+pd=21.44u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -226,12 +227,12 @@ N 280 -100 260 -100 {lab=cb0}
 C {lab_pin.sym} 260 -100 0 0 {name=l33 sig_type=std_logic lab=cb0}
 N 320 -100 400 -100 {lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {bit 0 switch, 10u, Ron
-near 65 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
+T {bit 0 switch, 15u, Ron
+near 45 ohm at 1.2 V} 260 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C4
 model=cap_cmim
-w=7.2e-6
-l=7.2e-6
+w=8.05e-6
+l=8.05e-6
 m=1
 spiceprefix=X}
 N 560 -130 560 -150 {lab=d_n}
@@ -271,24 +272,24 @@ C {lab_pin.sym} 1040 -50 0 1 {name=l40 sig_type=std_logic lab=rest0}
 T {same as R3} 1000 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 60 200 0 0 {name=C5
 model=cap_cmim
-w=12.65e-6
-l=12.65e-6
+w=14.14e-6
+l=14.14e-6
 m=1
 spiceprefix=X}
 N 60 170 60 150 {lab=d_p}
 C {lab_pin.sym} 60 150 0 1 {name=l41 sig_type=std_logic lab=d_p}
 N 60 230 60 250 {lab=b1_p}
 C {lab_pin.sym} 60 250 0 1 {name=l42 sig_type=std_logic lab=b1_p}
-T {bit 1, 0.24 pF, 2 x bit 0} 20 270 0 0 0.25 0.25 {}
+T {bit 1, 0.3 pF, 3 x bit 0} 20 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M7
 l=0.13u
-w=20u
-ng=4
+w=30u
+ng=6
 m=1
-as=5.3p
-ad=3.8p
-ps=32.12u
-pd=21.52u
+as=7.2p
+ad=5.7p
+ps=42.88u
+pd=32.28u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -301,11 +302,13 @@ N 280 200 260 200 {lab=cb1}
 C {lab_pin.sym} 260 200 0 0 {name=l45 sig_type=std_logic lab=cb1}
 N 320 200 400 200 {lab=vss}
 C {lab_pin.sym} 400 200 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {bit 1 switch, 2 x bit 0} 260 270 0 0 0.25 0.25 {}
+T {bit 1 switch, 30u, 2 x bit 0,
+keeps the bank's Q at its
+larger capacitor} 260 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 200 0 0 {name=C6
 model=cap_cmim
-w=12.65e-6
-l=12.65e-6
+w=14.14e-6
+l=14.14e-6
 m=1
 spiceprefix=X}
 N 560 170 560 150 {lab=d_n}

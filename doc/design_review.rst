@@ -77,7 +77,9 @@ M (minor).
      - Kind models has no DRC, LVS or extraction.
      - S
      - Each drawn core gets its own configuration of kind analog.
-     - Not built yet; listed in signoff/pending.
+     - ``signoff/core_lo.toml`` and ``signoff/core_hi.toml``: DRC, LVS,
+       extraction and the loop row on each extracted core at every corner;
+       the planted layout fault pair_gate_both_bars, caught by LVS.
    * - D10
      - Leeson's tank power overstated; one follower bias line for both bands;
        fast process never meets 1.08 V in the corner set.

@@ -84,7 +84,7 @@ def main():
     parser.add_argument("kind", choices=("startup", "loop"))
     parser.add_argument("run_dir")
     parser.add_argument("target")
-    parser.add_argument("--label", default="tt, schematic")
+    parser.add_argument("--label", default="tt, extracted cores")
     arguments = parser.parse_args()
     plot = startup_plot if arguments.kind == "startup" else loop_plot
     try:

@@ -17,7 +17,7 @@ WINDINGS = ("dlo", "glo", "dhi", "ghi")
 @dataclass
 class Transformer:
     ld_lo: float = 1.0e-9
-    ld_hi: float = 1.06e-9
+    ld_hi: float = 0.89e-9
     beta:  float = 1.5
     kdd:   float = 0.3
     kdg:   float = 0.65
@@ -63,7 +63,7 @@ class Transformer:
 # with the pair gates, the tank devices, the follower gates and the leads.
 # These are estimates for the extracted cores, whose pairs simulate finger
 # by finger with about 27% more gate capacitance than the schematic's.
-CAPACITANCE = {"dlo": 0.71e-12, "glo": 79e-15, "dhi": 0.35e-12, "ghi": 50e-15}
+CAPACITANCE = {"dlo": 0.71e-12, "glo": 79e-15, "dhi": 0.445e-12, "ghi": 50e-15}
 
 
 # ============================================================================

@@ -8,7 +8,7 @@
 * The gate windings run from _n to _p, so g_p moves against d_p.
 
 .subckt xfmr dlo_p dlo_n dlo_c glo_p glo_n glo_c dhi_p dhi_n dhi_c ghi_p ghi_n ghi_c
-+ ld_lo=1.0n ld_hi=1.06n beta=1.5 kdd=0.3 kdg=0.65 kgg=0.1 q=12 fq=6e9 clead=20f
++ ld_lo=1.0n ld_hi=0.89n beta=1.5 kdd=0.3 kdg=0.65 kgg=0.1 q=12 fq=6e9 clead=20f
 
 * ============================================================================
 * Winding values

@@ -95,4 +95,4 @@ def test_competition_separates_plan_from_design():
     plan = Transformer(ld_lo=1.0e-9, ld_hi=0.6e-9)
     plan_caps = {"dlo": 0.80e-12, "glo": 25e-15, "dhi": 0.99e-12, "ghi": 30e-15}
     assert competition(plan, plan_caps) == pytest.approx(1.876, rel=0.01)
-    assert competition(Transformer()) == pytest.approx(0.076, rel=0.02)
+    assert competition(Transformer()) == pytest.approx(0.098, rel=0.02)

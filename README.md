@@ -42,12 +42,12 @@ The blocks are listed below.
 
 | Block | Source | Contents |
 | --- | --- | --- |
-| core_lo, core_hi | `cells/core_lo.sch`, `cells/core_hi.sch` | NMOS pair, NMOS tail with 1 pF and 50 ohm of damping, AC-coupled PMOS varactor pair, 2-bit cap_cmim bank with NMOS switches whose off nodes rest at vbank |
+| core_lo, core_hi | `cells/core_lo.sch`, `cells/core_hi.sch`, drawn by `layout/core_lo.tcl` and `layout/core_hi.tcl` | NMOS pair, NMOS tail with 1 pF and 50 ohm of damping, AC-coupled PMOS varactor pair, 2-bit cap_cmim bank with NMOS switches whose off nodes rest at vbank |
 | bias | `cells/bias.sch` | reference diode, one mirror reference a band, gated tail (25 uA floor) and follower-sink lines, gate-bias replicas, varactor bias, bank rest rail vbank (0.7 V), 25 uA amplitude references |
 | aac | `cells/aac.sch` | amplitude loop, one instance a band: square-law detector on the own drains, replica at zero swing, cascoded comparison, integrator, tail trim, fast attack and start current |
 | buf | `cells/buf.sch` | two NMOS source followers with their sinks, one instance a band |
 | xfmr | `spice/xfmr.sp` | lumped four-winding transformer model (Q = 12 at 6 GHz) |
-| slatone | `spice/slatone.sp` | assembly, 15 ohm in each drain centre tap, and wire-load estimates of the undrawn cells |
+| slatone | `spice/slatone.sp` | assembly, 15 ohm in each drain centre tap, and wire-load estimates between the cells |
 
 The kit has no thin-oxide varactor model. Each varactor is an sg13_lv_pmos
 whose n-well is on the tune pin and whose source and drain are on vss. Its
@@ -167,15 +167,18 @@ The open-loop gains against the other tone's gate swing are plotted below
 
 ## 4. Design notes
 
-The transformer model has drain windings of 1.0 nH (low) and 1.2 nH (high),
+The transformer model has drain windings of 1.0 nH (low) and 0.89 nH (high),
 differential, with gate windings 5.33 times larger (beta = 1.5), k_dd = 0.3,
 k_dg = 0.65 and k_gg = 0.1, and Q = 12 at 6 GHz and 27 C with the top-metal
 temperature coefficient. `python3 -m slatone.resonance` prints its four modes
-(5.10, 6.91, 10.7 and 21.2 GHz with the design's capacitance targets, model), the mode
-ratios at both cores, and a competition figure. The plan's levels (1.0 and
-0.6 nH) gave a figure of 1.88 and only the high tone ever ran. The levels
-above give 0.12. The history is kept in the design review and the failure
-notes under `doc/`.
+(5.07, 7.05, 10.8 and 21.6 GHz with capacitance estimates for the extracted
+cores, model), the mode ratios at both cores, and a competition figure. The
+plan's levels (1.0 and 0.6 nH) gave a figure of 1.88 and only the high tone
+ever ran. The levels above give 0.098. The high winding was 1.2 nH on the
+schematic and was shortened to 0.89 nH when the extracted high tank came out
+7% low, with a larger high bank and varactor that keep the codes' spread and
+the tuning range (failure note on the tanks of the extracted cores). The history is
+kept in the design review and the failure notes under `doc/`.
 
 The 1.2 V supply sets the swing. The pair's gate sits near 1.0 V through its
 gate-winding centre tap, so only 0.2 V of the gate-drain rating goes to DC,
@@ -184,8 +187,13 @@ The bulk junction capacitance of the wide low pair and of the bank switches
 is part of the tank. When the low pair was cut from 30 to 16 fingers to raise
 its overdrive against the high tone, the gate winding lost about 75 fF a
 side, which moved the low tone up by 300 MHz (loop bench at tt, schematic) and
-changed the mode shapes, so
-a 75 fF MIM capacitor on each low gate restores that load.
+changed the mode shapes, so a MIM capacitor on each low gate restores that
+load. It was 75 fF on the schematic and is 29 fF on the drawn core, because
+the extracted pair, simulated finger by finger, carries 24 fF more gate
+capacitance a side and the gate wiring about 20 fF. For the same reason the
+low varactors have 72 fingers of 5 um, where the schematic had 80. The high
+varactors grew from 32 to 44 fingers, because the drawn core's fixed
+capacitance had cut the high band's tuning range.
 
 Each band's amplitude loop (cell aac) compares a square-law detector on its
 own core's drains with a replica held at vmid plus and minus a threshold
@@ -231,7 +239,7 @@ and 1 nH of bond wire), with 250 fF of pad and ESD load and 50 ohm behind a
 bias tee on each output, and no initial condition. ngspice devices make no
 noise in transient, so a seeded trrandom current across each tank stands in
 for its thermal noise, with sigma = sqrt(4kT/Rp / (2 ts)) for ts = 10 ps and
-Rp of 330 ohm (low) and 720 ohm (high) from the winding loss. A Python post
+Rp of 323 ohm (low) and 556 ohm (high) from the winding loss. A Python post
 script in `slatone/post/` reads each raw file and prints the figures.
 
 The benches are listed below.
@@ -247,6 +255,7 @@ The benches are listed below.
 | rect | the other three rectangle corners, each searched and started from off | t90_con_ns, corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, vgd_peak_v, bank_low_v |
 | aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 50 ns and back at 71 ns, 99 ns | settle_ns, overshoot_pct, per-edge figures |
 | loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing at 0.6 to 1.8 V in four steps, 45 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
+| loop_lo, loop_hi | the loop bench's sweep of one tone against the running other, for the configurations of the drawn cores (`signoff/core_lo.toml`, `signoff/core_hi.toml`), with the other blocks included by the deck | gain_lo_running_hi or gain_hi_running_lo |
 
 The gate-loop gain is the largest real part of the differential gate-loop
 return ratio over 12 to 30 GHz, with both amplitude-loop states. It equals
@@ -272,20 +281,33 @@ python3 -m pytest -q    # the measurement tests alone
 
 `.ci/run` installs make and patch (apt) where they are missing and the
 Python packages of `requirements.txt` (numpy, scipy, matplotlib, spicelib,
-pytest), and needs ngspice, xschem and `signoff` on the PATH. `make` builds the leaf-cell
-netlists from the xschem schematics into `build/cells` and fails on a
-missing symbol, a wrong port order, a device outside the kit or stale
-junction areas. Raw files are read with spicelib. One bench at one corner
-runs with `signoff sim signoff/slatone.toml BENCH --corner tt`. Two runs
+pytest, klayout, pillow), and needs ngspice, xschem, magic, klayout, netgen
+and `signoff` on the PATH. It runs `signoff run` on every configuration in
+`signoff/`, one after another, and prints each one's time. `make` builds three things
+into `build/`:
+
+| Target | Output | Contents |
+| --- | --- | --- |
+| netlists | `build/cells/*.spice` | leaf-cell netlists from the xschem schematics; fails on a missing symbol, a wrong port order, a device outside the kit or stale junction areas |
+| layout | `build/layout/core_lo.gds`, `core_hi.gds` | the drawn cores from their Magic scripts, which read every size from the cores' netlists; fails on any Magic error |
+| merged | `build/merged/core_lo.spice`, `core_hi.spice` | signoff's extraction of each core with each group of parallel fingers as one instance (`slatone.fingers`), which every configuration simulates |
+
+Raw files are read with spicelib. One bench at one corner runs with
+`signoff sim signoff/slatone.toml BENCH --corner tt`, and a drawn core's
+DRC, LVS and extraction with
+`signoff run signoff/core_lo.toml --only drc,lvs,pex`. Two runs
 outside CI have make targets: `make crossings` runs the main and loop
 benches at four crossing corners and writes `doc/crossings.rst`, and
 `make bank-q` prints the coarse bank's admittance with each bit off and on.
 
-The datasheet plots are made from a sign-off run folder:
+The datasheet plots are made from a sign-off run folder, and the layout
+pictures from the built GDS:
 
 ```
 python3 -m slatone.plots startup build/signoff/slatone/spec/startup/tt doc/startup_tt.png
 python3 -m slatone.plots loop build/signoff/slatone/spec/loop/tt doc/loop_tt.png
+python3 -m slatone.layout_plot build/layout/core_lo.gds doc/core_lo_layout.png --title "core_lo, drawn (layout/core_lo.tcl)"
+python3 -m slatone.layout_plot build/layout/core_hi.gds doc/core_hi_layout.png --title "core_hi, drawn (layout/core_hi.tcl)"
 ```
 
 ## 7. Run time
