@@ -229,23 +229,27 @@ is dropped. The note on mode competition in the failure notes gives the runs.
 ====================
 
 The figures below are from the whole sign-off run of the README, on the
-schematic, with the amplitude loops in place.
+extracted cores, with the amplitude loops in place.
 
-D1. The peak gate-drain voltage is 1.45 V in the tune bench and 1.31 V in
-the startup bench at tt. At ff_cold it reaches 1.66 and 1.74 V, and 1.87 V
-when the low band is added to the running high band at the hardest corner,
-because that band winds its loop up while the running tone holds it off and
-then overshoots. Rows vgd_peak, vgd_peak_startup and vgd_peak_hard_add_lo
-are listed.
+D1. The peak gate-drain voltage is 1.43 V in the tune bench and 1.31 V in
+the startup bench at tt. At ff_cold it reaches 1.55 V in the tune bench,
+within the rating (1.66 V on the schematic), 1.80 V in the startup bench,
+and 1.92 V when the low band is added to the running high band at the
+hardest corner, because that band winds its loop up while the running tone
+holds it off and then overshoots. Rows vgd_peak_startup and
+vgd_peak_hard_add_lo are listed.
 
-D3. The loop bench gives the starting tone a gain of 3.88 at tt, 1.98 at
-ss_hot, 3.13 at ss_cold and 6.72 at ff_cold against the other tone at its
-running swing, now that each of its runs lasts 45 ns. Each band added to the
-running other band starts at mid-tune, but late, so row startup_con misses
-its 20 ns at three corners.
+D3. The loop bench gives the starting tone a gain of 3.72 at tt, 1.88 at
+ss_hot, 2.99 at ss_cold and 6.11 at ff_cold against the other tone at its
+running swing. Each band added to the running other band starts at
+mid-tune, but late, so row startup_con misses its 20 ns at every corner.
 
-R6. The drains' common-mode line is gone, and the strongest other line sits
-25.2 dB or more under the weaker tone at every corner (main bench). The
+D9. Both cores are drawn, pass the kit's DRC deck and LVS, and every bench
+runs on their extracted netlists. The extraction moved both tanks down by
+7 to 8%, and the cores were resized for it (failure note on the tanks of
+the extracted cores).
+
+R6. The strongest other line is the tones' difference near 1.88 GHz, 22.4
+dB or more under the weaker tone at every corner (main bench). The
 gate-loop gain, taken as the largest real part of the return ratio in 12
-to 30 GHz, is 0.028 to 0.044 at the four corners (loop bench). The
-largest return ratio, 0.95 at tt, lies near -171 degrees.
+to 30 GHz, is 0.036 to 0.057 at the four corners (loop bench).

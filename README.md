@@ -74,73 +74,87 @@ The macro's pins are listed below.
 
 The table below gives every row of the specification and the project's own
 rows from one whole sign-off run (`signoff run signoff/slatone.toml`) of the
-design as committed here, made before the CI run on a fresh clone. Every
-figure is from the schematic, because no cell is drawn yet. The worst column
-is the worst of the four corners, or of the ten mismatch samples. Rows
-marked unmet stand in `signoff/pending` with their reasons.
+design as committed here, made before the CI run on a fresh clone. Both
+cores are drawn and extracted (capacitance only, section 4), and bias,
+amplitude loops and followers are schematic with estimated wire loads. The
+schematic column is the worst figure of the previous release's whole run,
+with both cores as schematics, so the two columns give each row's move from
+schematic to extracted. A worst column is the worst of the four corners, or
+of the ten mismatch samples. Rows marked unmet stand in `signoff/pending`
+with their reasons.
 
-| Row | Limit | tt | Worst (corner) | Status |
-| --- | --- | --- | --- | --- |
-| concurrent_typ, weaker tone | at least -15 dBm | -10.24 dBm | tt only | met |
-| tone_power | at least -15 dBm | -10.2 | -13.0 dBm (ss_hot) | met |
-| lo_band | at least 0 MHz | 96.5 | 51.0 MHz (ss_hot) | met |
-| lo_range (stretch) | at least 15% | 34.6% | 30.2% (ff_cold) | met |
-| hi_band | at least 0 MHz | 217.9 | 84.1 MHz (ff_cold), low code 2 beside high code 1 | met |
-| balance | at most 6 dB | 1.38 | 1.5 dB (ss_cold) | met |
-| balance_mismatch, 10 samples | at most 6 dB | | 5.39 dB (sample 2) | met |
-| imd | at least 20 dB | 36.6 | 33.0 dB (ff_cold) | met |
-| startup_lo | at most 20 ns | 11.8 ns | 11.8 ns (tt) | met |
-| startup_hi | at most 20 ns | 12.6 ns | 12.6 ns (tt) | met |
-| startup_con | at most 20 ns | 22.95 ns (window end) | 22.95 ns (tt, ss_cold, ff_cold) | unmet |
-| loop_gain | at least 1 | 3.88 | 1.98 (ss_hot) | met |
-| vgd_peak | at most 1.65 V | 1.45 | 1.66 V (ff_cold) | unmet |
-| vgd_peak_startup | at most 1.65 V | 1.31 | 1.74 V (ff_cold) | unmet |
-| power | at most 36 mW | 25.4 mW | tt only | met |
-| pn_lo, pn_hi, pn_lo_stretch, model_agree | model | | | not built |
-| tune_tone_power (own) | at least -15 dBm | -9.57 | -11.2 dBm (ss_hot) | met |
-| tune_balance (own) | at most 6 dB | 1.3 | 1.3 dB (tt) | met |
-| tune_imd (own) | at least 20 dB | 34.6 | 30.4 dB (ss_cold) | met |
-| bank_node_startup (own) | at least -0.2 V | -0.0739 | -0.0819 V (ss_cold) | met |
-| hard_startup_lo (own) | at most 20 ns | 8.62 | 23.0 ns (ss_cold) | unmet |
-| hard_startup_hi (own) | at most 20 ns | 23.0 ns (window end) | 23.0 ns (tt, ss_hot) | unmet |
-| hard_startup_con (own) | at most 20 ns | 16.7 | 23.2 ns (ss_hot) | unmet |
-| hard_startup_add_lo (own) | at most 20 ns | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
-| hard_startup_add_hi (own) | at most 20 ns | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
-| vgd_peak_hard (own) | at most 1.65 V | 1.29 | 1.61 V (ff_cold) | met |
-| vgd_peak_hard_add_lo (own) | at most 1.65 V | 1.48 | 1.87 V (ff_cold) | unmet |
-| vgd_peak_hard_add_hi (own) | at most 1.65 V | 1.28 | 1.49 V (ff_cold) | met |
-| bank_node_hard (own) | at least -0.2 V | -0.0565 | -0.0773 V (ss_cold) | met |
-| bank_node_hard_add_lo (own) | at least -0.2 V | -0.0661 | -0.0791 V (ss_cold) | met |
-| bank_node_hard_add_hi (own) | at least -0.2 V | -0.0587 | -0.0695 V (ss_cold) | met |
-| rect_corner_hard (own) | at least 0 MHz | -14.5 | -14.5 MHz (tt) | unmet |
-| rect_tone_power_hard (own) | at least -15 dBm | -11.7 | -14.7 dBm (ss_hot) | met |
-| rect_balance_hard (own) | at most 6 dB | 3.07 | 3.93 dB (ss_hot) | met |
-| rect_imd_hard (own) | at least 20 dB | 33.5 | 32.0 dB (ff_cold) | met |
-| rect_con (own) | at most 20 ns | 13.3 | 39.0 ns (ss_cold) | unmet |
-| rect_corner (own) | at least 0 MHz | 23.1 | 17.0 MHz (ff_cold) | met |
-| rect_tone_power (own) | at least -15 dBm | -10.5 | -13.3 dBm (ss_hot) | met |
-| rect_balance (own) | at most 6 dB | 1.65 | 1.76 dB (ss_cold) | met |
-| rect_imd (own) | at least 20 dB | 27.2 | 27.2 dB (tt) | met |
-| vgd_peak_rect (own) | at most 1.65 V | 1.34 | 1.64 V (ff_cold) | met |
-| bank_node_rect (own) | at least -0.2 V | -0.0671 | -0.0834 V (ss_cold) | met |
-| aac_settle_ns (own) | at most 5 ns | no figure | no figure at any corner | unmet |
-| aac_overshoot_pct (own) | at most 10% | no figure | no figure at any corner | unmet |
-| bank_node_tune (own) | at least -0.2 V | -0.0706 | -0.0773 V (ss_cold) | met |
-| spur_rejection (own) | at least 20 dB | 26.3 | 25.2 dB (ss_cold) | met |
-| gate_loop_gain (own) | at most 0.5 | 0.034 | 0.044 (ff_cold) | met |
+| Row | Limit | Schematic, worst (previous release) | Extracted, tt | Extracted, worst (corner) | Status |
+| --- | --- | --- | --- | --- | --- |
+| concurrent_typ, weaker tone | at least -15 dBm | -10.24 dBm | -9.99 | tt only | met |
+| tone_power | at least -15 dBm | -13.0 dBm (ss_hot) | -9.99 | -13.0 dBm (ss_hot) | met |
+| lo_band | at least 0 MHz | 51.0 MHz (ss_hot) | 123.9 | 44.3 MHz (ff_cold) | met |
+| lo_range (stretch) | at least 15% | 30.2% (ff_cold) | 30.0% | 25.6% (ff_cold), no figure at ss_hot | printed |
+| hi_band | at least 0 MHz | 84.1 MHz (ff_cold), low code 2 beside high code 1 | 77.3 | 2.65 MHz (ff_cold), low code 2 beside high code 1 | met |
+| balance | at most 6 dB | 1.5 dB (ss_cold) | 1.03 | 1.10 dB (ss_cold) | met |
+| balance_mismatch, 10 samples | at most 6 dB | 5.39 dB (sample 2) |  | 5.84 dB (sample 4) | met |
+| imd | at least 20 dB | 33.0 dB (ff_cold) | 40.5 | 37.2 dB (ff_cold) | met |
+| startup_lo | at most 20 ns | 11.8 ns (tt) | 11.6 | 23.0 ns (ss_cold, window end) | unmet |
+| startup_hi | at most 20 ns | 12.6 ns (tt) | 13.2 | 23.0 ns (ss_hot, window end) | unmet |
+| startup_con | at most 20 ns | 22.95 ns (tt, ss_cold, ff_cold) | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
+| loop_gain | at least 1 | 1.98 (ss_hot) | 3.72 | 1.88 V/V (ss_hot) | met |
+| vgd_peak | at most 1.65 V | 1.66 V (ff_cold) | 1.43 | 1.55 V (ff_cold) | met |
+| vgd_peak_startup | at most 1.65 V | 1.74 V (ff_cold) | 1.31 | 1.80 V (ff_cold) | unmet |
+| power | at most 36 mW | 25.4 mW | 25.8 | tt only | met |
+| pn_lo, pn_hi, pn_lo_stretch, model_agree | model | not built | not built | | not built |
+| tune_tone_power (own) | at least -15 dBm | -11.2 dBm (ss_hot) | -9.45 | -11.4 dBm (ss_hot) | met |
+| tune_balance (own) | at most 6 dB | 1.3 dB (tt) | 1.21 | 1.51 dB (ss_cold) | met |
+| tune_imd (own) | at least 20 dB | 30.4 dB (ss_cold) | 36.6 | 31.8 dB (ss_cold) | met |
+| bank_node_startup (own) | at least -0.2 V | -0.0819 V (ss_cold) | -0.082 | -0.089 V (ss_cold) | met |
+| hard_startup_lo (own) | at most 20 ns | 23.0 ns (ss_cold) | 23.0 | 23.0 ns (tt, ss_cold) | unmet |
+| hard_startup_hi (own) | at most 20 ns | 23.0 ns (tt, ss_hot) | 23.0 | 23.0 ns (tt, ss_hot) | unmet |
+| hard_startup_con (own) | at most 20 ns | 23.2 ns (ss_hot) | 21.7 | 24.0 ns (ss_cold) | unmet |
+| hard_startup_add_lo (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
+| hard_startup_add_hi (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
+| vgd_peak_hard (own) | at most 1.65 V | 1.61 V (ff_cold) | 1.32 | 1.62 V (ff_cold) | met |
+| vgd_peak_hard_add_lo (own) | at most 1.65 V | 1.87 V (ff_cold) | 1.58 | 1.92 V (ff_cold) | unmet |
+| vgd_peak_hard_add_hi (own) | at most 1.65 V | 1.49 V (ff_cold) | 1.28 | 1.46 V (ff_cold) | met |
+| bank_node_hard (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.053 | -0.065 V (ss_hot) | met |
+| bank_node_hard_add_lo (own) | at least -0.2 V | -0.0791 V (ss_cold) | -0.056 | -0.080 V (ss_hot) | met |
+| bank_node_hard_add_hi (own) | at least -0.2 V | -0.0695 V (ss_cold) | -0.025 | -0.063 V (ss_cold) | met |
+| rect_corner_hard (own) | at least 0 MHz | -14.5 MHz (tt) | 20.0 | -84.2 MHz (ss_hot) | unmet |
+| rect_tone_power_hard (own) | at least -15 dBm | -14.7 dBm (ss_hot) | -11.3 | -14.2 dBm (ss_hot) | met |
+| rect_balance_hard (own) | at most 6 dB | 3.93 dB (ss_hot) | 2.76 | 3.28 dB (ss_hot) | met |
+| rect_imd_hard (own) | at least 20 dB | 32.0 dB (ff_cold) | 32.5 | 32.5 dB (tt) | met |
+| rect_con (own) | at most 20 ns | 39.0 ns (ss_cold) | 13.4 | 39.0 ns (ss_cold) | unmet |
+| rect_corner (own) | at least 0 MHz | 17.0 MHz (ff_cold) | 18.7 | 15.5 MHz (ss_hot) | met |
+| rect_tone_power (own) | at least -15 dBm | -13.3 dBm (ss_hot) | -10.2 | -13.3 dBm (ss_hot) | met |
+| rect_balance (own) | at most 6 dB | 1.76 dB (ss_cold) | 1.22 | 1.32 dB (ss_cold) | met |
+| rect_imd (own) | at least 20 dB | 27.2 dB (tt) | 35.2 | 25.4 dB (ss_hot) | met |
+| vgd_peak_rect (own) | at most 1.65 V | 1.64 V (ff_cold) | 1.32 | 1.60 V (ff_cold) | met |
+| bank_node_rect (own) | at least -0.2 V | -0.0834 V (ss_cold) | -0.071 | -0.088 V (ss_cold) | met |
+| aac_settle_ns (own) | at most 5 ns | no figure at any corner | no figure | no figure at any corner | unmet |
+| aac_overshoot_pct (own) | at most 10% | no figure at any corner | no figure | no figure at any corner | unmet |
+| bank_node_tune (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.058 | -0.077 V (ss_cold) | met |
+| spur_rejection (own) | at least 20 dB | 25.2 dB (ss_cold) | 25.6 | 22.4 dB (ss_hot) | met |
+| gate_loop_gain (own) | at most 0.5 | 0.044 (ff_cold) | 0.045 | 0.057 V/V (ff_cold) | met |
 
-At mid-tune and nominal codes the main bench puts the low tone at 4.975 GHz
-and the high tone at 6.777 GHz at tt. Both bands start from off at the other
-three rectangle corners at every process corner, and at the hardest corner
-(5.3 with 6.6 GHz) the search reaches it at ss_hot, ss_cold and ff_cold
-(2.1 to 27.7 MHz beyond it) and falls 14.5 MHz short at tt. A band added to the running other band at the
-hardest corner starts late at every corner, and its overshoot at ff_cold
-exceeds the rating. No sequenced start was built. The strongest line other
-than the tones and their harmonics sits 25.2 to 26.3 dB under the weaker
-tone at any output (main bench). With the high tune at 0 and the low tune
-at its top the high tone stops beside low code 1, the best single-band low
-code, at tt and ss_hot. The high cover therefore takes low code 2 beside
-the best high code 1, where the tones stay further apart (tune bench).
+At mid-tune and nominal codes the main bench puts the low tone at 4.904 GHz
+and the high tone at 6.787 GHz at tt (4.975 and 6.777 GHz on the schematic).
+Both bands start from off at the other three rectangle corners at every
+process corner. The hardest corner (5.3 with 6.6 GHz) is reached at tt and
+ss_cold (20.0 and 23.4 MHz beyond it); the search falls 84.2 MHz short on
+the low tone at ss_hot and 18.2 MHz short on the high tone at ff_cold. A
+band added to the running other band at the hardest corner starts late at
+every corner, and its overshoot at ff_cold exceeds the rating. No sequenced
+start was built. The strongest line other than the tones and their
+harmonics is their difference near 1.88 GHz, 22.4 to 26.5 dB under the
+weaker tone at any output (main bench). The high band is covered by high
+code 1 beside low code 1, and at ff_cold beside low code 2, with 2.65 MHz to
+spare there (tune bench).
+
+Against the schematic, the extracted cores met vgd_peak (1.55 V at ff_cold,
+where the schematic gave 1.66 V) and moved three rows the other way. The
+high tone's band cover at ff_cold fell from 84.1 to 2.65 MHz, and
+startup_lo at ss_cold and startup_hi at ss_hot now end at their windows,
+because the first amplitude loop's envelopes still move by 3.3 and 2.6% in
+the last 3 ns (failure note on the high tone's start on the extracted
+cores). The failure notes on the tanks of the extracted cores and on the
+benches' run time give the resizing that the extraction needed.
 
 The coarse bank's differential admittance was run once with each bit off
 and on (`make bank-q`, tt, schematic, on the cells of this release). The
@@ -148,24 +162,60 @@ capacitance and Q seen between each core's drains are listed below.
 
 | Code | core_lo at 5.1 GHz | core_hi at 6.9 GHz |
 | --- | --- | --- |
-| 0 (both bits off) | 387 fF, Q 148 | 166 fF, Q 53 |
-| 1 (bit 0 on) | 486 fF, Q 36 | 201 fF, Q 29 |
-| 2 (bit 1 on) | 623 fF, Q 19 | 277 fF, Q 13 |
+| 0 (both bits off) | 355 fF, Q 123 | 218 fF, Q 72 |
+| 1 (bit 0 on) | 454 fF, Q 33 | 261 fF, Q 37 |
+| 2 (bit 1 on) | 590 fF, Q 18 | 356 fF, Q 16 |
 
 An on bit adds its capacitance at a branch Q near 9 (low core, bit 0), so
-its switch, not the winding, sets the tank's loss at the lower codes.
+its switch, not the winding, sets the tank's loss at the lower codes. The
+schematic's devices are the drawn cores' (72 low and 44 high varactor
+fingers, the larger high bank), without the extraction's wiring and
+finger-by-finger gate capacitance.
 
 The start-up envelopes at mid-tune are plotted below (startup bench, tt,
-schematic, from the same run).
+extracted cores, from the same run).
 
 ![Start-up envelopes](doc/startup_tt.png)
 
 The open-loop gains against the other tone's gate swing are plotted below
-(loop bench, tt, schematic, from the same run).
+(loop bench, tt, extracted cores, from the same run).
 
 ![Loop gain against swing](doc/loop_tt.png)
 
-## 4. Design notes
+## 4. Layout
+
+Both cores are drawn in Magic by `layout/core_lo.tcl` and `layout/core_hi.tcl`,
+which share `layout/core.tcl` and take every device size from the cores'
+schematic netlists, so a changed schematic is drawn again by `make layout`.
+The pair is common-centroid (dummy, M1, M2, M2, M1, dummy) inside a
+substrate tie ring, with the two tail halves on either side of it. The bank,
+coupling MIMs, varactors and their resistors are mirrored about the tank's
+axis, p side left. The drain and gate terminals end on TopMetal2 at the top
+edge, where the transformer lands, 6 um wide for the drains and 4 um for the
+gates. Every port and the nets that the benches probe (tail, vgate_p,
+vgate_n, b0_p, b0_n, b1_p, b1_n) are labelled on metal in the top cell.
+
+The figures of each drawn core are listed below (`signoff run
+signoff/core_lo.toml --only drc,lvs,pex` and its core_hi twin, on the cells
+of this release, extracted).
+
+| Cell | Size | Area | Wiring capacitance | DRC | LVS |
+| --- | --- | --- | --- | --- | --- |
+| core_lo | 169.9 x 150.1 um | 25,513 um2 | 744.5 fF | no violation | 44 devices, 12 ports match |
+| core_hi | 132.9 x 131.7 um | 17,506 um2 | 516.6 fF | no violation | 32 devices, 12 ports match |
+
+The wiring capacitance is signoff's extraction total (capacitance only).
+Density and antenna rules are not run by the sign-off command on these
+cells. Magic extracts each finger as its own device, and the kit's model
+gives 16 single fingers of the pair 27% more gate capacitance than the
+schematic's 16-finger device. The cores were resized for that and for the
+wiring (failure note on the tanks of the extracted cores).
+
+![core_lo layout](doc/core_lo_layout.png)
+
+![core_hi layout](doc/core_hi_layout.png)
+
+## 5. Design notes
 
 The transformer model has drain windings of 1.0 nH (low) and 0.89 nH (high),
 differential, with gate windings 5.33 times larger (beta = 1.5), k_dd = 0.3,
@@ -231,7 +281,7 @@ At ss_cold the envelopes ring once after the start and then drift for tens
 of ns. The high tone sits under the low one at every corner because the low
 tone's share on the high drains adds to the high detector's reading.
 
-## 5. Verification
+## 6. Verification
 
 Each bench is a plain ngspice deck in `benches/`, fed through real source
 impedances (200 ohm CMOS drivers, a 1 kohm tune DAC, a supply with 0.2 ohm
@@ -270,7 +320,7 @@ SIGNOFF PASS is a sign-off. Every row, cell and fault that is not met yet
 stands in `signoff/pending`, with its reason and best figure, and CI prints
 that list.
 
-## 6. Getting started
+## 7. Getting started
 
 A fresh machine needs two commands, run from the project's root:
 
@@ -310,47 +360,43 @@ python3 -m slatone.layout_plot build/layout/core_lo.gds doc/core_lo_layout.png -
 python3 -m slatone.layout_plot build/layout/core_hi.gds doc/core_hi_layout.png --title "core_hi, drawn (layout/core_hi.tcl)"
 ```
 
-## 7. Run time
+## 8. Run time
 
-The seconds for each bench and corner below come from the whole sign-off run
-of section 3 on 8 cores, one ngspice thread a run, with every bench and
-corner in one pool of runs.
+The seconds for each bench and corner below are the ngspice run times of the
+whole sign-off run of section 3 on 8 cores, one ngspice thread a run, with
+every bench and corner in one pool of runs, on the extracted cores with their
+fingers merged (section 7).
 
 | Bench | Transient at one corner | Seconds a corner |
 | --- | --- | --- |
-| tune | up to three screens and two concurrent runs, at most 100 ns each | 559 to 609 |
-| aac | search looks, then two points with an ibias step, 99 ns each | 514 to 534 |
-| loop | AC sweeps and eight 45 ns runs | 486 to 498 |
-| hard_add_lo | search looks and one sequence of 47 ns | 377 to 434 |
-| hard_add_hi | search looks and one sequence of 47 ns | 367 to 424 |
-| hard | search looks and one record from off | 330 to 445 |
-| rect | three corners, each searched and started | 324 to 370 |
-| startup | three sequences of 47 ns | 191 to 205 |
-| main | one 50 ns run, and 10 mismatch samples at tt | 87 to 95, samples 88 to 108 |
+| tune | up to three screens and two concurrent runs, at most 100 ns each | 731 to 774 |
+| loop | AC sweeps and eight 45 ns runs | 654 to 683 |
+| aac | search looks, then two points with an ibias step, 99 ns each | 567 to 654 |
+| hard_add_hi | search looks and one sequence of 47 ns | 303 to 514 |
+| hard_add_lo | search looks and one sequence of 47 ns | 275 to 492 |
+| hard | search looks and one record from off | 235 to 501 |
+| rect | three corners, each searched and started | 363 to 577 |
+| startup | three sequences of 47 ns | 259 to 291 |
+| main | one 50 ns run, and 10 mismatch samples at tt | 127 to 136, samples 108 to 128 |
 
-The spec check took 1985 s and the planted fault's rerun 89 s, 34 min 34 s
-in all, which is over the 30 minutes that CI may take on 8 cores, and the
-tune bench at ff_cold passes the 10 minutes that one bench may take at one
-corner. The CI job on a fresh clone of the same design ran slower, 39 min
-30 s in all with a spec check of 2187 s, and its tune bench took 606 to
-657 s at every corner. Its figures match those of section 3, and its last
-line was:
+The spec check took 2485 s and the planted fault's rerun 91 s, 43 min in
+all, which is over the 30 minutes that CI may take on 8 cores, and the tune
+bench passes the 10 minutes that one bench may take at one corner. Both
+stand in `signoff/pending`. On the schematic the same check took 1985 s.
+The drawn cores add their own configurations (section 4), whose loop
+benches run one sweep each. Magic's netlists, one instance a finger, made a
+12 ns run three times slower than the schematic and left the tune and loop
+benches unfinished after 30 minutes, before the fingers were merged
+(failure note on the benches' run time).
 
-```
-SIGNOFF OPEN slatone (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-``` Both stand in `signoff/pending`. The seven-step searches of the
-three hard benches and the tune bench's second pair added about 3 min. The
-aac bench's own search of the hardest corner, about 390 s a corner, is the
-largest share that could move into the hard bench's record.
-
-## 8. Open items
+## 9. Open items
 
 `signoff/pending` lists what is not met or not built: the rows above marked
-unmet, the model bench and its rows, the drawn and extracted cores with their
-configurations of kind analog, the model and layout faults, the amplitude
-window at ss_hot, and the run times of CI and of the tune bench (section 7).
-The crossing runs of `make crossings` and the bank
-admittance of `make bank-q` were run again on the cells of this release.
+unmet, the model bench and its rows, the model fault, the amplitude window
+at ss_hot, and the run times of CI and of the tune bench (section 8). The
+bank admittance of `make bank-q` was run again on the cells of this release
+(schematic). The crossing runs of `make crossings` were not run again, and
+`doc/crossings.rst` still gives the previous release's schematic cells.
 The main open design problem is a band added to the running other band at
 the hardest rectangle corner, which starts late and overshoots (failure note
 on the amplitude loop's start-up). The tank-noise sources are sized from the
@@ -360,3 +406,13 @@ not been simulated. After a bit is turned off with its band off, its nodes
 take tens of ns to return to vbank, and a restart 8 ns later pulled them to
 -0.27 V at tt (scratch run of the tune bench), so the tune bench turns bits
 only on within a run.
+
+Two things in the extraction of the drawn cores are left as they are. One
+p-side varactor finger of each core is given the whole vss substrate-tie
+diffusion as its source area (about 1810 um2 and 3.2 mm of perimeter in
+core_lo, 1450 um2 and 2.3 mm in core_hi),
+which puts a p+ to n-well junction between vss and vtune that the layout
+does not have; it loads only the tune pin, which the benches hold static.
+The body capacitance of each rppd lands on a node of its own that the
+extraction holds with 1e15 ohm, so it is lost from the resistor's ends
+(about 7 fF at most). The high band's cover at ff_cold is 2.65 MHz.
