@@ -204,6 +204,20 @@ of this release, extracted).
 | core_lo | 169.9 x 150.1 um | 25,513 um2 | 744.5 fF | no violation | 44 devices, 12 ports match |
 | core_hi | 132.9 x 131.7 um | 17,506 um2 | 516.6 fF | no violation | 32 devices, 12 ports match |
 
+Each core's configuration of kind analog also holds its tone's open-loop
+gain against the running other tone on the extracted core, at every corner.
+Both configurations gave SIGNOFF PASS in the CI job on a fresh clone of this
+release, with the figures below (loop_lo and loop_hi benches, extracted).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| loop_gain_lo (core_lo) | at least 1 | 3.72 | 1.88 | 2.99 | 6.11 |
+| loop_gain_hi (core_hi) | at least 1 | 4.37 | 2.07 | 3.48 | 7.29 |
+
+The planted layout fault (`tests/faults/pair_gate_both_bars.patch`, one
+inner half of the pair with its top gate pads also on the g_p bar) is
+caught by core_lo's LVS.
+
 The wiring capacitance is signoff's extraction total (capacitance only).
 Density and antenna rules are not run by the sign-off command on these
 cells. Magic extracts each finger as its own device, and the kit's model
@@ -388,6 +402,19 @@ benches run one sweep each. Magic's netlists, one instance a finger, made a
 12 ns run three times slower than the schematic and left the tune and loop
 benches unfinished after 30 minutes, before the fingers were merged
 (failure note on the benches' run time).
+
+The CI job on a fresh clone of this release, with an empty HOME, took
+52 min 46 s in all: 320 s for core_hi's configuration, 317 s for core_lo's
+and 2432 s for slatone's. Its figures are those of section 3 item for item,
+and its last sign-off line was:
+
+```
+SIGNOFF OPEN slatone (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The lock check was not applicable there because no copy of the shared
+folder lay beside the clone; it passed in the working tree for all three
+configurations.
 
 ## 9. Open items
 
