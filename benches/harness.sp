@@ -56,11 +56,12 @@ rload_hi_n load_hi_n 0 50
 * Tank noise
 * ============================================================================
 * ngspice devices are silent in transient, so a seeded Gaussian current of
-* sigma = sqrt(4kT/Rp * 1/(2*ts)) stands in for each tank's thermal noise.
-* Rp is each tank's differential parallel resistance at its tone from the
-* winding loss (slatone.resonance), 323 ohm low and 556 ohm high.
+* sigma = i_n * sqrt(1/(2*ts)) stands in for the noise of every device at each
+* tank. i_n is the noise current across the tank from the model bench's .noise
+* run at the operating point, tt, extracted cores: 12.4 pA/rtHz low and
+* 10.3 pA/rtHz high. The windings' loss alone gives 7.2 and 5.5 pA/rtHz.
 .param ts_noise=10p
-.param sigma_lo={sqrt(4*1.38e-23*300/323*1/(2*ts_noise))}
-.param sigma_hi={sqrt(4*1.38e-23*300/556*1/(2*ts_noise))}
+.param sigma_lo={12.4e-12*sqrt(1/(2*ts_noise))}
+.param sigma_hi={10.3e-12*sqrt(1/(2*ts_noise))}
 inoise_lo xdut.dlo_p xdut.dlo_n dc 0 trrandom(2 {ts_noise} 0 {sigma_lo} 0)
 inoise_hi xdut.dhi_p xdut.dhi_n dc 0 trrandom(2 {ts_noise} 0 {sigma_hi} 0)
