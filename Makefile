@@ -17,7 +17,7 @@ PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
 PORTS_aac     := d_p d_n ntail vamp en vdd vss
 
-.PHONY: all netlists layout merged crossings bank-q clean FORCE
+.PHONY: all netlists layout merged crossings bank-q datasheet clean FORCE
 .DELETE_ON_ERROR:
 
 all: netlists layout merged
@@ -107,6 +107,22 @@ bank-q: netlists
 	    'name = "bank_q"' 'deck = "benches/bank_q.sp"' > build/bank_q.toml
 	signoff sim build/bank_q.toml bank_q --corner tt --schematic --samples 0
 	grep -h 'bank code' build/signoff/bank_q.sim.bank_q/spec/bank_q/tt/run.log
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+# Tables and curves from a whole sign-off run folder, which this target
+# never simulates.
+
+RUN ?= build/signoff/slatone
+
+datasheet:
+	$(PYTHON_EXE) -m slatone.datasheet $(RUN) doc/datasheet_results.rst
+	$(PYTHON_EXE) -m slatone.plots spectrum $(RUN)/spec/main/tt doc/spectrum_tt.png
+	$(PYTHON_EXE) -m slatone.plots tune $(RUN) doc/tune.png
+	$(PYTHON_EXE) -m slatone.plots phase_noise $(RUN) doc/phase_noise.png
+	$(PYTHON_EXE) -m slatone.plots startup $(RUN)/spec/startup/tt doc/startup_tt.png
+	$(PYTHON_EXE) -m slatone.plots loop $(RUN)/spec/loop/tt doc/loop_tt.png
 
 clean:
 	rm -rf build
