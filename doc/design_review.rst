@@ -86,8 +86,10 @@ M (minor).
      - M
      - Tank power (2/pi) I A; one follower line a band; crossing runs outside
        CI.
-     - Model bench (not built yet); bias schematic; crossing runs (not run
-       yet, listed).
+     - Model bench: Ps from the tank's loss at the regulated amplitude,
+       printed beside (2/pi) I A, and pn rows with at least 10.9 dB in hand
+       at every corner; bias schematic; crossing runs of the previous
+       release (Slatone crossing corners, section 1), not run again.
    * - R1
      - With k_dd = 0.3 the modes cannot sit at 5.3 and 6.6 GHz together
        (ratio 1.245), so nominal codes that cover both bands at once do not
@@ -165,12 +167,13 @@ M (minor).
      - Each output carries the other tone; some codes never start; the tune
        bench is the longest path; tank noise from the resonance script.
      - M
-     - The README states the isolation and the codes that start. The tune
-       bench applies each code with its band off and screens codes in runs
-       of at most 100 ns. The startup bench is split into startup, hard,
-       hard_add_lo and hard_add_hi. Tank noise from .noise comes with the
-       model bench.
-     - README; run times in the README.
+     - The datasheet states the isolation and the codes that start. The
+       tune bench applies each code with its band off and screens codes in
+       runs of at most 100 ns. The startup bench is split into startup,
+       hard, hard_add_lo and hard_add_hi. The tank noise sources are sized
+       from the model bench's .noise run at the operating point.
+     - Datasheet sections 5 and 7; run times in the README; the model
+       bench's tank-noise and poly-noise figures.
    * - S1
      - A peak detector on both tones starves the high tone.
      - S

@@ -52,8 +52,9 @@ The blocks are listed below.
 The kit has no thin-oxide varactor model. Each varactor is an sg13_lv_pmos
 whose n-well is on the tune pin and whose source and drain are on vss. Its
 gate is AC-coupled to the tank through cap_cmim and biased through a poly
-resistor from vvar (0.9 V), a level of the bias block that does not follow
-vdd. Source and drain sit on vss rather than on the tune pin, because a
+resistor from vvar, a level of the bias block that does not follow vdd
+(0.98 to 1.03 V over the corners, main bench before the enables, extracted
+cores). Source and drain sit on vss rather than on the tune pin, because a
 PMOS with its junctions on the well inverts at the top of the tune range and
 its capacitance turns back up (see the failure notes).
 
@@ -88,73 +89,92 @@ with their reasons.
 | concurrent_typ, weaker tone | at least -15 dBm | -10.24 dBm | -9.99 | tt only | met |
 | tone_power | at least -15 dBm | -13.0 dBm (ss_hot) | -9.99 | -13.0 dBm (ss_hot) | met |
 | lo_band | at least 0 MHz | 51.0 MHz (ss_hot) | 123.9 | 44.3 MHz (ff_cold) | met |
-| lo_range (stretch) | at least 15% | 30.2% (ff_cold) | 30.0% | 25.6% (ff_cold), no figure at ss_hot | printed |
-| hi_band | at least 0 MHz | 84.1 MHz (ff_cold), low code 2 beside high code 1 | 77.3 | 2.65 MHz (ff_cold), low code 2 beside high code 1 | met |
+| lo_range (stretch) | at least 15% | 30.2% (ff_cold) | 29.8% | 25.6% (ff_cold), no figure at ss_hot | printed |
+| hi_band | at least 0 MHz | 84.1 MHz (ff_cold), low code 2 beside high code 1 | 77.2 | 2.72 MHz (ff_cold), low code 2 beside high code 1 | met |
 | balance | at most 6 dB | 1.5 dB (ss_cold) | 1.03 | 1.10 dB (ss_cold) | met |
-| balance_mismatch, 10 samples | at most 6 dB | 5.39 dB (sample 2) |  | 5.84 dB (sample 4) | met |
+| balance_mismatch, 10 samples | at most 6 dB | 5.39 dB (sample 2) |  | 5.88 dB (sample 4) | met |
 | imd | at least 20 dB | 33.0 dB (ff_cold) | 40.5 | 37.2 dB (ff_cold) | met |
-| startup_lo | at most 20 ns | 11.8 ns (tt) | 11.6 | 23.0 ns (ss_cold, window end) | unmet |
-| startup_hi | at most 20 ns | 12.6 ns (tt) | 13.2 | 23.0 ns (ss_hot, window end) | unmet |
-| startup_con | at most 20 ns | 22.95 ns (tt, ss_cold, ff_cold) | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
+| startup_lo | at most 20 ns | 11.8 ns (tt) | 11.7 | 23.0 ns (ss_cold, window end) | unmet |
+| startup_hi | at most 20 ns | 12.6 ns (tt) | 13.3 | 23.0 ns (ss_hot, window end) | unmet |
+| startup_con | at most 20 ns | 22.95 ns (tt, ss_cold, ff_cold) | 22.95 (window end) | 22.95 ns (every corner, window end) | unmet |
 | loop_gain | at least 1 | 1.98 (ss_hot) | 3.72 | 1.88 V/V (ss_hot) | met |
 | vgd_peak | at most 1.65 V | 1.66 V (ff_cold) | 1.43 | 1.55 V (ff_cold) | met |
-| vgd_peak_startup | at most 1.65 V | 1.74 V (ff_cold) | 1.31 | 1.80 V (ff_cold) | unmet |
+| vgd_peak_startup | at most 1.65 V | 1.74 V (ff_cold) | 1.32 | 1.78 V (ff_cold) | unmet |
 | power | at most 36 mW | 25.4 mW | 25.8 | tt only | met |
-| pn_lo, pn_hi, pn_lo_stretch, model_agree | model | not built | not built | | not built |
-| tune_tone_power (own) | at least -15 dBm | -11.2 dBm (ss_hot) | -9.45 | -11.4 dBm (ss_hot) | met |
-| tune_balance (own) | at most 6 dB | 1.3 dB (tt) | 1.21 | 1.51 dB (ss_cold) | met |
-| tune_imd (own) | at least 20 dB | 30.4 dB (ss_cold) | 36.6 | 31.8 dB (ss_cold) | met |
-| bank_node_startup (own) | at least -0.2 V | -0.0819 V (ss_cold) | -0.082 | -0.089 V (ss_cold) | met |
-| hard_startup_lo (own) | at most 20 ns | 23.0 ns (ss_cold) | 23.0 | 23.0 ns (tt, ss_cold) | unmet |
-| hard_startup_hi (own) | at most 20 ns | 23.0 ns (tt, ss_hot) | 23.0 | 23.0 ns (tt, ss_hot) | unmet |
-| hard_startup_con (own) | at most 20 ns | 23.2 ns (ss_hot) | 21.7 | 24.0 ns (ss_cold) | unmet |
-| hard_startup_add_lo (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
-| hard_startup_add_hi (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 ns (window end) | 22.95 ns (every corner) | unmet |
-| vgd_peak_hard (own) | at most 1.65 V | 1.61 V (ff_cold) | 1.32 | 1.62 V (ff_cold) | met |
-| vgd_peak_hard_add_lo (own) | at most 1.65 V | 1.87 V (ff_cold) | 1.58 | 1.92 V (ff_cold) | unmet |
-| vgd_peak_hard_add_hi (own) | at most 1.65 V | 1.49 V (ff_cold) | 1.28 | 1.46 V (ff_cold) | met |
-| bank_node_hard (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.053 | -0.065 V (ss_hot) | met |
-| bank_node_hard_add_lo (own) | at least -0.2 V | -0.0791 V (ss_cold) | -0.056 | -0.080 V (ss_hot) | met |
-| bank_node_hard_add_hi (own) | at least -0.2 V | -0.0695 V (ss_cold) | -0.025 | -0.063 V (ss_cold) | met |
-| rect_corner_hard (own) | at least 0 MHz | -14.5 MHz (tt) | 20.0 | -84.2 MHz (ss_hot) | unmet |
-| rect_tone_power_hard (own) | at least -15 dBm | -14.7 dBm (ss_hot) | -11.3 | -14.2 dBm (ss_hot) | met |
-| rect_balance_hard (own) | at most 6 dB | 3.93 dB (ss_hot) | 2.76 | 3.28 dB (ss_hot) | met |
-| rect_imd_hard (own) | at least 20 dB | 32.0 dB (ff_cold) | 32.5 | 32.5 dB (tt) | met |
-| rect_con (own) | at most 20 ns | 39.0 ns (ss_cold) | 13.4 | 39.0 ns (ss_cold) | unmet |
-| rect_corner (own) | at least 0 MHz | 17.0 MHz (ff_cold) | 18.7 | 15.5 MHz (ss_hot) | met |
+| pn_lo, model | at most -100 dBc/Hz | not built | -114.6 | -110.9 dBc/Hz (ss_hot) | met |
+| pn_hi, model | at most -97 dBc/Hz | not built | -112.4 | -108.6 dBc/Hz (ss_hot) | met |
+| pn_lo_stretch (stretch), model | at most -105 dBc/Hz | not built | -114.6 | -110.9 dBc/Hz (ss_hot) | printed, met |
+| model_agree, model | at most 1.5% | not built | 0.223 | 0.312 % (ss_hot) | met |
+| tune_tone_power (own) | at least -15 dBm | -11.2 dBm (ss_hot) | -9.46 | -11.4 dBm (ss_hot) | met |
+| tune_balance (own) | at most 6 dB | 1.3 dB (tt) | 1.21 | 1.66 dB (ss_cold) | met |
+| tune_imd (own) | at least 20 dB | 30.4 dB (ss_cold) | 36.7 | 31.9 dB (ss_cold) | met |
+| bank_node_startup (own) | at least -0.2 V | -0.0819 V (ss_cold) | -0.0789 | -0.0885 V (ss_cold) | met |
+| hard_startup_lo (own) | at most 20 ns | 23.0 ns (ss_cold) | 7.76 | 23.0 ns (ss_hot, ss_cold, window end) | unmet |
+| hard_startup_hi (own) | at most 20 ns | 23.0 ns (tt, ss_hot) | 23.0 (window end) | 23.0 ns (tt, ss_hot, window end) | unmet |
+| hard_startup_con (own) | at most 20 ns | 23.2 ns (ss_hot) | 23.0 | 26.1 ns (ss_hot) | unmet |
+| hard_startup_add_lo (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 (window end) | 22.95 ns (every corner, window end) | unmet |
+| hard_startup_add_hi (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 (window end) | 22.95 ns (every corner, window end) | unmet |
+| vgd_peak_hard (own) | at most 1.65 V | 1.61 V (ff_cold) | 1.32 | 1.61 V (ff_cold) | met |
+| vgd_peak_hard_add_lo (own) | at most 1.65 V | 1.87 V (ff_cold) | 1.57 | 1.93 V (ff_cold) | unmet |
+| vgd_peak_hard_add_hi (own) | at most 1.65 V | 1.49 V (ff_cold) | 1.28 | 1.45 V (ff_cold) | met |
+| bank_node_hard (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.0517 | -0.0594 V (ss_cold) | met |
+| bank_node_hard_add_lo (own) | at least -0.2 V | -0.0791 V (ss_cold) | -0.0557 | -0.0709 V (ff_cold) | met |
+| bank_node_hard_add_hi (own) | at least -0.2 V | -0.0695 V (ss_cold) | -0.0252 | -0.0617 V (ss_cold) | met |
+| rect_corner_hard (own) | at least 0 MHz | -14.5 MHz (tt) | 33.1 | -35.3 MHz (ss_hot) | unmet |
+| rect_tone_power_hard (own) | at least -15 dBm | -14.7 dBm (ss_hot) | -11.5 | -14.4 dBm (ss_hot) | met |
+| rect_balance_hard (own) | at most 6 dB | 3.93 dB (ss_hot) | 2.96 | 4.02 dB (ss_hot) | met |
+| rect_imd_hard (own) | at least 20 dB | 32.0 dB (ff_cold) | 32.0 | 32.0 dB (tt) | met |
+| rect_con (own) | at most 20 ns | 39.0 ns (ss_cold) | 13.1 | 25.5 ns (ss_cold) | unmet |
+| rect_corner (own) | at least 0 MHz | 17.0 MHz (ff_cold) | 18.2 | 15.5 MHz (ss_hot) | met |
 | rect_tone_power (own) | at least -15 dBm | -13.3 dBm (ss_hot) | -10.2 | -13.3 dBm (ss_hot) | met |
-| rect_balance (own) | at most 6 dB | 1.76 dB (ss_cold) | 1.22 | 1.32 dB (ss_cold) | met |
-| rect_imd (own) | at least 20 dB | 27.2 dB (tt) | 35.2 | 25.4 dB (ss_hot) | met |
-| vgd_peak_rect (own) | at most 1.65 V | 1.64 V (ff_cold) | 1.32 | 1.60 V (ff_cold) | met |
-| bank_node_rect (own) | at least -0.2 V | -0.0834 V (ss_cold) | -0.071 | -0.088 V (ss_cold) | met |
+| rect_balance (own) | at most 6 dB | 1.76 dB (ss_cold) | 1.22 | 1.28 dB (ss_cold) | met |
+| rect_imd (own) | at least 20 dB | 27.2 dB (tt) | 35.0 | 26.1 dB (ss_hot) | met |
+| vgd_peak_rect (own) | at most 1.65 V | 1.64 V (ff_cold) | 1.32 | 1.58 V (ff_cold) | met |
+| bank_node_rect (own) | at least -0.2 V | -0.0834 V (ss_cold) | -0.0701 | -0.0876 V (ss_cold) | met |
 | aac_settle_ns (own) | at most 5 ns | no figure at any corner | no figure | no figure at any corner | unmet |
 | aac_overshoot_pct (own) | at most 10% | no figure at any corner | no figure | no figure at any corner | unmet |
-| bank_node_tune (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.058 | -0.077 V (ss_cold) | met |
+| bank_node_tune (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.0569 | -0.0767 V (ss_cold) | met |
 | spur_rejection (own) | at least 20 dB | 25.2 dB (ss_cold) | 25.6 | 22.4 dB (ss_hot) | met |
-| gate_loop_gain (own) | at most 0.5 | 0.044 (ff_cold) | 0.045 | 0.057 V/V (ff_cold) | met |
+| gate_loop_gain (own) | at most 0.5 | 0.044 (ff_cold) | 0.0449 | 0.0572 V/V (ff_cold) | met |
 
 At mid-tune and nominal codes the main bench puts the low tone at 4.904 GHz
 and the high tone at 6.787 GHz at tt (4.975 and 6.777 GHz on the schematic).
 Both bands start from off at the other three rectangle corners at every
 process corner. The hardest corner (5.3 with 6.6 GHz) is reached at tt and
-ss_cold (20.0 and 23.4 MHz beyond it); the search falls 84.2 MHz short on
-the low tone at ss_hot and 18.2 MHz short on the high tone at ff_cold. A
-band added to the running other band at the hardest corner starts late at
-every corner, and its overshoot at ff_cold exceeds the rating. No sequenced
-start was built. The strongest line other than the tones and their
-harmonics is their difference near 1.88 GHz, 22.4 to 26.5 dB under the
-weaker tone at any output (main bench). The high band is covered by high
-code 1 beside low code 1, and at ff_cold beside low code 2, with 2.65 MHz to
-spare there (tune bench).
+ss_cold (33.1 and 19.9 MHz beyond it). At ss_hot the search ends 35.3 MHz
+short on the low tone and 30.5 MHz short on the high tone, and at ff_cold
+18.0 MHz short on the high tone. A band added to the running other band at
+the hardest corner starts late at every corner, and its overshoot at
+ff_cold exceeds the rating. No sequenced start was built. The strongest
+line other than the tones and their harmonics is their difference near
+1.88 GHz, 22.4 to 26.5 dB under the weaker tone at any output (main bench).
+The high band is covered by high code 1 beside low code 1, and at ff_cold
+beside low code 2, with 2.72 MHz to spare there (tune bench).
 
 Against the schematic, the extracted cores met vgd_peak (1.55 V at ff_cold,
 where the schematic gave 1.66 V) and moved three rows the other way. The
-high tone's band cover at ff_cold fell from 84.1 to 2.65 MHz, and
+high tone's band cover at ff_cold fell from 84.1 to 2.72 MHz, and
 startup_lo at ss_cold and startup_hi at ss_hot now end at their windows,
-because the first amplitude loop's envelopes still move by 3.3 and 2.6% in
+because the first amplitude loop's envelopes still move by 2.8 and 2.6% in
 the last 3 ns (failure note on the high tone's start on the extracted
 cores). The failure notes on the tanks of the extracted cores and on the
 benches' run time give the resizing that the extraction needed.
+
+The tank-noise sources of every transient bench are now sized from the
+model bench's .noise run, 1.7 (low) and 1.9 (high) times the previous
+sigma (section 6). Against the previous landing's whole run on the same
+cores, no row changed its status. The start-up and search rows that were
+already unmet moved within their windows (hard_startup_con 24.0 to 26.1 ns
+at worst, rect_con 39.0 to 25.5 ns, rect_corner_hard -84.2 to -35.3 MHz,
+vgd_peak_startup 1.80 to 1.78 V, vgd_peak_hard_add_lo 1.92 to 1.93 V), as
+the first loop's slow settling and the short search make them depend on
+the seed noise.
+
+The model bench (section 6.1) estimates phase noise at 1 MHz of -110.9 to
+-117.0 dBc/Hz for the low tone and -108.6 to -114.9 dBc/Hz for the high
+tone over the corners (model, on the extracted cores), at least 10.9 dB
+inside their rows, and agrees with the transistors' frequencies at
+mid-tune within 0.31%.
 
 The coarse bank's differential admittance was run once with each bit off
 and on (`make bank-q`, tt, schematic, on the cells of this release). The
@@ -302,9 +322,13 @@ impedances (200 ohm CMOS drivers, a 1 kohm tune DAC, a supply with 0.2 ohm
 and 1 nH of bond wire), with 250 fF of pad and ESD load and 50 ohm behind a
 bias tee on each output, and no initial condition. ngspice devices make no
 noise in transient, so a seeded trrandom current across each tank stands in
-for its thermal noise, with sigma = sqrt(4kT/Rp / (2 ts)) for ts = 10 ps and
-Rp of 323 ohm (low) and 556 ohm (high) from the winding loss. A Python post
-script in `slatone/post/` reads each raw file and prints the figures.
+for the noise of every device there, with sigma = i_n sqrt(1 / (2 ts)) for
+ts = 10 ps. i_n is the noise current across each tank from the model bench's
+.noise run at the operating point (tt, extracted cores): 12.4 pA/rtHz low and
+10.3 pA/rtHz high, so sigma is 2.77 and 2.30 uA. The previous release sized
+it from the windings' loss alone (4kT/Rp with Rp of 323 and 556 ohm), 1.60
+and 1.22 uA. A Python post script in `slatone/post/` reads each raw file and
+prints the figures.
 
 The benches are listed below.
 
@@ -319,6 +343,7 @@ The benches are listed below.
 | rect | the other three rectangle corners, each searched and started from off | t90_con_ns, corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, vgd_peak_v, bank_low_v |
 | aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 50 ns and back at 71 ns, 99 ns | settle_ns, overshoot_pct, per-edge figures |
 | loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing at 0.6 to 1.8 V in four steps, 45 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
+| model | the model's own block runs through the corner's header and netlist (AC of the transformer model, AC of the assembly with port sources in place of the transformer over drain and gate offsets and over tune and code, DC transfer of each pair, .noise at the operating point) and one concurrent transient at mid-tune, 50 ns (`slatone.model`, section 6.1) | pn_lo_dbchz, pn_hi_dbchz, f_error_pct, loaded Q, noise factor, signal power, imd_rejection_db (model), tank noise current, poly share |
 | loop_lo, loop_hi | the loop bench's sweep of one tone against the running other, for the configurations of the drawn cores (`signoff/core_lo.toml`, `signoff/core_hi.toml`), with the other blocks included by the deck | gain_lo_running_hi or gain_hi_running_lo |
 
 The gate-loop gain is the largest real part of the differential gate-loop
@@ -329,10 +354,65 @@ the locus never reaches zero phase.
 The sign-off command `signoff` is a tool that the project needs. It runs
 every bench at the four corners of the specification (tt, ss_hot, ss_cold,
 ff_cold), the main bench over ten fixed-seed mismatch samples at tt, and the
-planted fault, and holds each figure to its row. Only a last line of
+planted faults, and holds each figure to its row. Only a last line of
 SIGNOFF PASS is a sign-off. Every row, cell and fault that is not met yet
 stands in `signoff/pending`, with its reason and best figure, and CI prints
 that list.
+
+The planted faults are patches that the sign-off command applies to a copy
+of the project. They are listed below.
+
+| Fault | Slip | Caught by |
+| --- | --- | --- |
+| `tests/faults/crossed_follower_taps.patch` | each follower taps the other band's tank | concurrent_typ (main bench) |
+| `tests/faults/half_amplitude_reference.patch` | the low band's amplitude reference mirror drawn at 2 um instead of 4 um | pn_lo (model bench); in scratch runs of the model bench on a patched copy the first loop held the low tone at 2 mV or less at every corner |
+| `tests/faults/pair_gate_both_bars.patch` | one inner half of the low pair with its top gate pads also on the g_p bar | LVS of core_lo |
+
+### 6.1 Model
+
+The model (`slatone/model/`) reads like its equations, and the model bench
+(`python3 -m slatone.model.bench`, a command bench of the sign-off
+configuration) takes every parameter from simulations that it makes at the
+corner, through the corner's header and netlist with both cores extracted.
+
+| Part | Simulation | Equation |
+| --- | --- | --- |
+| transformer | AC of the four windings at 0.5 GHz and at both tones | Y = (R + jwL)^-1 + jwC_lead |
+| tank loads | AC of the assembly with port sources in place of the transformer, tail lines held at their running levels through 1 H: each core's 2 x 2 admittance over a 9 x 9 grid of drain and gate offsets, and against tune from -0.45 to 1.65 V for every code | two-tone describing function <Y(v) 2 sin^2 theta>, the varactors read through their gate swing |
+| frequency | the above | det(Y_passive + g Y_gain) = 0 for real w and g, Y_gain the pairs' non-reciprocal transadmittance |
+| loaded Q, Rp | the above | (w0/2) abs(d phase/dw) and abs(Z) of the passive tank at the own drain |
+| intermodulation | DC transfer of each pair, differential drain current against differential gate voltage | two-tone lines of the transfer, products through the passive tank |
+| phase noise | .noise at the operating point, noise current across each tank | L = 2FkT/Ps (1 + (f0/(2 QL df))^2), F = i_n^2 / (4kT/Rp), Ps = A^2/(2Rp) |
+| reference | one concurrent transient at mid-tune and nominal codes, 50 ns | tones, regulated amplitudes, operating point |
+
+Each tone's drain amplitude is the level that its amplitude loop holds in
+the transient, and the mode shapes that carry it to the other windings are
+the model's own eigenvectors. The pairs' transcapacitance stays in the gain
+(failure note on the model's frequency). Every phase-noise figure is an
+estimate: the 1/f^3 region is left out, because ngspice gives no
+upconversion of flicker noise, and the tail's and the loops' noise reach
+the tank only as common mode at the operating point, so .noise does not
+count them. The bench also prints the power bound (2/pi) I A of a pair that
+switches its whole tail current, and the share of the cores' poly
+resistors in the tank noise, which must not be zero.
+
+The model's figures of the whole sign-off run of section 3 are listed
+below (model, on the extracted cores).
+
+| Corner | f_lo model / transient (GHz) | f_hi model / transient (GHz) | QL lo, hi | F lo, hi | Ps lo, hi (uW) | Bound (2/pi) I A lo, hi (uW) | pn_lo, pn_hi (dBc/Hz) | imd model / main bench (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 4.915 / 4.904 | 6.773 / 6.787 | 10.0, 12.3 | 2.65, 2.36 | 381, 257 | 573, 367 | -114.6, -112.4 | 37.1 / 40.5 |
+| ss_hot | 4.863 / 4.848 | 6.727 / 6.735 | 7.6, 9.0 | 2.37, 2.09 | 298, 207 | 506, 328 | -110.9, -108.6 | 34.1 / 38.2 |
+| ss_cold | 4.885 / 4.873 | 6.746 / 6.757 | 10.3, 12.4 | 2.58, 2.32 | 285, 194 | 447, 290 | -114.5, -112.1 | 37.4 / 39.2 |
+| ff_cold | 5.012 / 5.002 | 6.867 / 6.886 | 13.0, 16.3 | 2.87, 2.62 | 376, 250 | 522, 335 | -117.0, -114.9 | 39.9 / 37.2 |
+
+The noise current across the tanks is 10.3 to 14.7 pA/rtHz (low) and 8.6
+to 12.4 pA/rtHz (high) over the corners. The windings take 28 to 37% of it,
+the cores' poly resistors 0.3 to 0.6%, and the pairs, varactors and bank
+switches most of the rest. The describing-function gain of the pairs is
+1.4 to 2.3 times what the tank's loss takes (g of 0.44 to 0.74), which the
+bench prints as gain_share. The curves of the model, frequency against tune
+for every code and phase noise against offset, are in the datasheet.
 
 ## 7. Getting started
 
@@ -364,75 +444,69 @@ outside CI have make targets: `make crossings` runs the main and loop
 benches at four crossing corners and writes `doc/crossings.rst`, and
 `make bank-q` prints the coarse bank's admittance with each bit off and on.
 
-The datasheet plots are made from a sign-off run folder, and the layout
-pictures from the built GDS:
+The datasheet (`doc/datasheet.rst`) takes its results tables from
+`doc/datasheet_results.rst`, which `make datasheet` writes from a whole
+sign-off run folder (`RUN`, by default `build/signoff/slatone`) with
+`python3 -m slatone.datasheet`, together with the plots of the spectrum,
+frequency against tune, phase noise, start-up and loop gain. The layout
+pictures come from the built GDS:
 
 ```
-python3 -m slatone.plots startup build/signoff/slatone/spec/startup/tt doc/startup_tt.png
-python3 -m slatone.plots loop build/signoff/slatone/spec/loop/tt doc/loop_tt.png
+make datasheet
 python3 -m slatone.layout_plot build/layout/core_lo.gds doc/core_lo_layout.png --title "core_lo, drawn (layout/core_lo.tcl)"
 python3 -m slatone.layout_plot build/layout/core_hi.gds doc/core_hi_layout.png --title "core_hi, drawn (layout/core_hi.tcl)"
 ```
 
 ## 8. Run time
 
-The seconds for each bench and corner below are the ngspice run times of the
-whole sign-off run of section 3 on 8 cores, one ngspice thread a run, with
-every bench and corner in one pool of runs, on the extracted cores with their
-fingers merged (section 7).
+The seconds for each bench and corner below are the times of the whole
+sign-off run of section 3 on 8 cores, one ngspice thread a run, with every
+bench and corner in one pool of runs, on the extracted cores with their
+fingers merged (section 7). Each is taken from its run folder, from the
+deck's command file to the last file written.
 
 | Bench | Transient at one corner | Seconds a corner |
 | --- | --- | --- |
-| tune | up to three screens and two concurrent runs, at most 100 ns each | 731 to 774 |
-| loop | AC sweeps and eight 45 ns runs | 654 to 683 |
-| aac | search looks, then two points with an ibias step, 99 ns each | 567 to 654 |
-| hard_add_hi | search looks and one sequence of 47 ns | 303 to 514 |
-| hard_add_lo | search looks and one sequence of 47 ns | 275 to 492 |
-| hard | search looks and one record from off | 235 to 501 |
-| rect | three corners, each searched and started | 363 to 577 |
-| startup | three sequences of 47 ns | 259 to 291 |
-| main | one 50 ns run, and 10 mismatch samples at tt | 127 to 136, samples 108 to 128 |
+| loop | AC sweeps and eight 45 ns runs | 758 to 848 |
+| tune | up to three screens and two concurrent runs, at most 100 ns each | 674 to 724 |
+| aac | search looks, then two points with an ibias step, 99 ns each | 585 to 706 |
+| hard_add_hi | search looks and one sequence of 47 ns | 390 to 647 |
+| hard_add_lo | search looks and one sequence of 47 ns | 358 to 595 |
+| rect | three corners, each searched and started | 423 to 617 |
+| hard | search looks and one record from off | 289 to 598 |
+| startup | three sequences of 47 ns | 243 to 297 |
+| model | one 50 ns run and its block runs (about 300 AC points, 61 DC points, two .noise runs) | 138 to 187 |
+| main | one 50 ns run, and 10 mismatch samples at tt | 107 to 120, samples 102 to 131 |
 
-The spec check took 2485 s and the planted fault's rerun 91 s, 43 min in
-all, which is over the 30 minutes that CI may take on 8 cores, and the tune
-bench passes the 10 minutes that one bench may take at one corner. Both
-stand in `signoff/pending`. On the schematic the same check took 1985 s.
-The drawn cores add their own configurations (section 4), whose loop
-benches run one sweep each. Magic's netlists, one instance a finger, made a
-12 ns run three times slower than the schematic and left the tune and loop
-benches unfinished after 30 minutes, before the fingers were merged
-(failure note on the benches' run time).
-
-The CI job on a fresh clone of this release, with an empty HOME, took
-52 min 46 s in all: 320 s for core_hi's configuration, 317 s for core_lo's
-and 2432 s for slatone's. Its figures are those of section 3 item for item,
-and its last sign-off line was:
-
-```
-SIGNOFF OPEN slatone (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
-```
-
-The lock check was not applicable there because no copy of the shared
-folder lay beside the clone; it passed in the working tree for all three
-configurations.
+The spec check took 2788 s and the planted faults' reruns 205 s, 49 min 54 s
+in all for slatone's configuration, against 2485 and 91 s in the previous
+landing's whole run. That is over the 30 minutes that CI may take on 8
+cores, and the loop, tune, aac and hard_add_hi benches pass the 10 minutes
+that one bench may take at one corner. Both stand in `signoff/pending`. The
+loop bench and the benches that search the hardest corner took 15 to 25%
+longer than in the previous landing's run, the tune bench 7% less, and the
+model bench and the second fault add about 3 and 2 minutes. The drawn cores add their own configurations (section 4),
+whose loop benches run one sweep each.
 
 ## 9. Open items
 
-`signoff/pending` lists what is not met or not built: the rows above marked
-unmet, the model bench and its rows, the model fault, the amplitude window
-at ss_hot, and the run times of CI and of the tune bench (section 8). The
-bank admittance of `make bank-q` was run again on the cells of this release
-(schematic). The crossing runs of `make crossings` were not run again, and
+`signoff/pending` lists what is not met: the rows above marked unmet, the
+stretch row lo_range at ss_hot, the amplitude window at ss_hot and on the
+high core at ss_cold, and the run times of CI and of four benches (section
+8). Rows aac_settle_ns and aac_overshoot_pct still have no figure at any
+corner, because the first loop's envelope is still moving at the end of the
+aac bench's span. The bank admittance of `make bank-q` was run again on the
+cells of the previous landing (schematic), and the cells have not changed
+since. The crossing runs of `make crossings` were not run again, and
 `doc/crossings.rst` still gives the previous release's schematic cells.
 The main open design problem is a band added to the running other band at
 the hardest rectangle corner, which starts late and overshoots (failure note
-on the amplitude loop's start-up). The tank-noise sources are sized from the
-tanks' parallel resistance in the resonance script, not from a .noise run,
-which has not been made yet. A coarse code changed while its band runs has
-not been simulated. After a bit is turned off with its band off, its nodes
-take tens of ns to return to vbank, and a restart 8 ns later pulled them to
--0.27 V at tt (scratch run of the tune bench), so the tune bench turns bits
-only on within a run.
+on the amplitude loop's start-up). A coarse code changed while its band
+runs has not been simulated, and the time from a code change to the enable
+is not characterised. After a bit is turned off with its band off, its
+nodes take tens of ns to return to vbank, and a restart 8 ns later pulled
+them to -0.27 V at tt (scratch run of the tune bench), so the tune bench
+turns bits only on within a run.
 
 Two things in the extraction of the drawn cores are left as they are. One
 p-side varactor finger of each core is given the whole vss substrate-tie
@@ -442,4 +516,4 @@ which puts a p+ to n-well junction between vss and vtune that the layout
 does not have; it loads only the tune pin, which the benches hold static.
 The body capacitance of each rppd lands on a node of its own that the
 extraction holds with 1e15 ohm, so it is lost from the resistor's ends
-(about 7 fF at most). The high band's cover at ff_cold is 2.65 MHz.
+(about 7 fF at most). The high band's cover at ff_cold is 2.72 MHz (tune bench, extracted cores).
