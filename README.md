@@ -488,6 +488,12 @@ longer than in the previous landing's run, the tune bench 7% less, and the
 model bench and the second fault add about 3 and 2 minutes. The drawn cores add their own configurations (section 4),
 whose loop benches run one sweep each.
 
+The CI job (`.ci/run`) on a fresh clone of this release took 61 min 12 s
+in all on 8 cores: the tests 95 s (566 passed), core_hi's configuration
+347 s and core_lo's 361 s (each SIGNOFF PASS), and slatone's 2845 s (spec
+2627 s, faults 218 s), whose last line was SIGNOFF OPEN with only the rows
+of `signoff/pending` open; its model figures were those of section 3.
+
 ## 9. Open items
 
 `signoff/pending` lists what is not met: the rows above marked unmet, the
