@@ -396,8 +396,8 @@ and the attempts made on it.
   yet. It belongs to the amplitude loop's next revision. A code changed
   while its band runs has not been simulated either.
 * The whole sign-off run of the macro's configuration took 49 min 54 s on
-  8 cores, and the CI job on a fresh clone 61 min 12 s in all (47 min 25 s
-  of it the macro's configuration), over the 30 minutes that CI may take;
+  8 cores, and the CI job on fresh clones 55 min 21 s and 61 min 12 s in
+  all in two runs (42 to 47 min of it the macro's configuration), over the 30 minutes that CI may take;
   the loop, tune, aac and hard_add_hi benches each took over 10 minutes at
   some corner (whole sign-off run on the extracted cores).
 * The regulated drain amplitude lies under the 0.20 V floor of the

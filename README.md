@@ -488,11 +488,15 @@ longer than in the previous landing's run, the tune bench 7% less, and the
 model bench and the second fault add about 3 and 2 minutes. The drawn cores add their own configurations (section 4),
 whose loop benches run one sweep each.
 
-The CI job (`.ci/run`) on a fresh clone of this release took 61 min 12 s
-in all on 8 cores: the tests 95 s (566 passed), core_hi's configuration
-347 s and core_lo's 361 s (each SIGNOFF PASS), and slatone's 2845 s (spec
-2627 s, faults 218 s), whose last line was SIGNOFF OPEN with only the rows
-of `signoff/pending` open; its model figures were those of section 3.
+The CI job (`.ci/run`) ran twice on fresh clones of this release's
+circuits, benches and model, and took 61 min 12 s and 55 min 21 s in all
+on 8 cores: the tests 95 and 101 s (566 passed), core_hi's configuration
+347 and 340 s and core_lo's 361 and 345 s (each SIGNOFF PASS), and
+slatone's 2845 and 2523 s (spec 2627 and 2359 s, faults 218 and 163 s),
+whose last line was SIGNOFF OPEN with only the rows of `signoff/pending`
+open. The first run's model figures were those of section 3. Only this
+section's text and the pending list's reason for the run time changed
+after the first run, and the second ran on them.
 
 ## 9. Open items
 
