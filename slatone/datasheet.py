@@ -533,9 +533,17 @@ def model_part(run_dir, config, values):
 # Tune bench records
 # ============================================================================
 
-def tune_log(run_dir, corner):
-    path = Path(run_dir) / "spec" / "tune" / corner / "post.log"
-    return path, (path.read_text() if path.is_file() else None)
+def corner_records(run_dir, config, bench, name):
+    """The record file name of a bench at each corner that has one, as
+    (corner, path), and the corners that have none."""
+    found, absent = [], []
+    for corner in config.corner_names():
+        path = Path(run_dir) / "spec" / bench / corner / name
+        if path.is_file():
+            found.append((corner, path))
+        else:
+            absent.append(corner)
+    return found, absent
 
 
 def tune_text(end, tune_max):
@@ -569,13 +577,10 @@ def coexistence_rows(path, text, corner, tune_max):
 
 
 def coexistence_part(run_dir, config):
-    rows, absent = [], []
-    for corner in config.corner_names():
-        path, text = tune_log(run_dir, corner)
-        if text is None:
-            absent.append(corner)
-            continue
-        found = coexistence_rows(path, text, corner, config.tune_max(corner))
+    rows = []
+    records, absent = corner_records(run_dir, config, "tune", "post.log")
+    for corner, path in records:
+        found = coexistence_rows(path, path.read_text(), corner, config.tune_max(corner))
         if not found:
             raise DatasheetError(f"{path}: no coexistence line")
         rows += found
@@ -638,13 +643,10 @@ def start_rows(path, text, corner):
 
 
 def starts_part(run_dir, config):
-    rows, absent = [], []
-    for corner in config.corner_names():
-        path, text = tune_log(run_dir, corner)
-        if text is None:
-            absent.append(corner)
-            continue
-        rows += start_rows(path, text, corner)
+    rows = []
+    records, absent = corner_records(run_dir, config, "tune", "post.log")
+    for corner, path in records:
+        rows += start_rows(path, path.read_text(), corner)
     if not rows:
         return ["This run holds no record of the tune bench, so it gives no single-band starts."]
     limits = {config.tune_max(corner) for corner in config.corner_names()}
@@ -684,12 +686,9 @@ def isolation_rows(path, corner):
 
 
 def isolation_part(run_dir, config):
-    rows, absent = [], []
-    for corner in config.corner_names():
-        path = Path(run_dir) / "spec" / "main" / corner / "main.raw"
-        if not path.is_file():
-            absent.append(corner)
-            continue
+    rows = []
+    records, absent = corner_records(run_dir, config, "main", "main.raw")
+    for corner, path in records:
         rows += isolation_rows(path, corner)
     if not rows:
         return ["This run holds no record of the main bench, so it gives no isolation."]

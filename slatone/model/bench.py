@@ -107,8 +107,8 @@ class Simulator:
             stale.unlink()
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.run_dir,
                                 capture_output=True, text=True)
-        (self.run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
         text = result.stdout + result.stderr
+        (self.run_dir / f"{name}.log").write_text(text)
         # A singular matrix or a failed gmin stepping is followed by source
         # stepping, so only a failed source stepping, or the transient that
         # ngspice then falls back on, counts as a failed operating point.
@@ -153,14 +153,10 @@ def transient(sim):
         freq, _ = strongest_line(time, diff[f"d{tone}"], BANDS[tone], WINDOW_NS)
         tones[tone] = freq
 
-    # each tone's phasor on every port, against its own drain
-    swing = {}
-    for tone, freq in tones.items():
-        phasors = {}
-        for port in PORTS:
-            grid, samples = uniform_window(time, diff[port], WINDOW_NS)
-            phasors[port] = line_phasor(grid, samples, freq)
-        swing[tone] = phasors
+    # each tone's phasor on every port, each port resampled once
+    windows = {port: uniform_window(time, diff[port], WINDOW_NS) for port in PORTS}
+    swing = {tone: {port: line_phasor(*windows[port], freq) for port in PORTS}
+             for tone, freq in tones.items()}
 
     last = time >= time[-1] - WINDOW_NS * 1e-9
     level = {node: float(np.mean(wave[node][last])) for node in NODES}
