@@ -492,11 +492,19 @@ The CI job (`.ci/run`) ran twice on fresh clones of this release's
 circuits, benches and model, and took 61 min 12 s and 55 min 21 s in all
 on 8 cores: the tests 95 and 101 s (566 passed), core_hi's configuration
 347 and 340 s and core_lo's 361 and 345 s (each SIGNOFF PASS), and
-slatone's 2845 and 2523 s (spec 2627 and 2359 s, faults 218 and 163 s),
-whose last line was SIGNOFF OPEN with only the rows of `signoff/pending`
-open. The first run's model figures were those of section 3. Only this
-section's text and the pending list's reason for the run time changed
-after the first run, and the second ran on them.
+slatone's 2845 and 2523 s (spec 2627 and 2359 s, faults 218 and 163 s).
+In both runs slatone's configuration held open only the rows of
+`signoff/pending`, and its last line was:
+
+```
+SIGNOFF OPEN slatone (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The first run's model figures were those of section 3. After the first
+run only this section's text and the pending list's reason for the run
+time changed; after the second, the datasheet generator and the model
+bench's transient reading were rearranged, with the same results file from
+the first run's folder and the same tone phasors from its tt transient.
 
 ## 9. Open items
 
