@@ -15,7 +15,7 @@ PORTS_core_lo := d_p d_n g_p g_n vtune vvar vbank cb0 cb1 ntail vdd vss
 PORTS_core_hi := d_p d_n g_p g_n vtune vvar vbank cb0 cb1 ntail vdd vss
 PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi vvar vbank vamp_lo vamp_hi vdd vss
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
-PORTS_aac     := d_p d_n ntail vamp en vdd vss
+PORTS_aac     := d_p d_n ntail vamp en other tone vdd vss
 
 .PHONY: all netlists layout merged crossings bank-q datasheet clean FORCE
 .DELETE_ON_ERROR:
@@ -43,6 +43,14 @@ $(BUILD)/%.spice: cells/%.sch FORCE
 	    -o $(CURDIR)/$(BUILD) $< > $(BUILD)/$*.log 2>&1 \
 	    || { cat $(BUILD)/$*.log >&2; exit 1; }
 	@test -s $@ || { echo "$@: xschem wrote no netlist" >&2; exit 1; }
+	@awk -v cell=$* -v ports="$(PORTS_$*)" "$$CHECK_NETLIST" $@
+
+# A cell written by hand in SPICE is copied and checked the same way.
+$(BUILD)/%.spice: cells/%.sp FORCE
+	@test -n "$(PORTS_$*)" || { echo "$@: no port order for cell $*" >&2; exit 1; }
+	@mkdir -p $(BUILD)
+	@rm -f $@
+	cp $< $@
 	@awk -v cell=$* -v ports="$(PORTS_$*)" "$$CHECK_NETLIST" $@
 
 # ============================================================================
@@ -91,11 +99,23 @@ build/merged/%.spice: build/layout/%.gds slatone/fingers.py
 # ============================================================================
 # Crossing corners
 # ============================================================================
-# Kept out of all, because it simulates the main and loop benches at four
-# corners for several minutes. Figures go to doc/crossings.rst.
+# Kept out of all and CI, because it simulates the main and loop benches at
+# four corners for about half an hour, two runs at once. The configuration
+# lies outside signoff/*.toml so that CI does not run it. The tables go to
+# build/signoff/crossings/crossings.rst, and are copied into doc/crossings.rst
+# with the name of their run. A failed sim still gets its tables, and make
+# then fails.
 
-crossings: netlists
-	python3 -m slatone.crossings
+CROSSINGS        := signoff/outside_ci/crossings.toml
+CROSSING_CORNERS := slow_cold_hv,fast_hot_lv,pass_wcs_mos_ff,pass_bcs_mos_ss
+
+crossings: merged
+	status=0; \
+	signoff sim $(CROSSINGS) loop main --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	    --out build/signoff/crossings || status=1; \
+	$(PYTHON_EXE) -m slatone.crossing_table build/signoff/crossings $(CROSSINGS) \
+	    build/signoff/crossings/crossings.rst || status=1; \
+	exit $$status
 
 # Coarse bank admittance and Q at tt, each bit off and on, outside CI. The
 # deck runs through a configuration of its own under build/.

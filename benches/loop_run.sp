@@ -46,8 +46,8 @@ xrtap_lo dtap_lo vdd 0 rsil w=4e-6 l=8.6e-6
 xrtap_hi dtap_hi vdd 0 rsil w=4e-6 l=8.6e-6
 xrlo  vdd vdd glo_p glo_n vtune_lo vvar vbank cb_lo0 cb_lo1 ntail_lo vdd 0 core_lo
 xrhi  vdd vdd ghi_p ghi_n vtune_hi vvar vbank cb_hi0 cb_hi1 ntail_hi vdd 0 core_hi
-xaaclo dlo_p dlo_n ntail_lo vamp_lo aen_lo vdd 0 aac
-xaachi dhi_p dhi_n ntail_hi vamp_hi aen_hi vdd 0 aac
+xaaclo dlo_p dlo_n ntail_lo vamp_lo aen_lo tone_hi tone_lo vdd 0 aac
+xaachi dhi_p dhi_n ntail_hi vamp_hi aen_hi tone_lo tone_hi vdd 0 aac
 xbuflo dlo_p dlo_n out_lo_p out_lo_n nbuf_lo vdd 0 buf
 xbufhi dhi_p dhi_n out_hi_p out_hi_n nbuf_hi vdd 0 buf
 cplp out_lo_p 0 250f
@@ -146,7 +146,7 @@ foreach mode 0 1
       alterparam b_big=$big
       reset
       tran 2p $&t_settle 0 2p
-      write loop_{$mode}_{$big}.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n) v(xaaclo.x) v(xaachi.x)
+      write loop_{$mode}_{$big}.raw v(glo_p) v(glo_n) v(drvlo_p) v(drvlo_n) v(ghi_p) v(ghi_n) v(drvhi_p) v(drvhi_n) v(xaaclo.vf) v(xaachi.vf)
       destroy all
     end
   end

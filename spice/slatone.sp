@@ -22,8 +22,8 @@ xxfmr dlo_p dlo_n dtap_lo glo_p glo_n vg_lo dhi_p dhi_n dtap_hi ghi_p ghi_n vg_h
 xrtap_lo dtap_lo vdd vss rsil w=4e-6 l=8.6e-6
 xrtap_hi dtap_hi vdd vss rsil w=4e-6 l=8.6e-6
 
-xaaclo dlo_p dlo_n ntail_lo vamp_lo en_lo vdd vss aac
-xaachi dhi_p dhi_n ntail_hi vamp_hi en_hi vdd vss aac
+xaaclo dlo_p dlo_n ntail_lo vamp_lo en_lo tone_hi tone_lo vdd vss aac
+xaachi dhi_p dhi_n ntail_hi vamp_hi en_hi tone_lo tone_hi vdd vss aac
 
 xbuflo dlo_p dlo_n out_lo_p out_lo_n nbuf_lo vdd vss buf
 xbufhi dhi_p dhi_n out_hi_p out_hi_n nbuf_hi vdd vss buf

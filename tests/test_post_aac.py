@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_post_aac.py  ibias-step figures on synthetic envelopes
+# test_post_aac.py  ibias-step and trim figures on synthetic envelopes
 # ----------------------------------------------------------------------------
 
 import re
@@ -10,11 +10,12 @@ from scipy.optimize import brentq
 
 from tests import signals
 from tests.signals import assert_fails, parse, uneven_time
-from tests.test_post_startup import write_raw
+from tests.records import write_raw
 
 from slatone.measure import MeasureError
 from slatone.post import aac
 from slatone.post.aac import DOWN_NS, STOP_NS, UP_NS, figures, step_response
+from slatone.measure.trim import LOOPS, trim_figures, trim_vectors
 
 F_LO   = 5.113e9
 F_HI   = 6.871e9
@@ -161,7 +162,27 @@ def tone_envelope_of(time, band, steps):
     return rise - (high - low) * shape(time - DOWN_NS * 1e-9, down_zeta, down_freq)
 
 
-def record(steps, seed=1, stop_ns=STOP_NS, pin_step=STEP_V):
+# Each loop's filter sits at its own position between clamps of 0.3 and
+# 0.9 V before each step, with a ripple at its tone that the means drop.
+FLOOR_V   = 0.3
+TOP_V     = 0.9
+POSITIONS = {("lo", "up"): 0.40, ("lo", "down"): 0.55, ("hi", "up"): 0.20, ("hi", "down"): 0.93}
+
+
+def trim_waves(time, positions=POSITIONS):
+    freqs = {"lo": F_LO, "hi": F_HI}
+    vectors = {}
+    for band, instance in LOOPS.items():
+        up, down = positions[band, "up"], positions[band, "down"]
+        position = np.where(time < (UP_NS + DOWN_NS) / 2 * 1e-9, up, down)
+        ripple = 0.002 * np.sin(2 * np.pi * freqs[band] * time)
+        vectors[f"v(xdut.{instance}.vf)"] = FLOOR_V + (TOP_V - FLOOR_V) * position + ripple
+        vectors[f"v(xdut.{instance}.vtop)"] = np.full(len(time), TOP_V)
+        vectors[f"v(xdut.{instance}.vfloor)"] = np.full(len(time), FLOOR_V)
+    return vectors
+
+
+def record(steps, seed=1, stop_ns=STOP_NS, pin_step=STEP_V, trim=True):
     time = uneven_time(stop_ns, seed)
     time = np.append(time[time < stop_ns * 1e-9 - 0.5e-12], stop_ns * 1e-9)
     freqs = {"lo": F_LO, "hi": F_HI}
@@ -173,16 +194,17 @@ def record(steps, seed=1, stop_ns=STOP_NS, pin_step=STEP_V):
         vectors[f"v(load_{band}_p)"], vectors[f"v(load_{band}_n)"] = wave, -wave
     pin = PIN_V + pin_step * ((time > UP_NS * 1e-9) & (time < DOWN_NS * 1e-9))
     vectors[aac.PIN] = pin
+    if trim:
+        vectors.update(trim_waves(time))
     return time, vectors
 
 
 def write_bench(folder, steps=None, drop=None, **options):
-    steps = steps or {point: {"lo": EASY, "hi": EASY} for point in aac.POINTS}
-    for seed, point in enumerate(aac.POINTS):
-        time, vectors = record(steps[point], seed=seed + 1, **options)
-        if drop:
-            vectors.pop(drop)
-        write_raw(folder / f"aac_{point}.raw", time, vectors)
+    steps = steps or {"lo": EASY, "hi": EASY}
+    time, vectors = record(steps, **options)
+    if drop:
+        vectors.pop(drop)
+    write_raw(folder / "aac_mid.raw", time, vectors)
 
 
 def expected(steps, band, edge):
@@ -192,26 +214,35 @@ def expected(steps, band, edge):
     return known_settle(initial, final, zeta, freq), known_overshoot(zeta)
 
 
-@pytest.mark.parametrize("point", aac.POINTS)
 @pytest.mark.parametrize("band", ["lo", "hi"])
-def test_worst_output(tmp_path, point, band):
-    steps = {name: {"lo": EASY, "hi": EASY} for name in aac.POINTS}
-    steps[point] = {**steps[point], band: SLOW}
+def test_worst_output(tmp_path, band):
+    steps = {"lo": EASY, "hi": EASY, band: SLOW}
     write_bench(tmp_path, steps)
     values, notes = figures(tmp_path)
     assert notes == []
 
-    settle = max(expected(steps[point], band, edge)[0] for edge in ("up", "down"))
+    settle = max(expected(steps, band, edge)[0] for edge in ("up", "down"))
     assert settle > 2.0
     assert values["settle_ns"] == pytest.approx(settle, abs=0.1)
     assert values["overshoot_pct"] == pytest.approx(known_overshoot(SLOW["up"][0]), rel=0.02)
     for side in aac.SIDES:
         for edge in ("up", "down"):
-            settle, overshoot = expected(steps[point], band, edge)
-            stem = f"{point}_{band}_{side}_{edge}"
+            settle, overshoot = expected(steps, band, edge)
+            stem = f"mid_{band}_{side}_{edge}"
             assert values[f"{stem}_settle_ns"] == pytest.approx(settle, abs=0.1)
             assert values[f"{stem}_overshoot_pct"] == pytest.approx(overshoot, rel=0.02)
-    assert len(values) == 2 + 4 * 2 * 2 * 2 * 2
+    assert len(values) == 2 + 4 * 2 * 2 * 2 + 3 + 4
+
+
+def test_trim_positions(tmp_path):
+    # The high loop's 0.93 before the step down is the nearest to a limit.
+    write_bench(tmp_path)
+    values, _ = figures(tmp_path)
+    for (band, edge), position in POSITIONS.items():
+        assert values[f"trim_{band}_{edge}_pos"] == pytest.approx(position, abs=1e-3)
+    assert values["trim_lo_pos"] == pytest.approx(0.40, abs=1e-3)
+    assert values["trim_hi_pos"] == pytest.approx(0.93, abs=1e-3)
+    assert values["trim_margin_pct"] == pytest.approx(7.0, abs=0.1)
 
 
 def test_main_prints_figures(tmp_path):
@@ -222,6 +253,41 @@ def test_main_prints_figures(tmp_path):
     settle = max(expected({"lo": EASY}, "lo", edge)[0] for edge in ("up", "down"))
     assert values["settle_ns"] == pytest.approx(settle, abs=0.1)
     assert values["overshoot_pct"] == pytest.approx(known_overshoot(EASY["up"][0]), rel=0.02)
+    assert values["trim_margin_pct"] == pytest.approx(7.0, abs=0.1)
+
+
+# A step that cannot be judged leaves the headline figures out, so their
+# rows fail for want of a value, and the trim figures still print.
+def test_too_small_step_leaves_no_settling(tmp_path, monkeypatch):
+    monkeypatch.setitem(LEVELS, "hi", (0.097, 0.099))
+    write_bench(tmp_path)
+    result = signals.run_post("aac", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert "settle_ns" not in values and "overshoot_pct" not in values
+    assert "mid_lo_p_up_settle_ns" in values and "mid_hi_p_up_settle_ns" not in values
+    assert values["trim_margin_pct"] == pytest.approx(7.0, abs=0.1)
+    assert "too little to judge" in result.stderr
+    assert "no settle_ns or overshoot_pct, 4 of 8 steps" in result.stderr
+
+
+def test_moving_envelope_leaves_no_settling(tmp_path):
+    slow = {"up": (0.05, 0.3e9), "down": (0.05, 0.3e9)}
+    write_bench(tmp_path, {"lo": slow, "hi": EASY})
+    values, notes = figures(tmp_path)
+    assert "settle_ns" not in values
+    assert any("it has not settled" in note for note in notes)
+
+
+def test_loop_without_trim_nodes(tmp_path):
+    write_bench(tmp_path, trim=False)
+    result = signals.run_post("aac", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert "settle_ns" in values
+    assert not any(name.startswith("trim_") for name in values)
+    assert "no trim figures" in result.stderr
+    assert "no vector v(xdut.xaaclo.vf)" in result.stderr
 
 
 # ============================================================================
@@ -238,7 +304,7 @@ def test_no_run_folder():
 
 def test_missing_raw_file(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / "aac_hard.raw").unlink()
+    (tmp_path / "aac_mid.raw").unlink()
     assert_fails(run_post(tmp_path), "no such raw file")
 
 
@@ -264,12 +330,6 @@ def test_pin_without_step(tmp_path):
     assert_fails(run_post(tmp_path), "no step seen")
 
 
-def test_too_small_step(tmp_path, monkeypatch):
-    monkeypatch.setitem(LEVELS, "hi", (0.097, 0.099))
-    write_bench(tmp_path)
-    assert_fails(run_post(tmp_path), "too little to judge")
-
-
 # ============================================================================
 # Deck
 # ============================================================================
@@ -282,3 +342,56 @@ def test_edges_match_the_deck():
     assert float(params["t_down"]) == DOWN_NS
     assert stop and float(stop[1]) == STOP_NS
     assert STOP_NS < 100
+
+
+def test_deck_saves_the_trim():
+    deck = (signals.ROOT / "benches" / "aac.sp").read_text()
+    saved = re.search(r"^set trim = \((.*?) \)$", deck, re.M | re.S)
+    assert saved and re.findall(r"v\([^)]*\)", saved[1]) == trim_vectors()
+    assert re.search(r"^write aac_mid\.raw .*\$trim$", deck, re.M)
+
+
+# ============================================================================
+# Trim position
+# ============================================================================
+
+TRIM_EDGES = {"up": UP_NS * 1e-9, "down": DOWN_NS * 1e-9}
+
+
+def trim_record(positions=POSITIONS):
+    time = uneven_time(STOP_NS, 7)
+    return time, trim_waves(time, positions)
+
+
+@pytest.mark.parametrize("position, margin", [(1.0, 0.0), (0.0, 0.0), (1.03, -3.0),
+                                              (-0.02, -2.0), (0.5, 50.0)],
+                         ids=["top", "floor", "past_top", "under_floor", "middle"])
+def test_trim_at_and_past_a_limit(position, margin):
+    time, vectors = trim_record({**POSITIONS, ("hi", "up"): position})
+    values = trim_figures(time, vectors, TRIM_EDGES)
+    assert values["trim_hi_up_pos"] == pytest.approx(position, abs=1e-3)
+    assert values["trim_margin_pct"] == pytest.approx(min(margin, 7.0), abs=0.1)
+
+
+def test_trim_without_range_is_refused():
+    time, vectors = trim_record()
+    vectors["v(xdut.xaaclo.vtop)"] = vectors["v(xdut.xaaclo.vfloor)"].copy()
+    with pytest.raises(MeasureError, match="leave no range"):
+        trim_figures(time, vectors, TRIM_EDGES)
+
+
+def test_trim_vector_missing_or_garbled():
+    time, vectors = trim_record()
+    vectors.pop("v(xdut.xaachi.vfloor)")
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.xaachi.vfloor\\)"):
+        trim_figures(time, vectors, TRIM_EDGES)
+    time, vectors = trim_record()
+    vectors["v(xdut.xaachi.vf)"][5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        trim_figures(time, vectors, TRIM_EDGES)
+
+
+def test_trim_edge_outside_the_record():
+    time, vectors = trim_record()
+    with pytest.raises(MeasureError, match="no samples"):
+        trim_figures(time, vectors, {"up": -1e-9})

@@ -232,3 +232,41 @@ def sequence_figures(found):
     values.update({f"t90_{case}_ns": timing.ns for case, timing in found.cases.items()})
     values.update(found.setting)
     return values
+
+
+def measure_until(run_dir, record_name, sequence, stop_ns=None):
+    """Timings, peak stress and lowest bank node of one sequence whose record
+    goes on past its last span.
+
+    The timings are judged on the record up to stop_ns, ending at its first
+    sample at or after it, and the peak stress and lowest bank node over the
+    whole record.
+    """
+    path = Path(run_dir) / record_name(sequence)
+    time, vectors = read_transient(path, VECTORS)
+    if stop_ns is not None:
+        stop = stop_ns * 1e-9
+        if time[-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"{path.name} ends at {time[-1] * 1e9:.4g} ns, before the "
+                               f"{stop_ns:g} ns that its sequence is timed over")
+        last = min(int(np.searchsorted(time, stop * (1 - 1e-6))), len(time) - 1)
+        timed = time[:last + 1]
+        timed_vectors = {name: wave[:last + 1] for name, wave in vectors.items()}
+    else:
+        timed, timed_vectors = time, vectors
+
+    found = Sequences()
+    found.records[sequence] = Record(path, time, vectors)
+    stress, device = peak_stress(vectors)
+    low, node = lowest_bank_voltage(vectors)
+    found.stress = (stress, device, path.name)
+    found.low = (low, node, path.name)
+    for case, timing in measure_record(timed, timed_vectors, sequence).items():
+        found.cases[case] = timing
+        if timing.reason:
+            found.notes.append(f"{path.name}: {case} tone not settled ({timing.reason}), "
+                               f"timed as the {timing.ns:.4g} ns left after its edge")
+    found.setting = record_setting(vectors)
+    found.notes.append("peak stress {:.4g} V on the {}, {}".format(*found.stress))
+    found.notes.append("lowest bank node {:.4g} V on {}, {}".format(*found.low))
+    return found

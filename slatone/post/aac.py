@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# aac.py  envelope response of both tones to an ibias step
+# aac.py  envelope and trim response to an ibias step
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -10,10 +10,10 @@ import numpy as np
 from slatone.measure import MeasureError
 from slatone.measure.envelope import from_rest, tone_envelope
 from slatone.measure.rawfile import read_transient
+from slatone.measure.trim import trim_figures, trim_vectors
 from slatone.post import report
 from slatone.post.startup import BANDS, OUTPUTS, REST_NS, SIDES
 
-POINTS   = ("mid", "hard")
 UP_NS    = 50.0
 DOWN_NS  = 71.0
 STOP_NS  = 99.0
@@ -121,17 +121,22 @@ def check_pin(time, pin):
                            f"no step seen")
 
 
+def check_record(time, vectors):
+    """Check that the record spans both steps and that the pin steps."""
+    if time[-1] < STOP_NS * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"record ends at {time[-1] * 1e9:.4g} ns, needs {STOP_NS} ns")
+    check_pin(time, vectors[PIN])
+
+
 def measure_record(time, vectors):
     """Settling and overshoot of every output's envelope at both edges.
 
     Each output is demodulated at its own band's tone. The step up is judged
     up to the step down, and the step down up to the end of the envelope.
+    Returns the results by band, side and edge, and the reasons of the
+    outputs and edges that could not be judged.
     """
-    if time[-1] < STOP_NS * 1e-9 * (1 - 1e-6):
-        raise MeasureError(f"record ends at {time[-1] * 1e9:.4g} ns, needs {STOP_NS} ns")
-    check_pin(time, vectors[PIN])
-
-    results = {}
+    results, reasons = {}, []
     for band, limits in BANDS.items():
         for side in SIDES:
             wave = vectors[f"v(load_{band}_{side})"]
@@ -141,34 +146,55 @@ def measure_record(time, vectors):
                 try:
                     results[band, side, edge] = step_response(grid, envelope, start, stop)
                 except MeasureError as error:
-                    raise MeasureError(f"{band}_{side} step {edge}: {error}") from error
-    return results
+                    reasons.append(f"{band}_{side} step {edge}: {error}")
+    return results, reasons
 
 
 # ============================================================================
 # Figures
 # ============================================================================
 
-def figures(run_dir):
-    names = list(OUTPUTS) + [PIN]
-    values, settle, overshoot = {}, [], []
-    for point in POINTS:
-        path = Path(run_dir) / f"aac_{point}.raw"
-        time, vectors = read_transient(path, names)
-        try:
-            results = measure_record(time, vectors)
-        except MeasureError as error:
-            raise MeasureError(f"{path.name}: {error}") from error
-        for (band, side, edge), result in results.items():
-            settle.append(result.settle_ns)
-            overshoot.append(result.overshoot_pct)
-            stem = f"{point}_{band}_{side}_{edge}"
-            values[f"{stem}_settle_ns"] = result.settle_ns
-            values[f"{stem}_overshoot_pct"] = result.overshoot_pct
-            values[f"{stem}_step_pct"] = result.step_pct
-            values[f"{stem}_reach_ns"] = result.reach_ns
+def step_figures(path, point):
+    """Step and trim figures of one record, and notes on those it lacks.
 
-    return {"settle_ns": max(settle), "overshoot_pct": max(overshoot), **values}, []
+    settle_ns and overshoot_pct are printed only when every output could be
+    judged at both edges, and the trim figures only when the record holds
+    both loops' filter and clamp levels.
+    """
+    time, vectors = read_transient(path, list(OUTPUTS) + [PIN])
+    try:
+        check_record(time, vectors)
+    except MeasureError as error:
+        raise MeasureError(f"{path.name}: {error}") from error
+
+    values, notes = {}, []
+    results, reasons = measure_record(time, vectors)
+    if reasons:
+        notes += [f"{path.name}: {reason}" for reason in reasons]
+        notes.append(f"{path.name}: no settle_ns or overshoot_pct, "
+                     f"{len(reasons)} of {2 * len(OUTPUTS)} steps could not be judged")
+    else:
+        values["settle_ns"] = max(result.settle_ns for result in results.values())
+        values["overshoot_pct"] = max(result.overshoot_pct for result in results.values())
+    for (band, side, edge), result in results.items():
+        stem = f"{point}_{band}_{side}_{edge}"
+        values[f"{stem}_settle_ns"] = result.settle_ns
+        values[f"{stem}_overshoot_pct"] = result.overshoot_pct
+        values[f"{stem}_step_pct"] = result.step_pct
+        values[f"{stem}_reach_ns"] = result.reach_ns
+
+    # A deck run on a loop without these nodes cannot save them.
+    try:
+        trim_time, trim = read_transient(path, trim_vectors())
+        values.update(trim_figures(trim_time, trim, {"up": UP_NS * 1e-9,
+                                                     "down": DOWN_NS * 1e-9}))
+    except MeasureError as error:
+        notes.append(f"{path.name}: no trim figures ({error})")
+    return values, notes
+
+
+def figures(run_dir):
+    return step_figures(Path(run_dir) / "aac_mid.raw", "mid")
 
 
 def main():

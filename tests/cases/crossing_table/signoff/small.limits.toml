@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# small.limits.toml  limits of the crossings test case
+# small.limits.toml  limits of the crossing-table test case
 # ----------------------------------------------------------------------------
 kind = "models"
 kit  = "ihp-sg13g2"
@@ -9,48 +9,26 @@ name    = "tt"
 process = "tt"
 vdd     = 1.20
 temp    = 27
-params  = { vtune_max = 1.2 }
-
-[[corner]]
-name    = "ss_hot"
-process = "ss"
-vdd     = 1.08
-temp    = 85
-res     = "wcs"
-cap     = "wcs"
-hbt     = "wcs"
-params  = { vtune_max = 1.2 }
 
 [[spec]]
 name   = "gain"
 figure = "short.gain_db"
 min    = 10
 unit   = "dB"
+about  = "small-signal gain of the short bench"
 
 [[spec]]
 name    = "power"
 figure  = "short.power_mw"
 max     = 5
 unit    = "mW"
+about   = "supply power of the short bench"
 corners = ["tt"]
 reason  = "typical only"
 
 [[spec]]
-name    = "gain_stretch"
-figure  = "short.gain_db"
-min     = 20
-unit    = "dB"
-stretch = true
-
-[[spec]]
-name    = "gain_mismatch"
-figure  = "short.gain_db"
-min     = 10
-unit    = "dB"
-samples = 10
-
-[[spec]]
-name   = "other_bench"
+name   = "settle"
 figure = "long.settle_ns"
 max    = 5
 unit   = "ns"
+about  = "settling of the long bench"

@@ -1,22 +1,25 @@
 # ----------------------------------------------------------------------------
-# small.toml  configuration of the crossings test case
+# small.toml  configuration of the crossing-table test case
 # ----------------------------------------------------------------------------
 include = "signoff/small.limits.toml"
 
 [library]
-cells     = ["amp", "bias"]
+cells     = ["amp"]
 schematic = "cells/{cell}.spice"
-
-[spice]
-options = "reltol=1e-4 method=gear"
 
 [[bench]]
 name = "short"
 deck = "benches/short.sp"
 post = "python3 -m slatone.post.short"
 
-[[spec]]
-name   = "own_gain"
-figure = "short.gain_db"
-max    = 30
-unit   = "dB"
+[[corner]]
+name    = "slow_cold_hv"
+process = "ss"
+vdd     = 1.32
+temp    = -20
+
+[[corner]]
+name    = "fast_hot_lv"
+process = "ff"
+vdd     = 1.08
+temp    = 85

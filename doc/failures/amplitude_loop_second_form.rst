@@ -1,0 +1,82 @@
+.. ----------------------------------------------------------------------------
+.. amplitude_loop_second_form.rst  attempts of the amplitude loop's second form
+.. ----------------------------------------------------------------------------
+
+Amplitude loop, second form
+===========================
+
+Design
+------
+
+The cell aac is now a hand-written SPICE subcircuit. It keeps the
+square-law detector, the replica and the band's reference and replaces
+what follows them. The error current (replica minus detector) charges a
+200 fF capacitor behind 5 kohm (node vf). vf drives a degenerated NMOS
+transconductor whose PMOS mirror feeds the tail line, so the tail device's
+gate no longer sets the loop's pole. vf is clamped between vfloor and vtop,
+each made by a quarter-size copy of the transconductor at its current, and
+is held at vstart, made the same way, from the enable until onset or a
+time-out of about 6 ns. Onset is a rise of the detector current above its
+value stored while the band was off. While the other band's tone is
+detected and this band is held, the tail line gets a raise that is cut at
+onset.
+
+Attempts
+--------
+
+Every attempt is the startup bench's three sequences at mid-tune on the
+extracted cores, run at the four corners with a scratch configuration
+(t90 of the low tone alone, the high tone alone and the concurrent case,
+then the peak gate-drain voltage).
+
+1. Trim top 0.5 mA into the tail line, start 200 uA, onset at a tenth of
+   the replica current, time-out 10 ns. tt 12.8 / 13.7 / 12.6 ns, 1.27 V.
+   ff_cold 5.5 / 5.2 / 9.5 ns, 1.66 V. At ss_hot the trim sat at its top
+   with 0.115 V of swing, and every start there and at ss_cold was timed
+   at the end of its window. The start level moved by 60 mV while the tone
+   grew, because the threshold line carried the detector gates' RF.
+2. Threshold line, mirror line and start level decoupled, trim top 1 mA,
+   start 250 uA, onset at a twentieth of the replica current.
+   tt 8.7 / 8.5 / 7.7 ns, 1.30 V. ff_cold 4.8 / 4.3 / 10.2 ns, 1.86 V, with
+   first peaks of 0.38 to 0.45 V against 0.30 V regulated. ss_hot 13.7 /
+   13.6 / 22.95 ns, ss_cold 12.2 / 12.4 / 22.95 ns, where the low band added
+   to the running high band had not settled. Regulated swing 0.195 V
+   (ss_hot, trim at 94% of its range) to 0.305 V (ff_cold).
+3. The running band restarted on the other band's enable edge (tail cut
+   and filter held for about 2 ns), the raise removed, a 4 ns time-out.
+   tt 23 / 6.8 / 22.95 ns, 1.47 V, ff_cold 2.12 V. The detector's diode,
+   at its standing current, lagged the envelope by 1 to 1.5 ns, so a
+   time-out release met the full error and the zero's resistor stepped vf
+   by about 0.2 V.
+4. As 3, with 25 uA more in both detector-side diodes, a smaller replica
+   offset, a trim of 24 and a lower start. tt 23 / 14.5 / 22.95 ns, 1.39 V,
+   first peaks 0.31 to 0.49 V at tt and ff_cold, regulated swing down to
+   0.15 V at ss_hot and ss_cold.
+
+The detector alone, driven by a 5.1 GHz sine (scratch deck, the four
+corners), needs 0.286 V at ff_cold and 0.336 V at ss_hot, with a standing
+current of 0.10 to 0.19 of its reading. The spread of the regulated swing
+in the macro is therefore set by the trim's range and the other tone's
+share, not by the detector.
+
+5. Attempt 2 with the detector-side bias of attempt 4 (25 uA more in both
+   diodes) and a replica offset 12% lower. This is the cell as it stands.
+   tt 7.5 / 7.8 / 7.4 ns, 1.29 V. ff_cold 4.7 / 4.2 / 10.2 ns, 1.89 V, with
+   first peaks of 0.37 to 0.46 V against 0.27 to 0.29 V regulated. ss_hot
+   7.8 / 7.8 / 11.8 ns, 1.17 V, regulated 0.154 to 0.163 V with the trim at
+   63% of its range. ss_cold 6.7 / 6.9 / 11.5 ns, 1.22 V. tt regulates 0.214
+   to 0.231 V.
+
+Every start-up time of the startup bench is within 20 ns at the four
+corners with attempt 5. The first peak at ff_cold still passes the stress
+budget, and the regulated swing at ss_hot lies under the window's floor of
+0.20 V. No whole sign-off run has been made on this cell.
+
+Still open
+----------
+
+The start level does not track process and temperature: the holding
+level of vf spans 0.42 V (ff_cold) to 0.78 V (ss_hot), about five times
+in current, while the start is one current from the bias reference. A
+band added to the running other band at ss_hot and ss_cold is not settled
+within its window, and the first peak at ff_cold passes the stress budget.

@@ -73,6 +73,15 @@ The macro's pins are listed below.
 
 ## 3. Results
 
+The amplitude loop's second form (cell aac, now a SPICE subcircuit) and
+the regrouped hard and aac benches replace the first loop and the benches
+that the results below were made with. The tables of this section and of
+section 8 are those of the first loop. The second form has been run only
+in the startup bench's sequences at the four corners (extracted cores):
+every start-up time is within 20 ns, and the peak gate-drain voltage is
+1.89 V at ff_cold (failure note on the second form). The whole sign-off run
+on it is still to be made, and `signoff/pending` lists it.
+
 The table below gives every row of the specification and the project's own
 rows from one whole sign-off run (`signoff run signoff/slatone.toml`) of the
 design as committed here, made before the CI run on a fresh clone. Both
@@ -441,7 +450,7 @@ Raw files are read with spicelib. One bench at one corner runs with
 DRC, LVS and extraction with
 `signoff run signoff/core_lo.toml --only drc,lvs,pex`. Two runs
 outside CI have make targets: `make crossings` runs the main and loop
-benches at four crossing corners and writes `doc/crossings.rst`, and
+benches at four crossing corners and writes build/signoff/crossings/crossings.rst, and
 `make bank-q` prints the coarse bank's admittance with each bit off and on.
 
 The datasheet (`doc/datasheet.rst`) takes its results tables from
@@ -507,6 +516,12 @@ bench's transient reading were rearranged, with the same results file from
 the first run's folder and the same tone phasors from its tt transient.
 
 ## 9. Open items
+
+The second form of the amplitude loop has not yet had a whole sign-off run
+or a CI run on a fresh clone (section 3). `make crossings` now runs the
+crossing corners through `signoff sim` (signoff/outside_ci/crossings.toml)
+and writes its tables to build/signoff/crossings/crossings.rst, and has not
+been run on the second form.
 
 `signoff/pending` lists what is not met: the rows above marked unmet, the
 stretch row lo_range at ss_hot, the amplitude window at ss_hot and on the
