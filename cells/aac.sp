@@ -10,9 +10,9 @@
 * ============================================================================
 * Threshold line and replica
 * ============================================================================
-* vminus sits 60 mV over threshold, so the detector's standing current is
-* about a third of its reading at the target. Its capacitor keeps the
-* detector gates' RF off the levels below.
+* vminus sits near threshold, so the detector's standing current is well
+* under half its reading at the target. Its capacitor keeps the detector
+* gates' RF off the levels below.
 xr1   vamp vminus vss rppd w=1e-6 l=20e-6 m=1 b=0
 xm1   vminus vminus vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xc6   vminus vss cap_cmim w=8e-6 l=8e-6 m=1
@@ -34,9 +34,8 @@ xm3   det gdn vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=1 as=1.02p ad=1.02p ps=6.6
 * Mirrors
 * ============================================================================
 * Both diodes carry 25 uA more than their branch, so that the detector path
-* stays fast with no tone. No cascodes, so its poles lie near 3 GHz. The replica
-* side carries DC only and the filter's two sources are 1 um long, because
-* their output resistance at the swing of vf sets the loop's offset.
+* stays fast with no tone. The replica side carries DC only, so its PMOS
+* devices are 1 um long for output resistance at the swing of vf.
 xm4   det det vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm91  det vminus vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xm11  rep rep vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=1 as=4.08p ad=2.28p ps=25.36u pd=12.76u
@@ -46,7 +45,7 @@ xm92  rep vminus vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=1 as=6.36p ad=4.56p ps
 xm5   nd det vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm13  nd nd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* replica current as an NMOS line, for the tone margin
+* replica current as an NMOS line, for the onset margin
 xm12  nr rep vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=1 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xm14  nr nr vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -63,7 +62,7 @@ xm18  vf run sdn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.6
 xc3   vf vz cap_cmim w=11.5e-6 l=11.5e-6 m=1
 xr5   vz vss vss rppd w=1e-6 l=19e-6 m=1 b=0
 
-* held at vstart until tone or time-out
+* held at vstart until onset or time-out
 xm19  vf hold vstart vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm20  vf run  vstart vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -107,7 +106,7 @@ xr9   sfloor vss vss rppd w=1e-6 l=60e-6 m=1 b=0
 * Clamps of vf
 * ============================================================================
 * each clamp matches a diode that carries 1.5 uA at its level, and is eight
-* times wider, so it takes the whole error current within about 30 mV
+* times wider, so it takes the error current close to that level
 xm33  gtop gtop vtop vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm34  gtop vminus vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm35  vss gtop vf vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -119,9 +118,10 @@ xm38  vdd gfl vf vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.3
 * ============================================================================
 * Onset
 * ============================================================================
-* A copy of the detector current is stored on mh while the band is off, and
-* tone is a rise above it by a twentieth of the replica current, so the
-* standing current and the other tone's share drop out.
+* Four times the detector current is stored on xm42's gate while the band
+* is off, and onset (node tone) is a rise above it by a twentieth of the
+* replica diode's current, so the standing current and the other tone's
+* share drop out.
 xm41  on det vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4 m=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xm42  on hg vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xm43  on en_b hg vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -141,7 +141,7 @@ xm51  stone en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps
 * ============================================================================
 * Time-out
 * ============================================================================
-* releases the filter about 6 ns after the enable where no tone is seen
+* releases the filter about 6 ns after the enable where no onset is seen
 xr10  en tslow vss rppd w=0.5e-6 l=80e-6 m=1 b=0
 xc5   tslow vss cap_cmim w=12e-6 l=12e-6 m=1
 xm52  tslow_b tslow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
