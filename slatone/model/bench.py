@@ -99,7 +99,12 @@ class Simulator:
         lines += self.body(deck)
         lines += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
         if control:
-            lines += [".control", "option method=gear reltol=1e-4", *control, ".endc"]
+            # rshunt puts 1 Tohm from every node to ground: the amplitude
+            # loop's onset sample floats at DC once its switch is open, and
+            # without a path the operating point failed at ss_cold (model_dc,
+            # 5th point); the currents moved by under 1 ppm where both ran.
+            lines += [".control", "option method=gear reltol=1e-4 rshunt=1e12", *control,
+                      ".endc"]
         lines.append(".end")
         path = self.run_dir / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
