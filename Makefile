@@ -17,7 +17,7 @@ PORTS_bias    := ibias en_lo en_hi ntail_lo ntail_hi vg_lo vg_hi nbuf_lo nbuf_hi
 PORTS_buf     := in_p in_n out_p out_n nbuf vdd vss
 PORTS_aac     := d_p d_n ntail vamp en other tone vdd vss
 
-.PHONY: all netlists layout merged crossings bank-q datasheet clean FORCE
+.PHONY: all netlists layout merged crossings bank-q datasheet clean code-step FORCE
 .DELETE_ON_ERROR:
 
 all: netlists layout merged
@@ -277,3 +277,17 @@ layout.write(path)
 print(f"{path}: EXTBlock on {count} rppd cells")
 endef
 export ADD_EXTBLOCK
+
+# ============================================================================
+# Code step
+# ============================================================================
+# Kept out of all and CI like the crossing corners. Each band's switch nodes
+# are timed from a code change back to half of vbank, and the band is then
+# started again, at the four corners of the specification, two runs at once.
+
+CODE_STEP         := signoff/outside_ci/code_step.toml
+CODE_STEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+code-step: merged
+	signoff sim $(CODE_STEP) code_step_lo code_step_hi --corner $(CODE_STEP_CORNERS) \
+	    --samples 0 -j 2 --out build/signoff/code_step
