@@ -70,11 +70,34 @@ runs. A band added to the running other band starts late (section 11).
 The coarse codes are static. A band's code must be changed only while its
 enable is low, because a bit turned on while its band runs stays half on for
 about 9 ns while its nodes discharge, and can stop the tone. After a bit is
-turned off, its nodes take tens of ns to return to the bank's rest level
-through their rest resistors, and a band restarted 8 ns after such a change
-pulled them to -0.27 V at tt (scratch run of the tune bench, schematic). The
-time that must pass from a code change to the enable is not characterised
-yet (section 11). The tune voltages may change while a band runs. The main
+turned off, its nodes return to the bank's rest level through their rest
+resistors and the weak pull-up of their inverter, and a band restarted
+8 ns after such a change pulled them to -0.27 V at tt (scratch run of the
+tune bench, schematic). The time that must pass from a code change to the
+enable is given below (``make code-step``: each band runs alone at code 3
+and mid-tune, its enable falls, 2 ns later its code goes to 0, and the band
+is enabled again once every switch node of the bank is back over half of
+vbank, rounded up to a whole ns; four corners, extracted cores, aac, bias
+and buf schematic). Bit 0 and bit 1 are the times after the code edge at
+which that bit's switch nodes are back over half of vbank, read from the
+3 to 0 change, so they stand for a change that turns off bit 0 (3 to 2) or
+bit 1 (3 to 1).
+
+=========  ===========  ===========  ===========  ===========
+Corner     Low, bit 0   Low, bit 1   High, bit 0  High, bit 1
+=========  ===========  ===========  ===========  ===========
+tt         19.6 ns      44.9 ns      9.5 ns       26.1 ns
+ss_hot     30.5 ns      69.4 ns      15.3 ns      41.6 ns
+ss_cold    51.6 ns      114.3 ns     26.1 ns      68.6 ns
+ff_cold    16.4 ns      36.7 ns      8.1 ns       21.6 ns
+=========  ===========  ===========  ===========  ===========
+
+A host waits at least 115 ns (low band) and 69 ns (high band) from a code
+change that turns a bit off to the band's enable. Only changes that turn
+bits off were run. With those waits, the lowest switch
+node over the release and the restart was -0.151 V (high band, ff_cold),
+inside the -0.2 V of the bank-node rows (own rows bank_node_code_step_lo
+and bank_node_code_step_hi of the code-step configuration, outside CI). The tune voltages may change while a band runs. The main
 and startup testbenches run both bands at mid-tune (0.6 V) with code 2 in
 both bands.
 

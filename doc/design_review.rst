@@ -108,10 +108,10 @@ M (minor).
      - Own rows tune_tone_power, tune_balance and tune_imd hold the weaker
        tone, the tone difference and the intermodulation over every
        concurrent segment of the tune bench whose two tones lie in their
-       bands. The hard, hard_add_lo and hard_add_hi benches start both
-       bands from off and add each band at the rectangle's hardest corner.
+       bands. The hard bench starts both bands from off and adds each band
+       at the rectangle's hardest corner, found once a corner.
      - Rows tune_tone_power, tune_balance, tune_imd and startup_con; own
-       rows of the hard, hard_add_lo, hard_add_hi and rect benches.
+       rows of the hard and rect benches.
    * - R3
      - The varactor range budget of 12.7% leaves out pulling, so a corner can
        miss the high band at every code.
@@ -169,8 +169,9 @@ M (minor).
      - M
      - The datasheet states the isolation and the codes that start. The
        tune bench applies each code with its band off and screens codes in
-       runs of at most 100 ns. The startup bench is split into startup,
-       hard, hard_add_lo and hard_add_hi. The tank noise sources are sized
+       runs of at most 100 ns. The start-up records are split between the
+       startup bench (mid-tune) and the hard bench (hardest corner). The
+       tank noise sources are sized
        from the model bench's .noise run at the operating point.
      - Datasheet sections 5 and 7; run times in the README; the model
        bench's tank-noise and poly-noise figures.
@@ -212,8 +213,111 @@ M (minor).
      - Searches inside the decks, an ibias step at its pin, codes changed
        with the band off, spur rows at the rectangle corners, CI run time
        in the README. A code change while running was not simulated.
-     - Startup, hard, hard_add_lo, hard_add_hi, rect, tune and aac
-       benches; README run times.
+     - Startup, hard, rect, tune and aac benches; README run times.
+   * - T1
+     - Every start waited for the first loop's integrator, the 1 pF gate
+       of the trim device fed by microamperes. At ff_cold the low band
+       added to the running high band started near 36 ns.
+     - S
+     - The loop's second form. The error current charges 200 fF behind
+       5 kohm, and a degenerated transconductor with a x16 mirror feeds
+       the tail line, so the tail device's gate no longer sets the pole.
+       The filter is held at a start value from the enable until onset or
+       a time-out of about 6 ns.
+     - Rows startup_lo, startup_hi, startup_con, hard_startup_*, rect_con,
+       aac_settle_ns and aac_settle_mid_ns at every corner.
+   * - T2
+     - A band added to the running other band grew to 0.43 V single-ended
+       before its detector moved, 1.744 V gate-drain at mid-tune and
+       1.872 V at the hardest corner (ff_cold).
+     - S
+     - The added band gets a raise while the other tone is detected and
+       its filter is held, cut at onset. The restart of the running band
+       was tried and dropped (failure note on the loop's second form,
+       attempts 3 and 4).
+     - Rows vgd_peak_startup, vgd_peak_hard_add_lo, vgd_peak_hard_add_hi,
+       startup_con, hard_startup_add_lo and hard_startup_add_hi.
+   * - T3
+     - At ss_hot the first loop sat at its trim's top, and main-bench
+       mismatch samples fell to -22.8 dBm and 11.3 dB of balance.
+     - S
+     - The trim's top raised to about 1 mA of tail line. The hard and aac
+       benches report the trim's position before each step.
+     - Own rows tone_power_mismatch_ss_hot and balance_mismatch_ss_hot
+       (ten samples at ss_hot), aac_trim_margin and aac_trim_margin_mid.
+   * - T4
+     - The hardest-corner search looked while the envelopes still drifted,
+       so the record from off lay 40 MHz from the searched point.
+     - S
+     - One search a corner in the hard bench, five steps with a 4 ns
+       counting window taken after the loops settle.
+     - Own rows rect_corner_hard and rect_corner at every corner.
+   * - T5
+     - CI took 46 minutes, with four benches searching the same corner.
+       The crossing runs drove ngspice from the project's own script.
+       vgd_peak missed by 10 mV. The time from a code change to the
+       enable was not given.
+     - M
+     - One hard bench makes every record at the searched point. The
+       crossing corners are a configuration run by ``signoff sim``
+       (``make crossings``). The code-step bench gives the time from a
+       code change to the enable.
+     - README run times and pending row ci_run_time; Slatone crossing
+       corners; row vgd_peak; datasheet section 3.
+   * - L1
+     - A start value at the trim's top heads for about 0.7 V single-ended
+       at ff_cold, past the stress budget within 0.4 ns.
+     - S
+     - The start value is a quarter-size copy of the transconductor at
+       3.9 uA, and vf is clamped between vfloor and vtop made the same
+       way. The start does not track process and temperature, so the
+       first peak at ff_cold still passes the budget.
+     - Row vgd_peak_startup at ff_cold and the startup bench's first-peak
+       figure.
+   * - L2
+     - Raising the added band's start to the level that starts against
+       the other tone recreates an overshoot to 0.43 V. The window's top
+       of 0.27 V was worked for the low core only.
+     - S
+     - The raise is cut at onset, well under the target. The window per
+       core and a target that falls with vdd were not built.
+     - Rows vgd_peak_startup, vgd_peak_hard_add_lo, vgd_peak_hard_add_hi
+       and vgd_peak_rect at ff_cold; pending row amplitude_window.
+   * - L3
+     - A trim top sized for the window's floor is railed at ss_hot before
+       and after the ibias step.
+     - S
+     - Top of about 1 mA. The aac bench reports the trim's margin before
+       each step and fails where it sits at a limit.
+     - Rows aac_trim_margin, aac_trim_margin_mid, aac_settle_ns and
+       aac_overshoot_pct at ss_hot.
+   * - L4
+     - With no tone the detector reads 0.9 of the replica, so a fixed
+       onset threshold either releases on the other tone or never
+       releases.
+     - S
+     - Onset is a rise of the detector current by a twentieth of the
+       replica above its value stored while the band was off. A time-out
+       releases in every case, and the raise is keyed on the other band's
+       onset flag (port tone to port other).
+     - Rows startup_con and the hard add rows; the startup bench's
+       sequences.
+   * - L5
+     - A fast path that stops at the holding level fights the filter or
+       returns the 7.0 dB spread.
+     - S
+     - One comparison only, the filter's own error current. The
+       detector's standing current is 0.10 to 0.19 of its reading at the
+       target (detector alone, scratch deck, four corners).
+     - Row balance_mismatch at tt and the own ss_hot mismatch rows.
+   * - L6
+     - Regrouped searches save minutes only. The holding level differs
+       between one band and both. The low tone's share on the high drains
+       is about 0.46 at the hardest corner.
+     - M
+     - The search was shortened and its time measured. The holding levels
+       are given in the failure note on the loop's second form.
+     - README run times; own row rect_balance_hard.
 
 2. Impedance levels after the first run
 =======================================

@@ -67,6 +67,14 @@ share, not by the detector.
    63% of its range. ss_cold 6.7 / 6.9 / 11.5 ns, 1.22 V. tt regulates 0.214
    to 0.231 V.
 
+6. Attempt 5 with a start of about 2.65 uA (xm29 5 um to 3.4 um) and a
+   raise of about 50 uA (xm74 96 um to 64 um), to lower the first peak at
+   ff_cold. Startup bench, ff_cold: 5.0 / 4.5 / 22.95 ns, 1.84 V. ss_hot:
+   8.1 / 8.1 / 22.95 ns, 1.16 V. The low band added to the running high
+   band no longer started within its window at either corner, and the peak
+   at ff_cold fell by 56 mV only, so attempt 6 was not kept. Its tune bench
+   run at ff_cold was stopped before it ended.
+
 Every start-up time of the startup bench is within 20 ns at the four
 corners with attempt 5. The first peak at ff_cold still passes the stress
 budget, and the regulated swing at ss_hot lies under the window's floor of
@@ -80,3 +88,26 @@ level of vf spans 0.42 V (ff_cold) to 0.78 V (ss_hot), about five times
 in current, while the start is one current from the bias reference. A
 band added to the running other band at ss_hot and ss_cold is not settled
 within its window, and the first peak at ff_cold passes the stress budget.
+
+Tune bench at ff_cold
+---------------------
+
+The CI job's sign-off run on attempt 5 gave 2.30 V of gate-drain peak at
+ff_cold in the tune bench (row vgd_peak). The bench stops the high band
+for a tune fall and enables it again 4 ns later, while its tone still rings
+at about 0.16 V. The restart is held at the start value with the raise on,
+because the low tone is detected, and the high tail line stands at 0.45 to
+0.49 V against 0.38 V at its holding level. The tone then grows from 0.19
+to 0.64 V single-ended within about 1.5 ns (scratch run of the tune bench
+at ff_cold, extracted cores). The start value and the raise are each one
+current from the bias reference and do not fall at the fast corner
+(design review L1), so they are too strong there. Attempt 6 lowered both
+and lost the added band's start at ff_cold and ss_hot.
+
+The same run gave -37.9 MHz of high-band cover at ff_cold (row hi_band).
+With the low band at code 2 at the top of its tune, the high tone's lowest
+frequency at high code 1 is 6.638 GHz, pulled up by the low tone; high
+code 1 alone covers with 43.4 MHz to spare, and the pair of low code 1
+beside high code 1 misses by 98 MHz (scratch run of the tune bench at
+ff_cold, extracted cores). No attempt on the band cover has been made
+with the second form.

@@ -44,7 +44,7 @@ The blocks are listed below.
 | --- | --- | --- |
 | core_lo, core_hi | `cells/core_lo.sch`, `cells/core_hi.sch`, drawn by `layout/core_lo.tcl` and `layout/core_hi.tcl` | NMOS pair, NMOS tail with 1 pF and 50 ohm of damping, AC-coupled PMOS varactor pair, 2-bit cap_cmim bank with NMOS switches whose off nodes rest at vbank |
 | bias | `cells/bias.sch` | reference diode, one mirror reference a band, gated tail (25 uA floor) and follower-sink lines, gate-bias replicas, varactor bias, bank rest rail vbank (0.7 V), 25 uA amplitude references |
-| aac | `cells/aac.sch` | amplitude loop, one instance a band: square-law detector on the own drains, replica at zero swing, cascoded comparison, integrator, tail trim, fast attack and start current |
+| aac | `cells/aac.sp` | amplitude loop, one instance a band: square-law detector on the own drains, replica, loop filter (200 fF behind 5 kohm), degenerated trim transconductor with a x16 mirror into the tail line, vf clamps, start value held until onset or time-out, raise for a band added to the running other band |
 | buf | `cells/buf.sch` | two NMOS source followers with their sinks, one instance a band |
 | xfmr | `spice/xfmr.sp` | lumped four-winding transformer model (Q = 12 at 6 GHz) |
 | slatone | `spice/slatone.sp` | assembly, 15 ohm in each drain centre tap, and wire-load estimates between the cells |
@@ -288,41 +288,46 @@ low varactors have 72 fingers of 5 um, where the schematic had 80. The high
 varactors grew from 32 to 44 fingers, because the drawn core's fixed
 capacitance had cut the high band's tuning range.
 
-Each band's amplitude loop (cell aac) compares a square-law detector on its
-own core's drains with a replica held at vmid plus and minus a threshold
-from a 25 uA line through rppd, so the detector's threshold drops out and
-the balance lies where the gate swing is sqrt(2) times the threshold. The
-drains reach the detector through a cap_cmim divider of one half, so the
-other tone's share on the drains enters squared. The difference current
-charges an integrator (0.15 pF behind a 21 kohm zero) that sets a PMOS trim
-current into the band's tail line on top of a 75 uA floor (0.3 mA of
-tail). The tail line's diode is wide and carries no decoupling capacitor, so
-the line follows the trim in about 1 ns. The trim is limited to 36 times the
-replica current. While the fast-attack comparator sees the detector 2%
-over the replica, the trim is cut and the integrator node is pulled up. When the band is enabled
-the trim starts from a mirror of the threshold line (100 uA into the start
-diode), less the current of a PMOS biased from vamp that conducts only at
-high supply, because the fast corner needs less start current. The
+Each band's amplitude loop (cell aac, a hand-written SPICE subcircuit) is
+the loop's second form. A square-law detector on its own core's drains,
+through 0.8 of the drain swing on coupling capacitors, is compared with a
+replica held at vamp and at a threshold line from rppd, so the detector's
+threshold drops out. The error current (replica minus detector) charges a
+200 fF capacitor behind 5 kohm (node vf), and vf drives a degenerated NMOS
+transconductor whose PMOS mirror feeds the band's tail line sixteen times
+over, up to about 1 mA. The tail device's gate therefore no longer sets the
+loop's pole. vf is clamped between vfloor and vtop, each made by a
+quarter-size copy of the transconductor at its current, and is held at
+vstart, made the same way at 3.9 uA, from the enable until onset or a
+time-out of about 6 ns. Onset is a rise of the detector current above its
+value sampled while the band was off, so the other band's tone on this
+band's drains does not release the hold. While the other band's tone is
+detected and this band is held, the tail line gets a raise of about 75 uA
+that is cut at onset: that is the form chosen for a band added to the
+running other band (failure note on the loop's second form, which also
+records the restart of the running band that was tried and dropped). The
 references run whether or not the band is enabled, so the detector is
 settled at the enable edge.
 
-The regulated drain amplitudes at mid-tune with both bands started from
-off are listed below (scratch copy of the main bench with the drains saved,
-40 ns, on the design as committed, schematic; single-ended, over the last
-2 ns).
+The regulated drain amplitudes at mid-tune are listed below (startup
+bench's three sequences at the four corners, scratch configuration of
+attempt 5 of the second form, extracted cores; single-ended, over the last
+2 ns of each sequence, both tones and all sequences).
 
-| Corner | Low core | High core | First circuit open loop, low and high (startup bench) |
-| --- | --- | --- | --- |
-| tt | 0.237 V | 0.212 V | 0.28 and 0.38 V |
-| ss_hot | 0.183 V | 0.167 V | 0.15 and 0.20 V |
-| ss_cold | 0.207 V, still falling slowly | 0.185 V | not recorded |
-| ff_cold | 0.269 V | 0.243 V | 0.51 and 0.76 V |
+| Corner | Regulated drain amplitude | First circuit open loop, low and high (startup bench, schematic) |
+| --- | --- | --- |
+| tt | 0.214 to 0.231 V | 0.28 and 0.38 V |
+| ss_hot | 0.154 to 0.163 V, trim at 63% of its range | 0.15 and 0.20 V |
+| ss_cold | not recorded | not recorded |
+| ff_cold | 0.27 to 0.29 V, first peaks 0.37 to 0.46 V | 0.51 and 0.76 V |
 
-The spread is 1.5 to 1 against 5 to 1 open loop. At ss_hot the trim reaches
-its limit, so both tones sit under the 0.20 V floor of the plan's window.
-At ss_cold the envelopes ring once after the start and then drift for tens
-of ns. The high tone sits under the low one at every corner because the low
-tone's share on the high drains adds to the high detector's reading.
+The spread is about 1.9 to 1 against 5 to 1 open loop. The start value is
+one current from the bias reference and does not track process and
+temperature, while the holding level of vf spans about five times in
+current over the corners, so the first peak at ff_cold passes the
+gate-drain rating (section 9). At ss_hot both tones sit under the 0.20 V
+floor of the plan's window with the trim at 63% of its range, and at
+ff_cold over its 0.27 V top (pending row amplitude_window).
 
 ## 6. Verification
 
@@ -346,13 +351,12 @@ The benches are listed below.
 | main | concurrent from off, both tunes 0.6 V, nominal codes, 50 ns | weaker_tone_dbm, tone_diff_db, imd_rejection_db, spur_rejection_db, power_mw, f_lo_ghz, f_hi_ghz |
 | tune | up to three screens, each band alone at tune 0 and tune max with its codes applied while the band is off; then the best pair from off at an in-band set point and through the four tune corners, 100 ns; where the best low code alone ends above 5.3 GHz, the best high code beside the next low code up, from off at both tunes 0 through the four tune corners, 74 ns | lo_cover_mhz, hi_cover_mhz, lo_range_pct, vgd_peak_v, tune_weaker_tone_dbm, tune_tone_diff_db, tune_imd_rejection_db, bank_node_low_v, pairs used, coexistence table |
 | startup | mid-tune: low then high added at 24 ns, high then low added, both from off, 47 ns a run | t90_lo_ns, t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
-| hard | the hardest rectangle corner (5.3 with 6.6 GHz) reached by a tune search of up to seven short looks, then both bands from off there | corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, t90_con_ns, vgd_peak_v, bank_low_v |
-| hard_add_lo | the same search, then high alone and low added at 24 ns at the point found, 47 ns | t90_hi_ns, t90_con_ns, vgd_peak_v, bank_low_v |
-| hard_add_hi | the same search, then low alone and high added at 24 ns, 47 ns | t90_lo_ns, t90_con_ns, vgd_peak_v, bank_low_v |
+| hard | the hardest rectangle corner (5.3 with 6.6 GHz) reached once a corner by a tune search of short looks taken after the loops settle; at the point found, both bands from off, then the low band alone with the high band added at 24 ns and ibias stepped by 10 uA at its pin and back, then the high band alone with the low band added | corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, t90_lo_ns, t90_hi_ns, t90_con_ns, add_lo_t90_con_ns, add_hi_t90_con_ns, vgd_peak_v and bank_low_v of each record, settle_ns, overshoot_pct, trim_margin_pct |
 | rect | the other three rectangle corners, each searched and started from off | t90_con_ns, corner_margin_mhz, weaker_tone_dbm, tone_diff_db, imd_rejection_db, vgd_peak_v, bank_low_v |
-| aac | both bands running at mid-tune and at the hardest corner, ibias stepped by 10 uA at its pin at 50 ns and back at 71 ns, 99 ns | settle_ns, overshoot_pct, per-edge figures |
+| aac | both bands running at mid-tune, ibias stepped by 10 uA at its pin at 50 ns and back at 71 ns, 99 ns | settle_ns, overshoot_pct, trim_margin_pct (the trim's position before each step), per-edge figures |
 | loop | each pair's gates driven with the loop opened and both amplitude loops on, each tone at 50 mV against the other swept through its running swing at 0.6 to 1.8 V in four steps, 45 ns a run; AC return ratio of the gate loop at 12 to 30 GHz | gain_min, gate_loop_peak, gate_loop_gain |
 | model | the model's own block runs through the corner's header and netlist (AC of the transformer model, AC of the assembly with port sources in place of the transformer over drain and gate offsets and over tune and code, DC transfer of each pair, .noise at the operating point) and one concurrent transient at mid-tune, 50 ns (`slatone.model`, section 6.1) | pn_lo_dbchz, pn_hi_dbchz, f_error_pct, loaded Q, noise factor, signal power, imd_rejection_db (model), tank noise current, poly share |
+| code_step_lo, code_step_hi | outside CI (`make code-step`, four corners): the band alone at code 3, its enable falls, its code goes to 0 2 ns later, and the band is enabled again once its switch nodes are back over half of vbank | recharge time of each bit, code_to_enable_ns, lowest switch node over the release and the restart |
 | loop_lo, loop_hi | the loop bench's sweep of one tone against the running other, for the configurations of the drawn cores (`signoff/core_lo.toml`, `signoff/core_hi.toml`), with the other blocks included by the deck | gain_lo_running_hi or gain_hi_running_lo |
 
 The gate-loop gain is the largest real part of the differential gate-loop
