@@ -65,105 +65,106 @@ of their run.
 3. Recorded run
 ===============
 
-The figures below come from the crossings run at commit 1e72d3f (schematic),
-which composed its own decks from the same corners, benches and cells before
-the crossings ran through ``signoff sim``. Every cell was a schematic in that
-run. The crossings have not been run since on the extracted cores.
+The tables below are copied from build/signoff/crossings/crossings.rst of
+one run of the commands of ``make crossings`` (``signoff sim`` with eight
+runs at once instead of two, then ``python3 -m slatone.crossing_table``),
+on the cells of the README's whole sign-off run: both cores extracted, the
+amplitude loop's second form, and bias, aac and buf as schematics. The
+command's status column says "on the schematic" for every row because
+bias, aac and buf are netlists with no layout; the cores in this run are
+the extracted ones. The set took about 11 minutes of wall time with eight
+runs at once. Every run completed, and every row met its limit at the four
+crossing corners; concurrent_typ and power, which the specification holds
+at tt only, are judged here as well.
 
-3.1 Runs
---------
+Runs
+----
 
-Each run is listed with its wall time. A run fails on an ngspice error, a
-failed measure, a post script that exits non-zero or a missing figure, and its
-figures are then not used. With up to 2 runs at once the whole set took 1391
-s.
+=====  ===============  =======  ========  =================================================
+Bench  Corner           Figures  Time (s)  Folder
+=====  ===============  =======  ========  =================================================
+loop   slow_cold_hv     34       630       build/signoff/crossings/spec/loop/slow_cold_hv
+loop   fast_hot_lv      34       623       build/signoff/crossings/spec/loop/fast_hot_lv
+loop   pass_wcs_mos_ff  34       625       build/signoff/crossings/spec/loop/pass_wcs_mos_ff
+loop   pass_bcs_mos_ss  34       632       build/signoff/crossings/spec/loop/pass_bcs_mos_ss
+main   slow_cold_hv     10       124       build/signoff/crossings/spec/main/slow_cold_hv
+main   fast_hot_lv      10       129       build/signoff/crossings/spec/main/fast_hot_lv
+main   pass_wcs_mos_ff  10       128       build/signoff/crossings/spec/main/pass_wcs_mos_ff
+main   pass_bcs_mos_ss  10       121       build/signoff/crossings/spec/main/pass_bcs_mos_ss
+=====  ===============  =======  ========  =================================================
 
-===============  =====  =========  ========  ====================================
-Corner           Bench  Result     Time (s)  Folder
-===============  =====  =========  ========  ====================================
-slow_cold_hv     main   completed  91        build/crossings/slow_cold_hv_main
-slow_cold_hv     loop   completed  618       build/crossings/slow_cold_hv_loop
-fast_hot_lv      main   completed  95        build/crossings/fast_hot_lv_main
-fast_hot_lv      loop   completed  617       build/crossings/fast_hot_lv_loop
-pass_wcs_mos_ff  main   completed  97        build/crossings/pass_wcs_mos_ff_main
-pass_wcs_mos_ff  loop   completed  568       build/crossings/pass_wcs_mos_ff_loop
-pass_bcs_mos_ss  main   completed  88        build/crossings/pass_bcs_mos_ss_main
-pass_bcs_mos_ss  loop   completed  590       build/crossings/pass_bcs_mos_ss_loop
-===============  =====  =========  ========  ====================================
+Figures of the loop bench
+-------------------------
 
-3.2 Figures of the main bench
------------------------------
+======================  ============  ===========  ===============  ===============
+Figure                  slow_cold_hv  fast_hot_lv  pass_wcs_mos_ff  pass_bcs_mos_ss
+======================  ============  ===========  ===============  ===============
+f_lo_zero               4.958e+09     5.13e+09     4.913e+09        5.194e+09
+gain_lo_small           4.581         3.055        3.819            3.825
+f_hi_zero               6.909e+09     7.08e+09     6.844e+09        7.167e+09
+gain_hi_small           4.584         3.059        3.803            3.849
+f_lo_loop_hz            4.958e+09     5.13e+09     4.913e+09        5.194e+09
+f_hi_loop_hz            6.909e+09     7.08e+09     6.844e+09        7.167e+09
+gain_hi_at_0p6          1.636         1.39         1.627            1.429
+gain_lo_against_hi_0p6  3.932         2.699        3.36             3.268
+gain_hi_at_1p0          1.051         0.9287       1.038            0.9573
+gain_lo_against_hi_1p0  2.926         2.073        2.56             2.446
+gain_hi_at_1p4          0.8071        0.705        0.7734           0.7493
+gain_lo_against_hi_1p4  2.296         1.606        1.947            1.943
+gain_hi_at_1p8          0.6595        0.569        0.6151           0.6195
+gain_lo_against_hi_1p8  1.905         1.36         1.623            1.643
+swing_hi_v              1.075         0.9266       1.05             0.9565
+gain_lo_running_hi      2.808         2.188        2.483            2.535
+gain_lo_at_0p6          1.554         1.343        1.539            1.383
+gain_hi_against_lo_0p6  4.206         2.867        3.562            3.524
+gain_lo_at_1p0          1.042         0.908        1.011            0.947
+gain_hi_against_lo_1p0  3.556         2.464        3.07             2.962
+gain_lo_at_1p4          0.8028        0.686        0.7589           0.7344
+gain_hi_against_lo_1p4  2.858         2.021        2.503            2.391
+gain_lo_at_1p8          0.6433        0.548        0.6017           0.5927
+gain_hi_against_lo_1p8  2.467         1.73         2.129            2.073
+swing_lo_v              1.063         0.9015       1.015            0.9424
+gain_hi_running_lo      3.446         2.563        3.049            3.043
+gain_min                2.808         2.188        2.483            2.535
+gate_loop_gain          0.04889       0.04165      0.04052          0.04969
+gate_loop_ghz           26.25         27.85        26.98            27.2
+gate_loop_mag           0.1151        0.09147      0.09447          0.1106
+gate_loop_deg           64.87         62.91        64.6             63.31
+gate_loop_peak          0.8095        0.804        0.7265           0.9647
+gate_loop_peak_ghz      21.38         12           12               12
+gate_loop_peak_deg      178.7         128.7        118.3            125.5
+======================  ============  ===========  ===============  ===============
 
-The following table holds every figure that the main bench printed. A figure
-is held against each row of the specification that names it at every corner,
-and is marked met or unmet.
+Figures of the main bench
+-------------------------
 
-=================  ================  ==============  ============  ===========  ===============  ===============
-Figure             Limit             Row             slow_cold_hv  fast_hot_lv  pass_wcs_mos_ff  pass_bcs_mos_ss
-=================  ================  ==============  ============  ===========  ===============  ===============
-weaker_tone_dbm    at least -15 dBm  tone_power      -9.412 met    -10.95 met   -8.673 met       -11.84 met
-tone_diff_db       at most 6 dB      balance         1.463 met     1.177 met    1.334 met        1.402 met
-imd_rejection_db   at least 20 dB    imd             33.23 met     40.44 met    32.6 met         36.36 met
-power_mw           none              none            27.85         23.28        28.63            22.66
-f_lo_ghz           none              none            4.88          5.066        4.811            5.156
-f_hi_ghz           none              none            6.696         6.842        6.578            6.977
-spur_rejection_db  at least 20 dB    spur_rejection  26.33 met     26.68 met    26.11 met        26.88 met
-idd                none              none            -0.0211       -0.02156     -0.02386         -0.01889
-vsupply            none              none            1.32          1.08         1.2              1.2
-spur_ghz           none              none            11.58         11.91        11.39            12.13
-=================  ================  ==============  ============  ===========  ===============  ===============
+=================  ============  ===========  ===============  ===============
+Figure             slow_cold_hv  fast_hot_lv  pass_wcs_mos_ff  pass_bcs_mos_ss
+=================  ============  ===========  ===============  ===============
+idd                -0.02166      -0.02223     -0.0241          -0.01979
+vsupply            1.32          1.08         1.2              1.2
+power_mw           28.59         24           28.92            23.74
+f_lo_ghz           4.856         5.012        4.813            5.074
+f_hi_ghz           6.762         6.916        6.696            7
+weaker_tone_dbm    -9.221        -11.04       -9.128           -10.92
+tone_diff_db       1.03          0.9133       0.9395           1.055
+imd_rejection_db   36.53         42.45        38.55            40.56
+spur_rejection_db  25.97         25.24        25.78            25.76
+spur_ghz           1.905         1.903        1.884            1.926
+=================  ============  ===========  ===============  ===============
 
-The row concurrent_typ (weaker_tone_dbm) holds at tt only, so it is not
-applied here. The row power (power_mw) holds at tt only, so it is not applied
-here.
+Rows
+----
 
-3.3 Figures of the loop bench
------------------------------
-
-The following table holds every figure that the loop bench printed. A figure
-is held against each row of the specification that names it at every corner,
-and is marked met or unmet.
-
-======================  ===============  ==============  ============  ===========  ===============  ===============
-Figure                  Limit            Row             slow_cold_hv  fast_hot_lv  pass_wcs_mos_ff  pass_bcs_mos_ss
-======================  ===============  ==============  ============  ===========  ===============  ===============
-gain_min                at least 1 V/V   loop_gain       5.194 met     2.756 met    3.713 met        3.924 met
-gate_loop_gain          at most 0.5 V/V  gate_loop_gain  0.03565 met   0.03241 met  0.03063 met      0.03716 met
-f_lo_zero               none             none            4.915e+09     5.13e+09     4.86e+09         5.209e+09
-gain_lo_small           none             none            7.345         3.967        5.73             5.376
-f_hi_zero               none             none            6.742e+09     6.938e+09    6.662e+09        7.043e+09
-gain_hi_small           none             none            8.012         4.322        6.184            5.917
-f_lo_loop_hz            none             none            4.915e+09     5.13e+09     4.86e+09         5.209e+09
-f_hi_loop_hz            none             none            6.742e+09     6.938e+09    6.662e+09        7.043e+09
-gain_hi_at_0p6          none             none            1.637         1.544        1.777            1.337
-gain_lo_against_hi_0p6  none             none            6.588         3.477        5.127            4.608
-gain_hi_at_1p0          none             none            0.9964        0.9496       1.101            0.8185
-gain_lo_against_hi_1p0  none             none            5.184         2.67         4.041            3.453
-gain_hi_at_1p4          none             none            0.7179        0.6953       0.8011           0.598
-gain_lo_against_hi_1p4  none             none            3.796         1.973        2.953            2.557
-gain_hi_at_1p8          none             none            0.5621        0.5506       0.6287           0.4782
-gain_lo_against_hi_1p8  none             none            2.97          1.6          2.337            2.048
-swing_hi_v              none             none            0.9971        0.9575       1.121            0.8368
-gain_lo_running_hi      none             none            5.194         2.756        3.713            3.924
-gain_lo_at_0p6          none             none            1.632         1.466        1.773            1.291
-gain_hi_against_lo_0p6  none             none            7.006         3.806        5.516            5.016
-gain_lo_at_1p0          none             none            1.01          0.9292       1.118            0.807
-gain_hi_against_lo_1p0  none             none            6.104         3.266        4.827            4.247
-gain_lo_at_1p4          none             none            0.7596        0.6879       0.8275           0.6065
-gain_hi_against_lo_1p4  none             none            5.046         2.657        4.029            3.399
-gain_lo_at_1p8          none             none            0.6192        0.5481       0.6579           0.4944
-gain_hi_against_lo_1p8  none             none            4.188         2.236        3.338            2.882
-swing_lo_v              none             none            1.013         0.9356       1.148            0.8176
-gain_hi_running_lo      none             none            6.069         3.353        4.531            4.598
-gate_loop_ghz           none             none            26.77         28.5         27.48            27.93
-gate_loop_mag           none             none            0.09336       0.07665      0.07808          0.09081
-gate_loop_deg           none             none            67.55         64.99        66.91            65.85
-gate_loop_peak          none             none            1.289         0.6951       1.039            0.8899
-gate_loop_peak_ghz      none             none            20.43         12           20.07            21.15
-gate_loop_peak_deg      none             none            -170.7        121.9        -168.2           -173.6
-======================  ===============  ==============  ============  ===========  ===============  ===============
-
-3.4 Open points
----------------
-
-Every run completed, and every figure with a row met it.
+==============  ================  ============  ===========  ===============  ===============  ====================
+Row             Limit             slow_cold_hv  fast_hot_lv  pass_wcs_mos_ff  pass_bcs_mos_ss  Status (signoff)
+==============  ================  ============  ===========  ===============  ===============  ====================
+concurrent_typ  at least -15 dBm  -9.221        -11.04       -9.128           -10.92           met on the schematic
+tone_power      at least -15 dBm  -9.221        -11.04       -9.128           -10.92           met on the schematic
+balance         at most 6 dB      1.03          0.9133       0.9395           1.055            met on the schematic
+imd             at least 20 dB    36.53         42.45        38.55            40.56            met on the schematic
+loop_gain       at least 1 V/V    2.808         2.188        2.483            2.535            met on the schematic
+power           at most 36 mW     28.59         24           28.92            23.74            met on the schematic
+spur_rejection  at least 20 dB    25.97         25.24        25.78            25.76            met on the schematic
+gate_loop_gain  at most 0.5 V/V   0.04889       0.04165      0.04052          0.04969          met on the schematic
+==============  ================  ============  ===========  ===============  ===============  ====================

@@ -148,8 +148,8 @@ of the coupled tank, so every output also carries the other band's tone.
    :start-after: .. begin isolation
    :end-before: .. end isolation
 
-In this run the low tone lies 6.8 to 7.0 dB under the high tone at the
-high-band outputs, and the high tone 16.6 to 17.0 dB under the low tone at
+In this run the low tone lies 6.9 to 7.2 dB under the high tone at the
+high-band outputs, and the high tone 16.8 to 17.4 dB under the low tone at
 the low-band outputs, at every corner. A receiver that uses one tone must
 therefore filter the other. The strongest line other than the tones and
 their harmonics is their difference near 1.88 GHz (row spur_rejection).
@@ -169,10 +169,10 @@ from off with both tunes at 0 V and taken through the four tune corners in
    :start-after: .. begin coexistence
    :end-before: .. end coexistence
 
-Both tones held in every segment of this run but two. With low code 0 beside
-high code 1 at tt and ss_hot, the high tone stopped where the low tune was at
-1.2 V and the high tune at 0 V, the point at which the two tanks come
-closest. Only the segments at the set points lie inside both bands, and the
+Both tones held in every segment of this run but one. With low code 0
+beside high code 1 at ss_hot, the high tone stopped where the low tune was
+at 1.2 V and the high tune at 0 V, the point at which the two tanks come
+closest; at tt it held there at -16.3 dBm. Only the segments at the set points lie inside both bands, and the
 others gate nothing. The four corners of the in-band rectangle are started
 from off by the hard and rect benches (rows rect_corner_hard and
 rect_corner).
@@ -197,12 +197,11 @@ codes run alone in this run are listed below.
    :start-after: .. begin starts
    :end-before: .. end starts
 
-Every code that ran alone started from off at tune 0 V except low code 3 at
-ss_hot, whose line stayed at -62.3 dBm. That end bounds the low band's
-tuning range, so row lo_range has no figure at ss_hot. Low code 2 and high
-code 3 never ran alone at any corner, high code 2 only at ff_cold, and high
-code 0 at every corner but ff_cold. Low code 2 ran only beside high code 1
-in the concurrent run con_2 at ff_cold. Each band alone at mid-tune and
+Every code that ran alone started from off at tune 0 V at every corner,
+low code 3 included, so row lo_range has a figure at every corner. Low
+code 2, high code 0 and high code 3 never ran alone at any corner. Low
+code 2 ran only beside high code 1 in the concurrent run con_2 at ff_cold,
+where its pull on the high tone sets the high band's cover (row hi_band). Each band alone at mid-tune and
 code 2 is also started from off by the startup bench (rows startup_lo and
 startup_hi).
 
@@ -396,42 +395,47 @@ The sign-off run of section 4 leaves the following rows unmet or without a
 figure. Each one stays in the project's pending list with its best figure
 and the attempts made on it.
 
-* A band alone does not settle within 20 ns at every corner. The low band
-  at ss_cold rings once after its start and the high band at ss_hot creeps
-  up, so both are timed at the end of their windows (rows startup_lo and
-  startup_hi). At the hardest rectangle corner the same happens at two
-  corners for each band (hard_startup_lo and hard_startup_hi).
-* A band added to the running other band starts late at every corner, at
-  mid-tune and at the hardest rectangle corner (startup_con,
-  hard_startup_add_lo and hard_startup_add_hi). Its overshoot takes the
-  gate-drain peak over the rating at ff_cold (vgd_peak_startup and
-  vgd_peak_hard_add_lo). No sequenced start was built.
-* Both bands from off at the hardest rectangle corner settle after 20 ns at
-  three corners (hard_startup_con), and at ss_cold the starts at the other
-  three rectangle corners take up to 25.5 ns (rect_con).
-* The tune search of the hard benches ends short of the hardest rectangle
-  corner at ss_hot and ff_cold (rect_corner_hard).
-* The amplitude loop's settling and overshoot after an ibias step have no
-  figure, because the envelope is still moving at the end of its span
-  (aac_settle_ns and aac_overshoot_pct).
-* The stretch row lo_range has no figure at ss_hot (section 7).
-* The time from a coarse-code change to the enable is not characterised
-  yet. It belongs to the amplitude loop's next revision. A code changed
-  while its band runs has not been simulated either.
-* The whole sign-off run of the macro's configuration took 49 min 54 s on
-  8 cores, and the CI job on fresh clones 55 min 21 s and 61 min 12 s in
-  all in two runs (42 to 47 min of it the macro's configuration), over the 30 minutes that CI may take;
-  the loop, tune, aac and hard_add_hi benches each took over 10 minutes at
-  some corner (whole sign-off run on the extracted cores).
-* The regulated drain amplitude lies under the 0.20 V floor of the
-  amplitude window at ss_hot (0.180 V low, 0.168 V high) and on the high
-  core at ss_cold (0.189 V), while tone power holds at every corner (model
-  bench's transient and main bench, extracted cores).
+* Every start or added band at ff_cold passes the 1.65 V gate-drain
+  rating: 1.89 V in the startup bench (low band added to the running high
+  band), 2.28 and 2.16 V from off and with the low band added at the
+  hardest rectangle corner, 1.92 V with the high band added there, 2.18 V
+  in the rectangle's starts and 2.30 V where the tune bench re-enables the
+  high band 4 ns after a stop; the tune bench gives 1.67 V at tt (rows
+  vgd_peak, vgd_peak_startup, vgd_peak_hard, vgd_peak_hard_add_lo,
+  vgd_peak_hard_add_hi, vgd_peak_rect). The amplitude loop's start value
+  and raise do not fall at the fast corner, and the first peak there is
+  1.3 to 1.6 times the regulated level.
+* At the hardest rectangle corner the high tone lies 7.6 to 9.2 dB under
+  the low tone, -17.1 dBm at ss_hot (rect_tone_power_hard,
+  rect_balance_hard), a band added to the running other band is not
+  settled within 20 ns at tt, ss_hot and ss_cold (hard_startup_add_lo,
+  hard_startup_add_hi), both bands from off take 26.5 ns at ss_hot
+  (hard_startup_con), and the low band alone at ss_cold is not settled
+  within its window (hard_startup_lo). The low trim sits at its floor
+  there at ff_cold (aac_trim_margin -1.9%).
+* The high band's cover is short by 37.9 MHz at ff_cold and 1.1 MHz at
+  ss_cold, where the low tone at the top of low code 2 pulls the high
+  tone's lowest frequency at high code 1 up (hi_band).
+* The tune search of the hard bench ends 30.5 MHz short of the hardest
+  rectangle corner at ss_hot (rect_corner_hard).
+* The settling and overshoot after an ibias step at the hardest corner
+  have a figure at ff_cold only (aac_settle_ns, aac_overshoot_pct), and
+  at mid-tune none at ss_hot, where the step moves the regulated envelope
+  by 2.2 to 2.8% only (aac_settle_mid_ns, aac_overshoot_mid_pct).
+* The regulated single-ended drain amplitude lies under the 0.20 V floor
+  of the amplitude window at ss_hot (0.161 to 0.167 V low, 0.154 to
+  0.155 V high) and on the high core at ss_cold (0.189 to 0.190 V), and
+  over its 0.27 V top at ff_cold (0.272 to 0.293 V), while tone power
+  holds at every corner (startup and main benches, extracted cores).
+* A code changed while its band runs has not been simulated.
+* The whole sign-off run of the macro's configuration took 34 min 6 s on
+  8 cores, over the 30 minutes that CI may take, and the loop, hard and
+  tune benches each took over 10 minutes at some corner (whole sign-off
+  run on the extracted cores).
 
 The drawn cores' extraction gives one p-side varactor finger of each core
 the whole vss substrate-tie diffusion as its source area. That puts a p+ to
 n-well junction between vss and the tune pin that the layout does not have,
 which loads only the tune pin, held static by the testbenches. The body
 capacitance of each rppd is lost from the resistor's ends (about 7 fF at
-most). The crossing corners were last run on the previous release's
-schematic cells.
+most).

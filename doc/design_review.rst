@@ -336,27 +336,30 @@ is dropped. The note on mode competition in the failure notes gives the runs.
 ====================
 
 The figures below are from the whole sign-off run of the README, on the
-extracted cores, with the amplitude loops in place.
+extracted cores, with the amplitude loop's second form in place (bias, aac
+and buf schematic).
 
-D1. The peak gate-drain voltage is 1.43 V in the tune bench and 1.31 V in
-the startup bench at tt. At ff_cold it reaches 1.55 V in the tune bench,
-within the rating (1.66 V on the schematic), 1.80 V in the startup bench,
-and 1.92 V when the low band is added to the running high band at the
-hardest corner, because that band winds its loop up while the running tone
-holds it off and then overshoots. Rows vgd_peak_startup and
-vgd_peak_hard_add_lo are listed.
+D1. The peak gate-drain voltage is 1.67 V in the tune bench and 1.29 V in
+the startup bench at tt. At ff_cold it reaches 2.30 V in the tune bench,
+1.89 V in the startup bench, 2.18 V in the rectangle's starts and 1.92 to
+2.28 V at the hardest corner, because the loop's start value and raise do
+not fall at the fast corner and the regulated level there is 0.27 to 0.29 V.
+Rows vgd_peak, vgd_peak_startup, vgd_peak_rect and the three vgd_peak_hard
+rows are listed.
 
-D3. The loop bench gives the starting tone a gain of 3.72 at tt, 1.88 at
-ss_hot, 2.99 at ss_cold and 6.11 at ff_cold against the other tone at its
-running swing. Each band added to the running other band starts at
-mid-tune, but late, so row startup_con misses its 20 ns at every corner.
+D3. The loop bench gives the starting tone a gain of 2.52 at tt, 1.70 at
+ss_hot, 2.15 at ss_cold and 3.25 at ff_cold against the other tone at its
+running swing. Each band added to the running other band at mid-tune
+starts within 11.8 ns at every corner (startup_con); at the hardest corner
+the added band is not settled within its window at tt, ss_hot and ss_cold
+(hard_startup_add_lo and hard_startup_add_hi, listed).
 
 D9. Both cores are drawn, pass the kit's DRC deck and LVS, and every bench
 runs on their extracted netlists. The extraction moved both tanks down by
 7 to 8%, and the cores were resized for it (failure note on the tanks of
 the extracted cores).
 
-R6. The strongest other line is the tones' difference near 1.88 GHz, 22.4
+R6. The strongest other line is the tones' difference near 1.9 GHz, 22.1
 dB or more under the weaker tone at every corner (main bench). The
 gate-loop gain, taken as the largest real part of the return ratio in 12
-to 30 GHz, is 0.036 to 0.057 at the four corners (loop bench).
+to 30 GHz, is 0.037 to 0.057 at the four corners (loop bench).

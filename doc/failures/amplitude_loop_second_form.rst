@@ -78,7 +78,7 @@ share, not by the detector.
 Every start-up time of the startup bench is within 20 ns at the four
 corners with attempt 5. The first peak at ff_cold still passes the stress
 budget, and the regulated swing at ss_hot lies under the window's floor of
-0.20 V. No whole sign-off run has been made on this cell.
+0.20 V. The whole sign-off run on attempt 5 is described below.
 
 Still open
 ----------
@@ -111,3 +111,97 @@ code 1 alone covers with 43.4 MHz to spare, and the pair of low code 1
 beside high code 1 misses by 98 MHz (scratch run of the tune bench at
 ff_cold, extracted cores). No attempt on the band cover has been made
 with the second form.
+
+7. A target that falls with vdd (design review L2), tried on the tune and
+   startup benches only (scratch copies of the whole run's decks, extracted
+   cores, not kept). A sink of (vdd - Vgs) / R, an NMOS mirror of a diode
+   fed through an rppd resistor from vdd, takes current from each band's
+   amplitude reference, whose PMOS source was widened so that the
+   reference stays near 25 uA at tt. With 13 and 16 kohm the reference at
+   ss_hot, tt and ff_cold was 31 / 24 / 13 uA and 31 / 25 / 16 uA (operating
+   point, vamp held at 0.65 V). Tune bench at ff_cold: both tones about 1 dB
+   lower (weaker tone -7.75 and -8.05 dBm against -6.81 dBm), high-band
+   cover -36.5 and -35.5 MHz against -37.9 MHz, and gate-drain peak 2.51 and
+   2.49 V against 2.30 V. Startup bench at ff_cold: t90 9.3 / 8.6 / 9.9 ns
+   and a peak of 2.32 V; at tt the starts became faster (4.7 / 4.3 ns) and
+   the peak rose to 1.48 V. The amplitude reference also sets the detector's
+   threshold line and every level of vf in the cell, so moving it moves the
+   start value and the clamps as well as the target. The high band's cover
+   at ff_cold is set by the low tone's pull on the high tone, not by the
+   level. Not kept.
+
+Whole sign-off run on attempt 5
+-------------------------------
+
+One whole `signoff run signoff/slatone.toml` on the cell as it stands
+(extracted cores; bias, aac and buf schematic) met startup_lo, startup_hi
+and startup_con at every corner (11.8 ns at worst, ss_hot), rect_con (13.2
+ns at worst) and hard_startup_hi (9.3 ns at worst). The ss_hot mismatch
+samples gave a weaker tone of -13.0 to -14.7 dBm and a tone difference of
+0.17 to 2.85 dB. The run also showed these misses, each in the pending
+list with its figures:
+
+- The first peak at ff_cold passes the stress rating in every bench that
+  starts a band from off or adds one (1.89 to 2.30 V), as attempts 5 and 6
+  found in the startup bench.
+- At the hardest rectangle corner (low code 0 near 5.3 GHz, high code 2
+  near 6.6 GHz) the high tone is 7.6 to 9.2 dB under the low tone at every
+  corner (-15.4 dBm at tt, -17.1 dBm at ss_hot), with the high trim at 12
+  to 68% of its range, so its loop is not at a limit. The low trim sits at
+  7.5% (tt, ss_cold) and at its floor (-1.9%, ff_cold). The first loop held
+  this point within 4.0 dB. The cause has not been found.
+- A band added to the running other band at the hardest corner is not
+  settled within its window at tt, ss_hot and ss_cold; both from off at
+  ss_hot takes 26.5 ns.
+- At ss_hot the aac bench's 10 uA ibias step moves the regulated envelopes
+  by 2.2 to 2.8% only, because the second form holds the swing near its
+  target, so the 2% settling band cannot be judged there.
+- The planted half-size low amplitude reference is no longer caught by
+  pn_lo, because the second form holds the low tone at a lower swing
+  (-107.1 dBc/Hz at ss_hot) instead of letting it collapse.
+
+The replica's offset over the detector's standing current, read at the
+operating point with no tone (scratch deck of bias and one aac cell, the
+four corners), is 20.5 uA at tt, 14.5 uA at ss_hot, 20.6 uA at ss_cold and
+27.8 uA at ff_cold. Divided by the square of the regulated low-tone
+amplitude of the whole run, that gives 387, 539, 490 and 331 uA/V2. The
+spread of the regulated level (1.9 to 1) is therefore set about equally by
+the replica's offset, a fixed 0.136 V between vamp and vminus taken through
+one device's transfer, and by the detector's gain in the macro, which
+differs from the detector alone because each detector also sees the other
+tone on its drains. Attempts 8 to 10 follow from it. Each was run on the startup bench
+(and where named the aac bench) as scratch copies of the whole run's decks
+on the extracted cores, and none was kept.
+
+8. The replica's offset made a constant: the replica device at vamp
+   removed, and a 25 uA copy of the band reference (a new PMOS beside the
+   amplitude reference in bias, an NMOS mirror of 4 um by 2 um in aac)
+   sunk at the replica's node, so that the offset no longer takes one
+   device's transfer of the 0.136 V step (its operating point was not
+   read).
+   Regulated low / high amplitude: tt 0.239 / 0.224 V, ss_hot 0.179 /
+   0.167 V, ss_cold 0.204 / 0.189 V, ff_cold 0.286 / 0.273 V; peak 1.90 V
+   at ff_cold; every t90 within 11.7 ns. The level at ff_cold did not
+   fall, because there the trim sits close to its floor and the floor's
+   tail current, not the target, sets the swing.
+9. Attempt 8 with the floor level at about 0.5 uA instead of 1.5 uA
+   (xm36 2 um to 0.7 um). ff_cold regulates 0.223 to 0.242 V with first
+   peaks of 0.36 to 0.44 V and a peak of 1.82 V, but every start there is
+   still moving by 3 to 12% in its last 3 ns (t90 timed at the window's
+   end), because the transconductor near its new floor has little gain.
+   tt 0.236 / 0.221 V, t90 8.5 ns; ss_hot 0.178 / 0.166 V, and the low
+   band added to the running high band not settled. aac bench at ff_cold:
+   trim at 13% of its range, 0 ns and 3.3% after the ibias step.
+10. Attempt 8 with the fixed part of each tail line halved (bias XM6 and
+    XM12, 12 um to 6 um) and the floor as it was. ff_cold 0.253 to
+    0.274 V, peak 1.83 V; ss_hot 0.158 to 0.170 V; the low band added to
+    the running high band is not settled within its window at ss_hot,
+    ss_cold and ff_cold. aac bench: trim at 12% (ff_cold) and 73% (ss_hot)
+    of its range.
+
+Lowering the swing at ff_cold needs less tail current at the trim's
+floor, and each way of giving it tried here (a lower floor, a smaller
+fixed part) slowed the starts that need the trim to move fast from its
+start value. The first peak at ff_cold fell by 70 to 80 mV at most (1.82
+to 1.83 V), so the stress rows would not have been met by these changes
+alone either.

@@ -73,117 +73,137 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The amplitude loop's second form (cell aac, now a SPICE subcircuit) and
-the regrouped hard and aac benches replace the first loop and the benches
-that the results below were made with. The tables of this section and of
-section 8 are those of the first loop. The second form has been run only
-in the startup bench's sequences at the four corners (extracted cores):
-every start-up time is within 20 ns, and the peak gate-drain voltage is
-1.89 V at ff_cold (failure note on the second form). The whole sign-off run
-on it is still to be made, and `signoff/pending` lists it.
-
 The table below gives every row of the specification and the project's own
 rows from one whole sign-off run (`signoff run signoff/slatone.toml`) of the
-design as committed here, made before the CI run on a fresh clone. Both
-cores are drawn and extracted (capacitance only, section 4), and bias,
-amplitude loops and followers are schematic with estimated wire loads. The
-schematic column is the worst figure of the previous release's whole run,
-with both cores as schematics, so the two columns give each row's move from
-schematic to extracted. A worst column is the worst of the four corners, or
-of the ten mismatch samples. Rows marked unmet stand in `signoff/pending`
-with their reasons.
+design as committed here, on the amplitude loop's second form (cell aac, a
+SPICE subcircuit), made before the CI run on a fresh clone. Both cores are
+drawn and extracted (capacitance only, section 4), and bias, amplitude loops
+and followers are schematic with estimated wire loads. The first-loop column
+is the worst figure of the previous landing's whole run, on the same
+extracted cores with the first loop, so the two columns give each row's move
+from the first loop to the second. A worst column is the worst of the four
+corners, or of the ten mismatch samples. Rows marked unmet stand in
+`signoff/pending` with their reasons.
 
-| Row | Limit | Schematic, worst (previous release) | Extracted, tt | Extracted, worst (corner) | Status |
+| Row | Limit | First loop, extracted, worst (previous landing) | Second form, extracted, tt | Second form, extracted, worst (corner) | Status |
 | --- | --- | --- | --- | --- | --- |
-| concurrent_typ, weaker tone | at least -15 dBm | -10.24 dBm | -9.99 | tt only | met |
-| tone_power | at least -15 dBm | -13.0 dBm (ss_hot) | -9.99 | -13.0 dBm (ss_hot) | met |
-| lo_band | at least 0 MHz | 51.0 MHz (ss_hot) | 123.9 | 44.3 MHz (ff_cold) | met |
-| lo_range (stretch) | at least 15% | 30.2% (ff_cold) | 29.8% | 25.6% (ff_cold), no figure at ss_hot | printed |
-| hi_band | at least 0 MHz | 84.1 MHz (ff_cold), low code 2 beside high code 1 | 77.2 | 2.72 MHz (ff_cold), low code 2 beside high code 1 | met |
-| balance | at most 6 dB | 1.5 dB (ss_cold) | 1.03 | 1.10 dB (ss_cold) | met |
-| balance_mismatch, 10 samples | at most 6 dB | 5.39 dB (sample 2) |  | 5.88 dB (sample 4) | met |
-| imd | at least 20 dB | 33.0 dB (ff_cold) | 40.5 | 37.2 dB (ff_cold) | met |
-| startup_lo | at most 20 ns | 11.8 ns (tt) | 11.7 | 23.0 ns (ss_cold, window end) | unmet |
-| startup_hi | at most 20 ns | 12.6 ns (tt) | 13.3 | 23.0 ns (ss_hot, window end) | unmet |
-| startup_con | at most 20 ns | 22.95 ns (tt, ss_cold, ff_cold) | 22.95 (window end) | 22.95 ns (every corner, window end) | unmet |
-| loop_gain | at least 1 | 1.98 (ss_hot) | 3.72 | 1.88 V/V (ss_hot) | met |
-| vgd_peak | at most 1.65 V | 1.66 V (ff_cold) | 1.43 | 1.55 V (ff_cold) | met |
-| vgd_peak_startup | at most 1.65 V | 1.74 V (ff_cold) | 1.32 | 1.78 V (ff_cold) | unmet |
-| power | at most 36 mW | 25.4 mW | 25.8 | tt only | met |
-| pn_lo, model | at most -100 dBc/Hz | not built | -114.6 | -110.9 dBc/Hz (ss_hot) | met |
-| pn_hi, model | at most -97 dBc/Hz | not built | -112.4 | -108.6 dBc/Hz (ss_hot) | met |
-| pn_lo_stretch (stretch), model | at most -105 dBc/Hz | not built | -114.6 | -110.9 dBc/Hz (ss_hot) | printed, met |
-| model_agree, model | at most 1.5% | not built | 0.223 | 0.312 % (ss_hot) | met |
-| tune_tone_power (own) | at least -15 dBm | -11.2 dBm (ss_hot) | -9.46 | -11.4 dBm (ss_hot) | met |
-| tune_balance (own) | at most 6 dB | 1.3 dB (tt) | 1.21 | 1.66 dB (ss_cold) | met |
-| tune_imd (own) | at least 20 dB | 30.4 dB (ss_cold) | 36.7 | 31.9 dB (ss_cold) | met |
-| bank_node_startup (own) | at least -0.2 V | -0.0819 V (ss_cold) | -0.0789 | -0.0885 V (ss_cold) | met |
-| hard_startup_lo (own) | at most 20 ns | 23.0 ns (ss_cold) | 7.76 | 23.0 ns (ss_hot, ss_cold, window end) | unmet |
-| hard_startup_hi (own) | at most 20 ns | 23.0 ns (tt, ss_hot) | 23.0 (window end) | 23.0 ns (tt, ss_hot, window end) | unmet |
-| hard_startup_con (own) | at most 20 ns | 23.2 ns (ss_hot) | 23.0 | 26.1 ns (ss_hot) | unmet |
-| hard_startup_add_lo (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 (window end) | 22.95 ns (every corner, window end) | unmet |
-| hard_startup_add_hi (own) | at most 20 ns | 22.95 ns (every corner) | 22.95 (window end) | 22.95 ns (every corner, window end) | unmet |
-| vgd_peak_hard (own) | at most 1.65 V | 1.61 V (ff_cold) | 1.32 | 1.61 V (ff_cold) | met |
-| vgd_peak_hard_add_lo (own) | at most 1.65 V | 1.87 V (ff_cold) | 1.57 | 1.93 V (ff_cold) | unmet |
-| vgd_peak_hard_add_hi (own) | at most 1.65 V | 1.49 V (ff_cold) | 1.28 | 1.45 V (ff_cold) | met |
-| bank_node_hard (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.0517 | -0.0594 V (ss_cold) | met |
-| bank_node_hard_add_lo (own) | at least -0.2 V | -0.0791 V (ss_cold) | -0.0557 | -0.0709 V (ff_cold) | met |
-| bank_node_hard_add_hi (own) | at least -0.2 V | -0.0695 V (ss_cold) | -0.0252 | -0.0617 V (ss_cold) | met |
-| rect_corner_hard (own) | at least 0 MHz | -14.5 MHz (tt) | 33.1 | -35.3 MHz (ss_hot) | unmet |
-| rect_tone_power_hard (own) | at least -15 dBm | -14.7 dBm (ss_hot) | -11.5 | -14.4 dBm (ss_hot) | met |
-| rect_balance_hard (own) | at most 6 dB | 3.93 dB (ss_hot) | 2.96 | 4.02 dB (ss_hot) | met |
-| rect_imd_hard (own) | at least 20 dB | 32.0 dB (ff_cold) | 32.0 | 32.0 dB (tt) | met |
-| rect_con (own) | at most 20 ns | 39.0 ns (ss_cold) | 13.1 | 25.5 ns (ss_cold) | unmet |
-| rect_corner (own) | at least 0 MHz | 17.0 MHz (ff_cold) | 18.2 | 15.5 MHz (ss_hot) | met |
-| rect_tone_power (own) | at least -15 dBm | -13.3 dBm (ss_hot) | -10.2 | -13.3 dBm (ss_hot) | met |
-| rect_balance (own) | at most 6 dB | 1.76 dB (ss_cold) | 1.22 | 1.28 dB (ss_cold) | met |
-| rect_imd (own) | at least 20 dB | 27.2 dB (tt) | 35.0 | 26.1 dB (ss_hot) | met |
-| vgd_peak_rect (own) | at most 1.65 V | 1.64 V (ff_cold) | 1.32 | 1.58 V (ff_cold) | met |
-| bank_node_rect (own) | at least -0.2 V | -0.0834 V (ss_cold) | -0.0701 | -0.0876 V (ss_cold) | met |
-| aac_settle_ns (own) | at most 5 ns | no figure at any corner | no figure | no figure at any corner | unmet |
-| aac_overshoot_pct (own) | at most 10% | no figure at any corner | no figure | no figure at any corner | unmet |
-| bank_node_tune (own) | at least -0.2 V | -0.0773 V (ss_cold) | -0.0569 | -0.0767 V (ss_cold) | met |
-| spur_rejection (own) | at least 20 dB | 25.2 dB (ss_cold) | 25.6 | 22.4 dB (ss_hot) | met |
-| gate_loop_gain (own) | at most 0.5 | 0.044 (ff_cold) | 0.0449 | 0.0572 V/V (ff_cold) | met |
+| concurrent_typ, weaker tone | at least -15 dBm | -9.99 dBm (tt) | -10.08 | tt only | met |
+| tone_power | at least -15 dBm | -13.0 dBm (ss_hot) | -10.08 | -13.69 dBm (ss_hot) | met |
+| lo_band | at least 0 MHz | 44.3 MHz (ff_cold) | 92.9 | 31.0 MHz (ss_cold) | met |
+| lo_range (stretch) | at least 15% | 25.6% (ff_cold), no figure at ss_hot | 27.7% | 25.7% (ff_cold) | printed, met |
+| hi_band | at least 0 MHz | 2.72 MHz (ff_cold) | 35.7 | -37.9 MHz (ff_cold), -1.1 MHz (ss_cold) | unmet |
+| balance | at most 6 dB | 1.10 dB (ss_cold) | 0.98 | 1.10 dB (ss_cold) | met |
+| balance_mismatch, 10 samples at tt | at most 6 dB | 5.88 dB (sample 4) |  | 1.99 dB (sample 8) | met |
+| imd | at least 20 dB | 37.2 dB (ff_cold) | 40.6 | 36.0 dB (ff_cold) | met |
+| startup_lo | at most 20 ns | 23.0 ns (ss_cold, window end) | 7.47 | 7.81 ns (ss_hot) | met |
+| startup_hi | at most 20 ns | 23.0 ns (ss_hot, window end) | 7.78 | 7.85 ns (ss_hot) | met |
+| startup_con | at most 20 ns | 22.95 ns (every corner, window end) | 7.45 | 11.84 ns (ss_hot) | met |
+| loop_gain | at least 1 | 1.88 V/V (ss_hot) | 2.52 | 1.70 V/V (ss_hot) | met |
+| vgd_peak | at most 1.65 V | 1.55 V (ff_cold) | 1.67 | 2.30 V (ff_cold) | unmet |
+| vgd_peak_startup | at most 1.65 V | 1.78 V (ff_cold) | 1.29 | 1.89 V (ff_cold) | unmet |
+| power | at most 36 mW | 25.8 mW (tt) | 26.16 | tt only | met |
+| pn_lo, model | at most -100 dBc/Hz | -110.9 dBc/Hz (ss_hot) | -114.4 | -110.2 dBc/Hz (ss_hot) | met |
+| pn_hi, model | at most -97 dBc/Hz | -108.6 dBc/Hz (ss_hot) | -112.1 | -107.8 dBc/Hz (ss_hot) | met |
+| pn_lo_stretch (stretch), model | at most -105 dBc/Hz | -110.9 dBc/Hz (ss_hot) | -114.4 | -110.2 dBc/Hz (ss_hot) | printed, met |
+| model_agree, model | at most 1.5% | 0.312% (ss_hot) | 0.227 | 0.319% (ss_hot) | met |
+| tune_tone_power (own) | at least -15 dBm | -11.4 dBm (ss_hot) | -9.08 | -12.2 dBm (ss_hot) | met |
+| tune_balance (own) | at most 6 dB | 1.66 dB (ss_cold) | 1.32 | 1.90 dB (ss_cold) | met |
+| tune_imd (own) | at least 20 dB | 31.9 dB (ss_cold) | 37.0 | 31.5 dB (ss_cold) | met |
+| bank_node_startup (own) | at least -0.2 V | -0.0885 V (ss_cold) | -0.0895 | -0.100 V (ff_cold) | met |
+| hard_startup_lo (own) | at most 20 ns | 23.0 ns (ss_hot, ss_cold, window end) | 5.48 | 23.0 ns (ss_cold, window end) | unmet |
+| hard_startup_hi (own) | at most 20 ns | 23.0 ns (tt, ss_hot, window end) | 9.26 | 9.26 ns (tt) | met |
+| hard_startup_con (own) | at most 20 ns | 26.1 ns (ss_hot) | 10.9 | 26.5 ns (ss_hot) | unmet |
+| hard_startup_add_lo (own) | at most 20 ns | 22.95 ns (every corner, window end) | 22.95 (window end) | 22.95 ns (tt, ss_hot, ss_cold, window end) | unmet |
+| hard_startup_add_hi (own) | at most 20 ns | 22.95 ns (every corner, window end) | 22.95 (window end) | 22.95 ns (tt, ss_hot, ss_cold, window end) | unmet |
+| vgd_peak_hard (own) | at most 1.65 V | 1.61 V (ff_cold) | 1.61 | 2.28 V (ff_cold) | unmet |
+| vgd_peak_hard_add_lo (own) | at most 1.65 V | 1.93 V (ff_cold) | 1.62 | 2.16 V (ff_cold) | unmet |
+| vgd_peak_hard_add_hi (own) | at most 1.65 V | 1.45 V (ff_cold) | 1.44 | 1.92 V (ff_cold) | unmet |
+| bank_node_hard (own) | at least -0.2 V | -0.0594 V (ss_cold) | -0.0685 | -0.0908 V (ff_cold) | met |
+| bank_node_hard_add_lo (own) | at least -0.2 V | -0.0709 V (ff_cold) | -0.0501 | -0.0601 V (ff_cold) | met |
+| bank_node_hard_add_hi (own) | at least -0.2 V | -0.0617 V (ss_cold) | -0.0618 | -0.0689 V (ff_cold) | met |
+| rect_corner_hard (own) | at least 0 MHz | -35.3 MHz (ss_hot) | 18.1 | -30.5 MHz (ss_hot) | unmet |
+| rect_tone_power_hard (own) | at least -15 dBm | -14.4 dBm (ss_hot) | -15.4 | -17.1 dBm (ss_hot) | unmet |
+| rect_balance_hard (own) | at most 6 dB | 4.02 dB (ss_hot) | 9.25 | 9.25 dB (tt) | unmet |
+| rect_imd_hard (own) | at least 20 dB | 32.0 dB (tt) | 27.2 | 25.5 dB (ff_cold) | met |
+| rect_con (own) | at most 20 ns | 25.5 ns (ss_cold) | 8.85 | 13.2 ns (ff_cold) | met |
+| rect_corner (own) | at least 0 MHz | 15.5 MHz (ss_hot) | 27.5 | 21.6 MHz (ff_cold) | met |
+| rect_tone_power (own) | at least -15 dBm | -13.3 dBm (ss_hot) | -10.3 | -14.0 dBm (ss_hot) | met |
+| rect_balance (own) | at most 6 dB | 1.28 dB (ss_cold) | 1.17 | 1.77 dB (ff_cold) | met |
+| rect_imd (own) | at least 20 dB | 26.1 dB (ss_hot) | 33.1 | 20.7 dB (ff_cold) | met |
+| vgd_peak_rect (own) | at most 1.65 V | 1.58 V (ff_cold) | 1.58 | 2.18 V (ff_cold) | unmet |
+| bank_node_rect (own) | at least -0.2 V | -0.0876 V (ss_cold) | -0.0920 | -0.100 V (ff_cold) | met |
+| aac_settle_ns (own, hard bench) | at most 5 ns | no figure at any corner | no figure | 0 ns at ff_cold, no figure at the other corners | unmet |
+| aac_overshoot_pct (own, hard bench) | at most 10% | no figure at any corner | no figure | 1.86% at ff_cold, no figure at the other corners | unmet |
+| aac_trim_margin (own, hard bench) | at least 5% | not built | 7.64 | -1.9% (ff_cold) | unmet |
+| aac_settle_mid_ns (own, aac bench) | at most 5 ns | not built | 0 | 0 ns at tt, ss_cold, ff_cold, no figure at ss_hot | unmet |
+| aac_overshoot_mid_pct (own, aac bench) | at most 10% | not built | 2.11 | 3.15% (ss_cold), no figure at ss_hot | unmet |
+| aac_trim_margin_mid (own, aac bench) | at least 5% | not built | 32.1 | 11.1% (ff_cold) | met |
+| bank_node_tune (own) | at least -0.2 V | -0.0767 V (ss_cold) | -0.0725 | -0.103 V (ff_cold) | met |
+| tone_power_mismatch_ss_hot (own), 10 samples | at least -15 dBm | not built |  | -14.74 dBm (sample 8) | met |
+| balance_mismatch_ss_hot (own), 10 samples | at most 6 dB | not built |  | 2.85 dB (sample 8) | met |
+| spur_rejection (own) | at least 20 dB | 22.4 dB (ss_hot) | 25.4 | 22.1 dB (ss_hot) | met |
+| gate_loop_gain (own) | at most 0.5 | 0.0572 V/V (ff_cold) | 0.0451 | 0.0574 V/V (ff_cold) | met |
 
-At mid-tune and nominal codes the main bench puts the low tone at 4.904 GHz
-and the high tone at 6.787 GHz at tt (4.975 and 6.777 GHz on the schematic).
-Both bands start from off at the other three rectangle corners at every
-process corner. The hardest corner (5.3 with 6.6 GHz) is reached at tt and
-ss_cold (33.1 and 19.9 MHz beyond it). At ss_hot the search ends 35.3 MHz
-short on the low tone and 30.5 MHz short on the high tone, and at ff_cold
-18.0 MHz short on the high tone. A band added to the running other band at
-the hardest corner starts late at every corner, and its overshoot at
-ff_cold exceeds the rating. No sequenced start was built. The strongest
-line other than the tones and their harmonics is their difference near
-1.88 GHz, 22.4 to 26.5 dB under the weaker tone at any output (main bench).
-The high band is covered by high code 1 beside low code 1, and at ff_cold
-beside low code 2, with 2.72 MHz to spare there (tune bench).
+At mid-tune and nominal codes the main bench puts the low tone at 4.90 GHz
+and the high tone at 6.79 GHz at tt. The second form meets every start-up
+row of the startup bench at every corner (11.8 ns at worst, the low band
+added to the running high band at ss_hot), where the first loop ended three
+of them at their windows. The added band uses the raise keyed on the other
+tone being detected, cut at onset (the cut form; no restart of the running
+band is kept, see the failure note on the second form). Its start at
+ff_cold and ss_hot is given in the table below (startup bench, mid-tune,
+same run): t90 of each tone, and its first peak and regulated level as
+single-ended drain amplitude.
 
-Against the schematic, the extracted cores met vgd_peak (1.55 V at ff_cold,
-where the schematic gave 1.66 V) and moved three rows the other way. The
-high tone's band cover at ff_cold fell from 84.1 to 2.72 MHz, and
-startup_lo at ss_cold and startup_hi at ss_hot now end at their windows,
-because the first amplitude loop's envelopes still move by 2.8 and 2.6% in
-the last 3 ns (failure note on the high tone's start on the extracted
-cores). The failure notes on the tanks of the extracted cores and on the
-benches' run time give the resizing that the extraction needed.
+| Sequence | ff_cold t90 | ff_cold first peak / regulated | ss_hot t90 | ss_hot first peak / regulated |
+| --- | --- | --- | --- | --- |
+| low band alone | 4.74 ns | 0.397 / 0.293 V | 7.81 ns | 0.189 / 0.163 V |
+| high band alone | 4.24 ns | 0.373 / 0.278 V | 7.85 ns | 0.178 / 0.154 V |
+| both from off | 5.02 / 9.00 ns (low / high) | 0.401 / 0.290 V, 0.401 / 0.279 V | 8.19 / 6.83 ns | 0.181 / 0.167 V, 0.173 / 0.155 V |
+| low added to the running high | 10.21 ns (the running high tone 7.14 ns) | 0.457 / 0.286 V | 11.84 ns (the running high tone never dips under 90%) | 0.162 / 0.161 V |
+| high added to the running low | 8.14 ns (the running low tone 5.83 ns) | 0.422 / 0.272 V | 6.75 ns (the running low tone never dips under 90%) | 0.160 / 0.154 V |
 
-The tank-noise sources of every transient bench are now sized from the
-model bench's .noise run, 1.7 (low) and 1.9 (high) times the previous
-sigma (section 6). Against the previous landing's whole run on the same
-cores, no row changed its status. The start-up and search rows that were
-already unmet moved within their windows (hard_startup_con 24.0 to 26.1 ns
-at worst, rect_con 39.0 to 25.5 ns, rect_corner_hard -84.2 to -35.3 MHz,
-vgd_peak_startup 1.80 to 1.78 V, vgd_peak_hard_add_lo 1.92 to 1.93 V), as
-the first loop's slow settling and the short search make them depend on
-the seed noise.
+The regulated single-ended drain amplitude of each tone (low / high, same
+run, startup bench at mid-tune) is 0.230 / 0.215 V at tt, 0.161 to 0.167 /
+0.154 to 0.155 V at ss_hot, 0.203 to 0.206 / 0.189 to 0.190 V at ss_cold and
+0.286 to 0.293 / 0.272 to 0.279 V at ff_cold, 1.9 to 1 over the corners
+against 1.6 to 1 with the first loop and 5 to 1 open loop. The window of
+0.20 to 0.27 V is missed at ss_hot, on the high core at ss_cold and at
+ff_cold (pending item amplitude_window). The first peak at ff_cold is 1.3
+to 1.6 times the regulated level, so every bench that starts or adds a band
+at ff_cold passes the 1.65 V gate-drain rating (1.89 to 2.30 V), and the
+tune bench passes it at tt as well (1.67 V).
 
-The model bench (section 6.1) estimates phase noise at 1 MHz of -110.9 to
--117.0 dBc/Hz for the low tone and -108.6 to -114.9 dBc/Hz for the high
-tone over the corners (model, on the extracted cores), at least 10.9 dB
-inside their rows, and agrees with the transistors' frequencies at
-mid-tune within 0.31%.
+The ss_hot mismatch samples hold a weaker tone of -13.0 to -14.7 dBm and a
+tone difference of 0.17 to 2.85 dB (main bench, ten samples), where the
+first loop gave six of twenty samples under -15 dBm. Whether a clamp of vf
+acts in the tt samples has not been read from the runs.
+
+The second form also brought new misses. At the hardest rectangle corner
+(low code 0 near 5.3 GHz with high code 2 near 6.6 GHz) the high tone lies
+7.6 to 9.2 dB under the low tone at every corner, -15.4 dBm at tt and
+-17.1 dBm at ss_hot, with the high trim at 12 to 68% of its range, so its
+loop is not at a limit; the first loop held this point within 4.0 dB. The
+low trim sits at its floor there at ff_cold (aac_trim_margin -1.9%). A band
+added to the running other band at the hardest corner is not settled within
+its window at tt, ss_hot and ss_cold. The high band's cover is short by
+37.9 MHz at ff_cold and 1.1 MHz at ss_cold, where the low tone at the top
+of low code 2 pulls the high tone's lowest frequency at high code 1 up to
+6.638 GHz (tune bench); high code 1 alone covers with 43.4 MHz to spare. At
+ss_hot the aac bench's ibias step moves the regulated envelopes by 2.2 to
+2.8% only, too little to judge its 2% band. The failure note on the second
+form gives these figures and its ten attempts.
+
+The aac bench's settling after a 10 uA ibias step at mid-tune is 0 ns
+(the envelope never leaves the 2% band after the span) with 2.1 to 3.2% of
+overshoot at tt, ss_cold and ff_cold. The hard bench's steps at the hardest
+corner gave a figure only at ff_cold (0 ns, 1.86%).
+
+The model bench (section 6.1) estimates phase noise at 1 MHz of -110.2 to
+-117.4 dBc/Hz for the low tone and -107.8 to -115.4 dBc/Hz for the high
+tone over the corners (model, on the extracted cores, same run), at least
+10.2 dB inside their rows, and agrees with the transistors' frequencies at
+mid-tune within 0.32%.
 
 The coarse bank's differential admittance was run once with each bit off
 and on (`make bank-q`, tt, schematic, on the cells of this release). The
@@ -310,24 +330,27 @@ references run whether or not the band is enabled, so the detector is
 settled at the enable edge.
 
 The regulated drain amplitudes at mid-tune are listed below (startup
-bench's three sequences at the four corners, scratch configuration of
-attempt 5 of the second form, extracted cores; single-ended, over the last
-2 ns of each sequence, both tones and all sequences).
+bench's three sequences at the four corners in the whole sign-off run of
+section 3, extracted cores; single-ended, the differential drain envelope
+halved, mean of the last 3 ns of each sequence; the first peak is the
+envelope's largest value in any sequence).
 
-| Corner | Regulated drain amplitude | First circuit open loop, low and high (startup bench, schematic) |
-| --- | --- | --- |
-| tt | 0.214 to 0.231 V | 0.28 and 0.38 V |
-| ss_hot | 0.154 to 0.163 V, trim at 63% of its range | 0.15 and 0.20 V |
-| ss_cold | not recorded | not recorded |
-| ff_cold | 0.27 to 0.29 V, first peaks 0.37 to 0.46 V | 0.51 and 0.76 V |
+| Corner | Low tone, regulated | High tone, regulated | First peaks, low and high | First circuit open loop, low and high (startup bench, schematic) |
+| --- | --- | --- | --- | --- |
+| tt | 0.230 to 0.231 V | 0.214 to 0.216 V | 0.304 and 0.287 V | 0.28 and 0.38 V |
+| ss_hot | 0.161 to 0.167 V | 0.154 to 0.155 V | 0.189 and 0.178 V | 0.15 and 0.20 V |
+| ss_cold | 0.203 to 0.206 V | 0.189 to 0.190 V | 0.261 and 0.236 V | not recorded |
+| ff_cold | 0.286 to 0.293 V | 0.272 to 0.279 V | 0.457 and 0.422 V | 0.51 and 0.76 V |
 
 The spread is about 1.9 to 1 against 5 to 1 open loop. The start value is
 one current from the bias reference and does not track process and
 temperature, while the holding level of vf spans about five times in
 current over the corners, so the first peak at ff_cold passes the
-gate-drain rating (section 9). At ss_hot both tones sit under the 0.20 V
-floor of the plan's window with the trim at 63% of its range, and at
-ff_cold over its 0.27 V top (pending row amplitude_window).
+gate-drain rating (section 9). At ss_hot both tones, and at ss_cold the
+high tone, sit under the 0.20 V floor of the plan's window, and at ff_cold
+both lie over its 0.27 V top (pending item amplitude_window). In the aac
+bench at mid-tune the low trim sits at 12 to 63% of its range and the high
+trim at 11 to 63% over the corners.
 
 ## 6. Verification
 
@@ -378,7 +401,7 @@ of the project. They are listed below.
 | Fault | Slip | Caught by |
 | --- | --- | --- |
 | `tests/faults/crossed_follower_taps.patch` | each follower taps the other band's tank | concurrent_typ (main bench) |
-| `tests/faults/half_amplitude_reference.patch` | the low band's amplitude reference mirror drawn at 2 um instead of 4 um | pn_lo (model bench); in scratch runs of the model bench on a patched copy the first loop held the low tone at 2 mV or less at every corner |
+| `tests/faults/half_amplitude_reference.patch` | the low band's amplitude reference mirror drawn at 2 um instead of 4 um | pn_lo (model bench), not caught on the second form: in the whole sign-off run of section 3 the fault moved pn_lo at ss_hot from -110.16 to -107.13 dBc/Hz only, because the second form holds the low tone at a lower swing (pending item); with the first loop, scratch runs of the model bench on a patched copy held the low tone at 2 mV or less at every corner |
 | `tests/faults/pair_gate_both_bars.patch` | one inner half of the low pair with its top gate pads also on the g_p bar | LVS of core_lo |
 
 ### 6.1 Model
@@ -475,75 +498,68 @@ python3 -m slatone.layout_plot build/layout/core_hi.gds doc/core_hi_layout.png -
 The seconds for each bench and corner below are the times of the whole
 sign-off run of section 3 on 8 cores, one ngspice thread a run, with every
 bench and corner in one pool of runs, on the extracted cores with their
-fingers merged (section 7). Each is taken from its run folder, from the
-deck's command file to the last file written.
+fingers merged (section 7) and nothing else running. Each is taken from its
+run folder, from the deck's command file (for the model bench, its first
+file) to the last file written.
 
 | Bench | Transient at one corner | Seconds a corner |
 | --- | --- | --- |
-| loop | AC sweeps and eight 45 ns runs | 758 to 848 |
-| tune | up to three screens and two concurrent runs, at most 100 ns each | 674 to 724 |
-| aac | search looks, then two points with an ibias step, 99 ns each | 585 to 706 |
-| hard_add_hi | search looks and one sequence of 47 ns | 390 to 647 |
-| hard_add_lo | search looks and one sequence of 47 ns | 358 to 595 |
-| rect | three corners, each searched and started | 423 to 617 |
-| hard | search looks and one record from off | 289 to 598 |
-| startup | three sequences of 47 ns | 243 to 297 |
-| model | one 50 ns run and its block runs (about 300 AC points, 61 DC points, two .noise runs) | 138 to 187 |
-| main | one 50 ns run, and 10 mismatch samples at tt | 107 to 120, samples 102 to 131 |
+| loop | AC sweeps and eight 45 ns runs | 603 to 691 |
+| hard | search looks at the hardest corner, then the record from off, each band added and the ibias steps | 555 to 671 |
+| tune | up to three screens and two concurrent runs, at most 100 ns each | 625 to 663 |
+| rect | three corners, each searched and started | 423 to 493 |
+| startup | three sequences of 47 ns | 216 to 238 |
+| aac | two points at mid-tune with an ibias step | 204 to 217 |
+| model | one 50 ns run and its block runs (about 300 AC points, 61 DC points, two .noise runs) | 151 to 158 |
+| main | one 50 ns run, and 10 mismatch samples at tt and 10 at ss_hot | 105 to 108, samples 98 to 124 (tt) and 103 to 113 (ss_hot) |
 
-The spec check took 2788 s and the planted faults' reruns 205 s, 49 min 54 s
-in all for slatone's configuration, against 2485 and 91 s in the previous
-landing's whole run. That is over the 30 minutes that CI may take on 8
-cores, and the loop, tune, aac and hard_add_hi benches pass the 10 minutes
-that one bench may take at one corner. Both stand in `signoff/pending`. The
-loop bench and the benches that search the hardest corner took 15 to 25%
-longer than in the previous landing's run, the tune bench 7% less, and the
-model bench and the second fault add about 3 and 2 minutes. The drawn cores add their own configurations (section 4),
-whose loop benches run one sweep each.
+The spec check took 1836 s and the planted faults' reruns 210 s, 34 min
+6 s in all for slatone's configuration, against 2788 and 205 s in the
+previous landing's whole run under a loaded machine. The hard bench now
+makes the search of the hardest corner once a corner for every record
+that needs its point, so the hard_add_lo and hard_add_hi benches and the
+aac bench's own search are gone. That is still over the 30 minutes that CI
+may take on 8 cores, and the loop, hard and tune benches pass the 10
+minutes that one bench may take at one corner (the hard and tune benches
+are given 60 minutes a run in the configuration, so that a loaded machine
+does not end them). Both stand in `signoff/pending`. The drawn cores add
+their own configurations (section 4), whose loop benches run one sweep
+each.
 
-The CI job (`.ci/run`) ran twice on fresh clones of this release's
-circuits, benches and model, and took 61 min 12 s and 55 min 21 s in all
-on 8 cores: the tests 95 and 101 s (566 passed), core_hi's configuration
-347 and 340 s and core_lo's 361 and 345 s (each SIGNOFF PASS), and
-slatone's 2845 and 2523 s (spec 2627 and 2359 s, faults 218 and 163 s).
-In both runs slatone's configuration held open only the rows of
-`signoff/pending`, and its last line was:
-
-```
-SIGNOFF OPEN slatone (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
-```
-
-The first run's model figures were those of section 3. After the first
-run only this section's text and the pending list's reason for the run
-time changed; after the second, the datasheet generator and the model
-bench's transient reading were rearranged, with the same results file from
-the first run's folder and the same tone phasors from its tt transient.
+The CI job on a fresh clone has not yet been run on this release.
 
 ## 9. Open items
 
-The second form of the amplitude loop has not yet had a whole sign-off run
-or a CI run on a fresh clone (section 3). `make crossings` now runs the
-crossing corners through `signoff sim` (signoff/outside_ci/crossings.toml)
-and writes its tables to build/signoff/crossings/crossings.rst, and has not
-been run on the second form.
+`signoff/pending` lists what is not met: the rows of section 3 marked
+unmet, the planted half-size amplitude reference that pn_lo no longer
+catches on the second form, the amplitude window at ss_hot, on the high
+core at ss_cold and at ff_cold, and the run times of CI and of three
+benches (section 8).
 
-`signoff/pending` lists what is not met: the rows above marked unmet, the
-stretch row lo_range at ss_hot, the amplitude window at ss_hot and on the
-high core at ss_cold, and the run times of CI and of four benches (section
-8). Rows aac_settle_ns and aac_overshoot_pct still have no figure at any
-corner, because the first loop's envelope is still moving at the end of the
-aac bench's span. The bank admittance of `make bank-q` was run again on the
-cells of the previous landing (schematic), and the cells have not changed
-since. The crossing runs of `make crossings` were not run again, and
-`doc/crossings.rst` still gives the previous release's schematic cells.
-The main open design problem is a band added to the running other band at
-the hardest rectangle corner, which starts late and overshoots (failure note
-on the amplitude loop's start-up). A coarse code changed while its band
-runs has not been simulated, and the time from a code change to the enable
-is not characterised. After a bit is turned off with its band off, its
-nodes take tens of ns to return to vbank, and a restart 8 ns later pulled
-them to -0.27 V at tt (scratch run of the tune bench), so the tune bench
-turns bits only on within a run.
+The main open design problems of the second form are three. Its start
+value and raise are each one current from the bias reference and do not
+fall at the fast corner, so every start or added band at ff_cold passes the
+gate-drain rating (1.89 to 2.30 V). At ff_cold the trim works near its
+floor, so the floor's tail current, not the target, sets the swing there;
+a lower floor or a smaller fixed part of the tail line brought the swing
+into the window but slowed the starts (attempts 8 to 10 in the failure
+note on the second form, scratch runs, not kept). At the hardest rectangle corner the
+high tone lies 7.6 to 9.2 dB under the low tone with neither trim at a
+limit, and an added band there is not settled within its window at three
+corners; the cause is not found. The high band's cover at ff_cold is short
+by 37.9 MHz, because the low tone at the top of low code 2 pulls the high
+tone's lowest frequency up; a target falling with vdd lowered the level by
+about 1 dB and moved the cover by 1.4 MHz only (failure note on the second
+form, attempt 7), so the cover needs the high bank or tune range rather
+than the level. The aac bench's 10 uA ibias step is too small to judge a 2%
+band at ss_hot, where the second form holds the swing within 2.2 to 2.8%.
+
+The bank admittance of `make bank-q` was run again on the cells of an
+earlier landing (schematic), and the cores have not changed since. A coarse
+code changed while its band runs has not been simulated; the time from a
+code change to the enable is given in the datasheet (section 3, code-step
+benches). After a bit is turned off with its band off, its nodes take tens
+of ns to return to vbank, so the tune bench turns bits only on within a run.
 
 Two things in the extraction of the drawn cores are left as they are. One
 p-side varactor finger of each core is given the whole vss substrate-tie
@@ -553,4 +569,4 @@ which puts a p+ to n-well junction between vss and vtune that the layout
 does not have; it loads only the tune pin, which the benches hold static.
 The body capacitance of each rppd lands on a node of its own that the
 extraction holds with 1e15 ohm, so it is lost from the resistor's ends
-(about 7 fF at most). The high band's cover at ff_cold is 2.72 MHz (tune bench, extracted cores).
+(about 7 fF at most).
