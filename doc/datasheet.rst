@@ -429,7 +429,8 @@ and the attempts made on it.
   holds at every corner (startup and main benches, extracted cores).
 * A code changed while its band runs has not been simulated.
 * The whole sign-off run of the macro's configuration took 34 min 6 s on
-  8 cores, over the 30 minutes that CI may take, and the loop, hard and
+  8 cores, and the CI job on a fresh clone 55 min 47 s in all, over the 30
+  minutes that CI may take, and the loop, hard and
   tune benches each took over 10 minutes at some corner (whole sign-off
   run on the extracted cores).
 

@@ -526,7 +526,20 @@ does not end them). Both stand in `signoff/pending`. The drawn cores add
 their own configurations (section 4), whose loop benches run one sweep
 each.
 
-The CI job on a fresh clone has not yet been run on this release.
+The CI job (`.ci/run`) ran once on a fresh clone of this release's
+circuits, benches and model, with HOME set to an empty folder, and took
+55 min 47 s in all on 8 cores: the tests 107 s (585 passed), core_hi's
+configuration 401 s and core_lo's 470 s (each SIGNOFF PASS), and slatone's
+2357 s (spec 2160 s, faults 197 s). Its values.csv is identical to that of
+the whole run of section 3. Slatone's configuration held open only the
+items of `signoff/pending`, and its last line was:
+
+```
+SIGNOFF OPEN slatone (not signed off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+After that run only this paragraph, the pending list's reason for the CI
+time and the datasheet's sentence on it changed.
 
 ## 9. Open items
 
