@@ -407,7 +407,9 @@ and the attempts made on it.
   1.3 to 1.6 times the regulated level.
 * At the hardest rectangle corner the high tone lies 7.6 to 9.2 dB under
   the low tone, -17.1 dBm at ss_hot (rect_tone_power_hard,
-  rect_balance_hard), a band added to the running other band is not
+  rect_balance_hard), because the low band at code 0 works at its trim's
+  floor and its tone on the high drains makes the high loop cut the high
+  tone, a band added to the running other band is not
   settled within 20 ns at tt, ss_hot and ss_cold (hard_startup_add_lo,
   hard_startup_add_hi), both bands from off take 26.5 ns at ss_hot
   (hard_startup_con), and the low band alone at ss_cold is not settled

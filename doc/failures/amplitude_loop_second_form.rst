@@ -149,7 +149,16 @@ list with its figures:
   corner (-15.4 dBm at tt, -17.1 dBm at ss_hot), with the high trim at 12
   to 68% of its range, so its loop is not at a limit. The low trim sits at
   7.5% (tt, ss_cold) and at its floor (-1.9%, ff_cold). The first loop held
-  this point within 4.0 dB. The cause has not been found.
+  this point within 4.0 dB. Each tone's single-ended amplitude on each
+  core's drains at the end of the record from off (same run, tt) shows
+  the cause: the low tone is 0.342 V on its own drains, against 0.230 V
+  at mid-tune, because low code 0 near 5.3 GHz has the tank with the
+  least loss (Q 123 with both bits off) and its trim sits near its floor
+  (7.6%), so the floor's tail current sets its swing. The low tone is
+  0.204 V on the high drains, more than the high tone's own 0.120 V, and
+  the high band's detector, which sees both, holds the sum at its target
+  by cutting the high tone. ss_hot gives 0.255 / 0.141 / 0.102 V and
+  ff_cold 0.421 / 0.250 / 0.165 V in the same order.
 - A band added to the running other band at the hardest corner is not
   settled within its window at tt, ss_hot and ss_cold; both from off at
   ss_hot takes 26.5 ns.
@@ -198,6 +207,18 @@ on the extracted cores, and none was kept.
     the running high band is not settled within its window at ss_hot,
     ss_cold and ff_cold. aac bench: trim at 12% (ff_cold) and 73% (ss_hot)
     of its range.
+
+Attempts 9 and 10 were also run on the hard bench at tt and ss_hot
+(scratch copies, extracted cores), where the low band at code 0 works at
+its floor. Attempt 9 brought the hardest corner's tone difference to
+3.85 dB at tt and 5.82 dB at ss_hot (weaker tone -11.7 and -15.5 dBm; low
+tone 0.272 and 0.241 V on its own drains), but the low band alone at tt
+was not settled within its window, both added bands were timed at their
+windows' ends at both corners, and both from off took 15.6 and 24.1 ns.
+Attempt 10 gave 6.60 and 7.13 dB (weaker tone -13.3 and -16.5 dBm), with
+the same added-band misses. A lower floor therefore mends the balance at
+the hardest corner, and its slow loop near the floor is what must be
+mended with it.
 
 Lowering the swing at ff_cold needs less tail current at the trim's
 floor, and each way of giving it tried here (a lower floor, a smaller

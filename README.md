@@ -184,7 +184,12 @@ The second form also brought new misses. At the hardest rectangle corner
 7.6 to 9.2 dB under the low tone at every corner, -15.4 dBm at tt and
 -17.1 dBm at ss_hot, with the high trim at 12 to 68% of its range, so its
 loop is not at a limit; the first loop held this point within 4.0 dB. The
-low trim sits at its floor there at ff_cold (aac_trim_margin -1.9%). A band
+low band at code 0 has the tank with the least loss and works near its
+trim's floor there (at it at ff_cold, aac_trim_margin -1.9%), so it swings
+0.342 V at tt; its tone lies at 0.204 V on the high drains, over the high
+tone's own 0.120 V, and the high detector, which sees both, cuts the high
+tone. A lower floor mended the balance (3.85 dB at tt, 5.82 dB at ss_hot,
+scratch runs of the hard bench) but slowed the added bands' starts. A band
 added to the running other band at the hardest corner is not settled within
 its window at tt, ss_hot and ss_cold. The high band's cover is short by
 37.9 MHz at ff_cold and 1.1 MHz at ss_cold, where the low tone at the top
@@ -538,8 +543,10 @@ items of `signoff/pending`, and its last line was:
 SIGNOFF OPEN slatone (not signed off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-After that run only this paragraph, the pending list's reason for the CI
-time and the datasheet's sentence on it changed.
+After that run only text changed: this paragraph, the pending list's
+reasons (CI time, and the cause and scratch attempts of rect_tone_power_hard,
+rect_balance_hard and aac_trim_margin), the failure note on the second form
+and the sentences of the README and the datasheet that give that cause.
 
 ## 9. Open items
 
@@ -557,9 +564,10 @@ floor, so the floor's tail current, not the target, sets the swing there;
 a lower floor or a smaller fixed part of the tail line brought the swing
 into the window but slowed the starts (attempts 8 to 10 in the failure
 note on the second form, scratch runs, not kept). At the hardest rectangle corner the
-high tone lies 7.6 to 9.2 dB under the low tone with neither trim at a
-limit, and an added band there is not settled within its window at three
-corners; the cause is not found. The high band's cover at ff_cold is short
+high tone lies 7.6 to 9.2 dB under the low tone, because the low band at
+code 0 works at its trim's floor and its tone on the high drains makes the
+high loop cut the high tone, and an added band there is not settled within
+its window at three corners. The high band's cover at ff_cold is short
 by 37.9 MHz, because the low tone at the top of low code 2 pulls the high
 tone's lowest frequency up; a target falling with vdd lowered the level by
 about 1 dB and moved the cover by 1.4 MHz only (failure note on the second
