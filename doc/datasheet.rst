@@ -430,6 +430,12 @@ and the attempts made on it.
   over its 0.27 V top at ff_cold (0.272 to 0.293 V), while tone power
   holds at every corner (startup and main benches, extracted cores).
 * A code changed while its band runs has not been simulated.
+* A loop with no fixed part in the tail lines, a damped filter and a start
+  and floor that fall with vdd met the hardest corner's tone difference
+  and lowered the peaks at ff_cold to 1.77 to 2.11 V, but lost loop_gain
+  and four ss_hot samples' tone power, so it was not kept (whole run in
+  the working tree, attempt 15 of the failure note on the loop's second
+  form).
 * The whole sign-off run of the macro's configuration took 34 min 6 s on
   8 cores, and the CI job on a fresh clone 55 min 47 s in all, over the 30
   minutes that CI may take, and the loop, hard and

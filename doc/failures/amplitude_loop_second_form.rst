@@ -21,6 +21,11 @@ value stored while the band was off. While the other band's tone is
 detected and this band is held, the tail line gets a raise that is cut at
 onset.
 
+Attempts 1 to 10 were made on that form with a 200 fF capacitor behind
+5 kohm, a start and a floor each one current from the band's reference,
+and a fixed 75 uA in each tail line from the bias block. Attempts 11 to
+16 changed those; none was kept, and attempt 5 is the cell as it stands.
+
 Attempts
 --------
 
@@ -80,14 +85,15 @@ corners with attempt 5. The first peak at ff_cold still passes the stress
 budget, and the regulated swing at ss_hot lies under the window's floor of
 0.20 V. The whole sign-off run on attempt 5 is described below.
 
-Still open
-----------
+Open after attempt 6
+--------------------
 
-The start level does not track process and temperature: the holding
+The start level did not track process and temperature: the holding
 level of vf spans 0.42 V (ff_cold) to 0.78 V (ss_hot), about five times
-in current, while the start is one current from the bias reference. A
-band added to the running other band at ss_hot and ss_cold is not settled
-within its window, and the first peak at ff_cold passes the stress budget.
+in current, while the start was one current from the bias reference
+(attempt 14, not kept, made it fall with vdd). A band added to the
+running other band at ss_hot and ss_cold was not settled within its
+window, and the first peak at ff_cold passed the stress budget.
 
 Tune bench at ff_cold
 ---------------------
@@ -133,7 +139,7 @@ with the second form.
 Whole sign-off run on attempt 5
 -------------------------------
 
-One whole `signoff run signoff/slatone.toml` on the cell as it stands
+One whole `signoff run signoff/slatone.toml` on attempt 5
 (extracted cores; bias, aac and buf schematic) met startup_lo, startup_hi
 and startup_con at every corner (11.8 ns at worst, ss_hot), rect_con (13.2
 ns at worst) and hard_startup_hi (9.3 ns at worst). The ss_hot mismatch
@@ -226,3 +232,110 @@ fixed part) slowed the starts that need the trim to move fast from its
 start value. The first peak at ff_cold fell by 70 to 80 mV at most (1.82
 to 1.83 V), so the stress rows would not have been met by these changes
 alone either.
+
+Attempts 11 to 16
+-----------------
+
+Attempts 11 to 16 were run as scratch copies of the cells on the extracted
+cores with `signoff sim` (startup, hard, tune and aac benches, one corner a
+run). Each builds on the one before.
+
+11. The fixed 75 uA of each tail line in bias removed (bias XM6 and XM12),
+    so that the trim's floor (96 uA) is the line's least current, and the
+    start raised to keep its total (xm29 5 um to 6.5 um). Hard bench: tone
+    difference at the hardest corner 5.93 dB at tt, 6.33 dB at ss_hot,
+    4.94 dB at ss_cold and 7.07 dB at ff_cold (weaker tone -13.3, -16.7,
+    -14.2 and -12.1 dBm); aac_settle 0 ns and 7.6% at tt; trim margin 3.4%
+    at ff_cold. But the startup bench at ff_cold left the low band alone,
+    the low band added and both from off unsettled (22.95 to 23 ns), and the
+    hard bench the low band alone at tt and ss_cold and the high band alone
+    at ff_cold. Tune bench at ff_cold: 2.23 V, hi_band -37.7 MHz. A scratch
+    record of the startup bench's first sequence at ff_cold with the filter
+    node saved showed why: with no fixed part the trim no longer sits on its
+    floor clamp at ff_cold, and the loop rings at about 170 MHz (vf 0.385 to
+    0.476 V, the envelope 0.114 to 0.185 V at the load) for more than 20 ns.
+    The same record with the error mirrors doubled, or the capacitor halved,
+    rang more; with the capacitor doubled or made four times larger, and
+    with the resistor halved as well, the ringing died within one period.
+12. Attempt 11 with 0.8 pF behind 2.5 kohm (xc3 23 um square, xr5 9.5 um).
+    Startup bench: every start met at ff_cold (5.4 / 4.7 / 8.1 ns, 1.785 V)
+    and at tt (8.4 / 8.8 / 8.5 ns), but at ss_hot the high band alone, both
+    from off and both added bands were still creeping up at their windows'
+    ends, because the start lies under the holding level there and the
+    larger capacitor integrates up more slowly. Hard bench: every start met
+    at ff_cold; tone difference 5.82 dB at tt, 5.87 dB at ss_hot, 4.84 dB
+    at ss_cold and 7.07 dB at ff_cold, where the low trim sat at 3.4%.
+    Tune bench at ff_cold: 1.93 V.
+13. Attempt 11 with the capacitor doubled only (xc3 16.3 um square): at
+    ss_hot both from off and the high band added still unsettled (startup
+    bench); not run further.
+14. Attempt 12 with a start that falls with vdd: 11.3 uA from the
+    reference (xm29 14.5 um) less 0.4 of a supply sink, (vdd - 2 Vgs) /
+    10 kohm, which carries 5.8 uA at ss_hot, 4.95 uA at ss_cold, 11.0 uA at
+    tt and 19.5 uA at ff_cold (scratch DC sweep of the sink alone at each
+    corner, its lower diode 1 um wide where the cell's is 2.5 um),
+    so the start is about 9 uA at 1.08 V and 3.5 uA at ff_cold. Startup
+    bench: tt 7.2 / 7.1 / 7.3 ns, ss_hot 9.8 / 10.1 / 9.9 ns, ff_cold 5.6 /
+    4.9 / 8.2 ns with 1.80 V; no start unsettled.
+15. Attempt 14 with a floor that falls with vdd the same way: 1.84 uA from
+    the reference (xm36 2.45 um) less 0.06 of the sink, so about 1.5 uA at
+    1.08 V and 0.7 uA at ff_cold. Startup bench: ff_cold 5.7 / 5.1 / 9.3 ns
+    with 1.76 V, ss_cold 10.3 / 11.3 / 8.8 ns. Hard bench, tone difference at
+    the hardest corner 3.76 dB at tt, 5.72 dB at ss_hot, 4.28 dB at ss_cold
+    and 3.76 dB at ff_cold, weaker tone -12.2, -16.3, -13.9 and -11.0 dBm,
+    trim margin 8.0% at ff_cold; peak gate-drain 2.10 V at ff_cold (from
+    off), 2.03 V (low band added) and 1.66 V (high band added). Still
+    missed there: each added band at tt and ss_cold, the low band added at
+    ss_hot and the high band added at ff_cold (22.95 ns), both from off at
+    ss_hot (23.4 ns) and ss_cold (20.1 ns), the high band alone at ss_cold
+    and the low band alone at ff_cold (moving by 2.6% in the last 3 ns), and
+    rect_corner_hard at ss_hot (-147 MHz). Tune bench at ff_cold: 1.91 V,
+    hi_band -33.3 MHz. aac bench at ss_hot: trim at 70% of its range and no
+    settling figure (the step moves the envelopes too little).
+16. Attempt 15 with a fast attack from the filter's own error: the excess
+    of the detector current over the replica's, taken by a diode where a
+    copy of each meets, sunk from vf twice over, so that the filter falls
+    three times as fast as it rises. Startup bench at ff_cold: every start
+    unsettled (the envelopes still moving by 6 to 16% in their last 3 ns,
+    peak 1.73 V), a ring that the one-sided gain sustains; ss_hot met
+    (9.5 / 9.9 / 10.6 ns). Not kept; its hard, tune and tt runs were
+    stopped before they ended.
+
+Whole sign-off run on attempt 15
+--------------------------------
+
+Attempt 15 (bias without the fixed part of the tail lines; aac with 0.8 pF
+behind 2.5 kohm and a start and a floor that fall with vdd) was run once
+with `signoff run signoff/slatone.toml` in the working tree (extracted
+cores; bias, aac and buf schematic; 50 min of spec runs and 5 min of
+faults). It met every start of the startup bench (11.3 ns at worst,
+ss_cold; peak 1.77 V at ff_cold), the tone difference at the hardest
+corner (3.76 to 5.73 dB), the trim margins (8.0% at worst, ff_cold) and
+the amplitude window at ff_cold (0.236 to 0.238 V low, 0.220 V high). Its
+peaks at ff_cold fell to 1.91 V (tune), 2.11, 2.02 and 1.65 V (hardest
+corner: from off, low band added, high band added) and 2.03 V (rect), and
+the planted half-size amplitude reference was caught again. It was not
+kept, because it lost rows at ss_hot that attempt 5 meets:
+
+- loop_gain and gate_loop_gain: the loop bench's starting tone, whose
+  trim runs to its top, had a gain of 0.998 at ss_hot, so its curve never
+  falls through one and the bench gave no figure (1.70 with attempt 5).
+- tone_power_mismatch_ss_hot: four of ten samples under -15 dBm (-15.55
+  dBm at worst, sample 7); rect_tone_power -15.15 dBm at ss_hot; the
+  nominal weaker tone at ss_hot -14.62 dBm against -13.69.
+- The regulated amplitude at ss_hot fell to 0.132 to 0.146 V (startup
+  bench), and each band alone sat lower than with the other running,
+  so at ss_hot the tail line's current, not the target, set the level.
+  The trim's vf stood 26 to 30% of its span under its top clamp there
+  (hard and aac benches), so the limit is in the transconductor and mirror at 1.08 V,
+  which the fixed 75 uA had covered.
+
+It also left hard_startup_hi (22.999 ns at ss_cold), hard_startup_con
+(23.3 ns at ss_hot, 20.1 ns at ss_cold), the low band added at the hardest
+corner (22.95 ns at tt, ss_hot and ss_cold), the high band added there
+(22.95 ns at tt and ff_cold), hi_band (-33.2
+MHz at ff_cold), rect_corner_hard (-146.9 MHz at ss_hot) and the aac
+settling rows without a figure where attempt 5 leaves them. The next
+attempt follows from it: a fixed part of the tail line that falls with
+vdd, from the same supply sink, so that ss_hot keeps its top while the
+hardest corner at tt and ff_cold keeps the lower floor.

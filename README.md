@@ -197,7 +197,7 @@ of low code 2 pulls the high tone's lowest frequency at high code 1 up to
 6.638 GHz (tune bench); high code 1 alone covers with 43.4 MHz to spare. At
 ss_hot the aac bench's ibias step moves the regulated envelopes by 2.2 to
 2.8% only, too little to judge its 2% band. The failure note on the second
-form gives these figures and its ten attempts.
+form gives these figures and its sixteen attempts.
 
 The aac bench's settling after a 10 uA ibias step at mid-tune is 0 ns
 (the envelope never leaves the 2% band after the span) with 2.1 to 3.2% of
@@ -543,10 +543,13 @@ items of `signoff/pending`, and its last line was:
 SIGNOFF OPEN slatone (not signed off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-After that run only text changed: this paragraph, the pending list's
-reasons (CI time, and the cause and scratch attempts of rect_tone_power_hard,
-rect_balance_hard and aac_trim_margin), the failure note on the second form
-and the sentences of the README and the datasheet that give that cause.
+After that run no circuit, bench or configuration changed. Only text
+changed: this paragraph, section 9's paragraph on attempts 11 to 16, the
+pending list's reasons (CI time, the cause of the hardest corner's
+imbalance, and the figures of attempts 9 to 16), the failure note on the
+second form and the sentences of the README and the datasheet that give
+that cause. The whole run on attempt 15, which was not kept, is described
+in section 9.
 
 ## 9. Open items
 
@@ -574,6 +577,22 @@ about 1 dB and moved the cover by 1.4 MHz only (failure note on the second
 form, attempt 7), so the cover needs the high bank or tune range rather
 than the level. The aac bench's 10 uA ibias step is too small to judge a 2%
 band at ss_hot, where the second form holds the swing within 2.2 to 2.8%.
+
+Attempts 11 to 16 of the second form (failure note on the second form,
+scratch runs on the extracted cores, none kept) removed the fixed 75 uA of
+each tail line so that the trim's floor can reach the hardest corner's
+low-loss tank, damped the loop that then rang at about 170 MHz at ff_cold
+with 0.8 pF behind 2.5 kohm, and made the start and the floor fall with
+vdd through a sink of (vdd - 2 Vgs) / 10 kohm. One whole sign-off run on
+attempt 15 in the working tree met every start of the startup bench, the
+hardest corner's tone difference (5.73 dB at worst), the trim margins and
+the amplitude window at ff_cold, lowered the peaks at ff_cold to 1.77 to
+2.11 V and caught the planted half-size amplitude reference again. It was
+not kept, because without the fixed part the tail line runs short at
+ss_hot: the loop bench's starting tone there had a gain of 0.998 (row
+loop_gain without a figure), four of the ten ss_hot samples fell under
+-15 dBm (-15.55 dBm at worst) and rect_tone_power fell to -15.15 dBm.
+The next attempt is a fixed part of the tail line that falls with vdd.
 
 The bank admittance of `make bank-q` was run again on the cells of an
 earlier landing (schematic), and the cores have not changed since. A coarse
