@@ -31,16 +31,16 @@ wire loads, and the transformer is a lumped model with a winding Q of 12 at
 
 The macro's pins are listed in the following table.
 
-======================================  ======  ==================================  ================================================
+======================================  ======  ==================================  =====================================================================
 Pin                                     Type    Range                               Function
-======================================  ======  ==================================  ================================================
+======================================  ======  ==================================  =====================================================================
 vdd, vss                                supply  1.08 to 1.32 V                      every block
 ibias                                   input   100 uA into the pin, at most 0.6 V  reference current
-en_lo, en_hi                            input   CMOS, 1 = on                        band enables
+en_lo, en_hi                            input   CMOS, 1 = on                        band enables, raised at least 120 ns after vdd and ibias (section 3)
 cb_lo0, cb_lo1, cb_hi0, cb_hi1          input   CMOS, 1 = capacitor in              coarse codes, code = 2 cb1 + cb0
 vtune_lo, vtune_hi                      input   0 to 1.2 V                          varactor wells
 out_lo_p, out_lo_n, out_hi_p, out_hi_n  output  DC near 0.6 V                       followers into an AC-coupled 50 ohm load
-======================================  ======  ==================================  ================================================
+======================================  ======  ==================================  =====================================================================
 
 Every testbench drives the enables and codes through 200 ohm with 100 ps
 edges and each tune pin through 1 kohm, and loads each output with 250 fF
@@ -66,6 +66,17 @@ running, so an off core's devices carry the same DC stress as a running
 core's, and the amplitude detector is settled at the enable edge. Both
 enables may rise together, and either band may be enabled while the other
 runs. A band added to the running other band starts late (section 11).
+
+The enables must rise only after vdd and ibias have been up for at least
+120 ns. An enable held high through the supply ramp, or raised before
+ibias arrives, starts later than the 20 ns of the start-up rows (failing),
+because the bias levels and the amplitude loops' start values settle for
+tens of ns after power-up. With vdd ramped from 0 in 2 ns and the enables
+raised 120 ns after the ramp, every start of the three sequences, added
+bands included, reached 90% within 7.7 ns at tt and 12.0 ns at ss_cold,
+and the lowest bank-switch node was -0.087 V (scratch run of the startup
+bench with its supply ramped, codes 2/2, mid-tune, extracted cores; ss_hot
+and ff_cold not run).
 
 The coarse codes are static. A band's code must be changed only while its
 enable is low, because a bit turned on while its band runs stays half on for
@@ -205,6 +216,16 @@ where its pull on the high tone sets the high band's cover (row hi_band). Each b
 code 2 is also started from off by the startup bench (rows startup_lo and
 startup_hi).
 
+A band's tone moves with the other band's code and tune pin even while the
+other band is off, because both tanks share the transformer. Each tone of
+the table above was taken with the other band as its screen held it: while
+the high band ran alone, the low band had that screen's code (1 in the
+first screen, 0 in the second) and its tune at 0 V; while the low band ran
+alone, the high band had that screen's code and its tune at 1.2 V. High
+code 1's cover at ff_cold (6.5567 GHz at tune 0 V) therefore holds with
+low code 1 and vtune_lo at 0 V. With vtune_lo at mid-range the high band
+alone does not reach 6.6 GHz at ff_cold (failing).
+
 8. Phase noise and model
 ========================
 
@@ -241,7 +262,10 @@ that it makes at the corner on the extracted cores, and the model itself
   and every resistor on the tank count, while the tail's and the loops'
   noise, which reach the tank only as common mode at that point, do not.
   The 1/f^3 region is left out, because ngspice gives no upconversion of
-  flicker noise.
+  flicker noise. The estimate also leaves out the low-frequency noise of
+  the varactor bias (the vvar generator and each varactor gate's bias
+  resistor), which the varactors turn directly into frequency noise, so it
+  is not a bound on the macro's phase noise.
 
 Row model_agree compares the model's frequencies at mid-tune with the
 transient on the extracted cores. The model's figures at every corner are

@@ -318,6 +318,12 @@ M (minor).
      - The search was shortened and its time measured. The holding levels
        are given in the failure note on the loop's second form.
      - README run times; own row rect_balance_hard.
+   * - P1
+     - Enables held high through the supply ramp start after 20 ns; the
+       benches began at the operating point.
+     - M
+     - Enables rise at least 120 ns after vdd and ibias (datasheet).
+     - Startup bench with ramped supply, scratch run, tt and ss_cold.
 
 2. Impedance levels after the first run
 =======================================

@@ -66,7 +66,7 @@ The macro's pins are listed below.
 | --- | --- | --- | --- |
 | vdd, vss | supply | 1.08 to 1.32 V | all blocks |
 | ibias | input | 100 uA into the pin, at most 0.6 V | reference current |
-| en_lo, en_hi | input | CMOS, 1 = on | band enables |
+| en_lo, en_hi | input | CMOS, 1 = on | band enables, raised at least 120 ns after vdd and ibias are up (datasheet, section 3) |
 | cb_lo0, cb_lo1, cb_hi0, cb_hi1 | input | CMOS, 1 = capacitor in | coarse codes |
 | vtune_lo, vtune_hi | input | 0 to 1.2 V | varactor wells |
 | out_lo_p, out_lo_n, out_hi_p, out_hi_n | output | DC near 0.6 V | follower outputs into an AC-coupled 50 ohm load |
@@ -194,9 +194,13 @@ added to the running other band at the hardest corner is not settled within
 its window at tt, ss_hot and ss_cold. The high band's cover is short by
 37.9 MHz at ff_cold and 1.1 MHz at ss_cold, where the low tone at the top
 of low code 2 pulls the high tone's lowest frequency at high code 1 up to
-6.638 GHz (tune bench); high code 1 alone covers with 43.4 MHz to spare. At
-ss_hot the aac bench's ibias step moves the regulated envelopes by 2.2 to
-2.8% only, too little to judge its 2% band. The failure note on the second
+6.638 GHz (tune bench). High code 1 alone covers with 43.4 MHz to spare
+with the low band off at code 1 and vtune_lo at 0 V, as the tune bench's
+first screen holds it; an off band's code and tune pin still move the other
+band's tone, and with vtune_lo at mid-range the high band alone does not
+reach 6.6 GHz at ff_cold (failing). At ss_hot the aac bench's ibias step
+moves the regulated envelopes by 2.2 to 2.8% only, too little to judge its
+2% band. The failure note on the second
 form gives these figures and its sixteen attempts.
 
 The aac bench's settling after a 10 uA ibias step at mid-tune is 0 ns
@@ -206,9 +210,11 @@ corner gave a figure only at ff_cold (0 ns, 1.86%).
 
 The model bench (section 6.1) estimates phase noise at 1 MHz of -110.2 to
 -117.4 dBc/Hz for the low tone and -107.8 to -115.4 dBc/Hz for the high
-tone over the corners (model, on the extracted cores, same run), at least
-10.2 dB inside their rows, and agrees with the transistors' frequencies at
-mid-tune within 0.32%.
+tone over the corners (model, on the extracted cores, same run), and
+agrees with the transistors' frequencies at mid-tune within 0.32%. The
+estimate lies at least 10.2 dB inside rows pn_lo and pn_hi; that margin is
+the Leeson estimate's, not the macro's, because the estimate leaves out the
+varactor bias's low-frequency noise (section 6.1).
 
 The coarse bank's differential admittance was run once with each bit off
 and on (`make bank-q`, tt, schematic, on the cells of this release). The
@@ -433,7 +439,10 @@ the model's own eigenvectors. The pairs' transcapacitance stays in the gain
 estimate: the 1/f^3 region is left out, because ngspice gives no
 upconversion of flicker noise, and the tail's and the loops' noise reach
 the tank only as common mode at the operating point, so .noise does not
-count them. The bench also prints the power bound (2/pi) I A of a pair that
+count them. The estimate also leaves out the low-frequency noise of the
+varactor bias (the vvar generator and each varactor gate's bias resistor),
+which the varactors turn directly into frequency noise, so it is not a
+bound on the macro's phase noise. The bench also prints the power bound (2/pi) I A of a pair that
 switches its whole tail current, and the share of the cores' poly
 resistors in the tank noise, which must not be zero.
 
