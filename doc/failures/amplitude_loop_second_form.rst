@@ -114,8 +114,7 @@ The same run gave -37.9 MHz of high-band cover at ff_cold (row hi_band).
 With the low band at code 2 at the top of its tune, the high tone's lowest
 frequency at high code 1 is 6.638 GHz, pulled up by the low tone; high
 code 1 alone covers with 43.4 MHz to spare with the low band off at code 1
-and vtune_lo at 0 V (with vtune_lo at mid-range it does not reach
-6.6 GHz), and the pair of low code 1
+and vtune_lo at 0 V, and the pair of low code 1
 beside high code 1 misses by 98 MHz (scratch run of the tune bench at
 ff_cold, extracted cores). No attempt on the band cover has been made
 with the second form.
